@@ -1,0 +1,113 @@
+"""Post script of benches/macro.sp (specification, What each figure means: read access, wake,
+pattern). Reads macro.raw from $SIGNOFF_DIR and the sequence from rhivel/sequence.py.
+
+Refuses the run (exit 1, printing why) when the start is not the sleeping state that the figures
+need: FOOT not low, VSL outside its window, or Q not at the complement of row 15's word. A timed
+read with a bit that does not cross has no access time and refuses the run too (design-review R3).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from rhivel import measure, raw  # noqa: E402
+from rhivel import sequence as S  # noqa: E402
+
+WAKE_LIMIT = 3  # edges presented with the wake read
+
+
+def word_at(w, t):
+    """The word on Q at time t (bit c is Q_c above VDD/2)."""
+    vdd = float(np.interp(t, w["time"], w["v(vdd)"]))
+    return sum(int(np.interp(t, w["time"], w[f"v(q{c})"]) > vdd / 2) << c for c in range(S.COLS))
+
+
+def bits(a, b):
+    return bin((a ^ b) & S.MASK).count("1")
+
+
+def edge(k):
+    return S.T_EDGE1 + (k - 1) * S.PERIOD
+
+
+def main():
+    run, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
+    w = raw.read(os.path.join(run, "macro.raw"))[0]
+    t = w["time"]
+    vdd = float(w["v(vdd)"][0])
+    ops = S.macro_ops()
+    expect = S.expected_words(ops)
+    qs = [w[f"v(q{c})"] for c in range(S.COLS)]
+    why = []
+    # --- the start: asleep at the sleeping array's operating point
+    lo, hi = measure.vsl_window(corner)
+    if w["v(xm.foot)"][0] > 0.05:
+        why.append(f"FOOT is {w['v(xm.foot)'][0]:.3f} V at the start, not low")
+    if not lo <= w["v(xm.vsl)"][0] <= hi:
+        why.append(f"VSL {w['v(xm.vsl)'][0]:.3f} V at the start, outside {lo:.2f}..{hi:.2f} V")
+    q0 = word_at(w, 0.0)
+    if q0 != ~S.W15 & S.MASK:
+        why.append(f"Q starts at {q0:#06x}, not the complement of row 15's word")
+    for x in why:
+        print(f"macro_post: refused: {x}", file=sys.stderr)
+    if why:
+        return 1
+    # --- wake: the first edge whose read of row 15 appears on Q
+    wake_k = None
+    for k in range(1, WAKE_LIMIT + 1):
+        if word_at(w, edge(k + 1) - 0.5e-9) != q0:
+            wake_k = k
+            break
+    timed = []
+    if wake_k is None:
+        wake_cycles, wake_errors, wake_vsl = WAKE_LIMIT + 1, S.COLS, float("nan")
+        print("macro_post: no wake read appeared on Q by edge 3", file=sys.stderr)
+    else:
+        wake_cycles = wake_k
+        t0 = measure.crossings(t, w["v(clk)"], vdd / 2, +1)
+        t0 = t0[t0 >= edge(wake_k) - 1e-9][0]
+        wake_vsl = float(np.interp(t0, t, w["v(xm.vsl)"]))
+        wake_errors = bits(word_at(w, edge(wake_k + 1) - 0.5e-9), S.W15)
+        timed.append(wake_k)
+    # --- every read of the pattern: its word at the end of its cycle; each flips all 16 bits
+    accepted = S.accepted(ops)
+    pattern_errors, q_hold_errors = 0, 0
+    for k, o in enumerate(ops, start=1):
+        before = word_at(w, edge(k) - 0.5e-9)
+        after = word_at(w, edge(k + 1) - 0.5e-9)
+        if o["kind"] == "read" and k in accepted:
+            pattern_errors += bits(after, expect[k])
+            if k > WAKE_LIMIT:
+                timed.append(k)
+        elif o["kind"] == "write" or k not in accepted:
+            q_hold_errors += bits(after, before)   # Q holds through writes and idle edges (R5)
+    # edge 3 repeats the wake read (its word is checked, it cannot flip Q, so it is not timed)
+    discard_errors = bits(word_at(w, edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
+    # --- access time over the timed reads (each must flip all outputs)
+    t_access = 0.0
+    for k in sorted(set(timed)):
+        _, d, _ = measure.read_delays(t, w["v(clk)"], qs, vdd, edge(k), 12e-9)
+        t_access = max(t_access, max(d))
+    # --- the split at SAE of each read: the smallest over columns and reads (R11)
+    sae_up = measure.crossings(t, w["v(xm.sae)"], vdd / 2, +1)
+    split = float("inf")
+    for ts in sae_up:
+        for c in range(S.COLS):
+            d = abs(np.interp(ts, t, w[f"v(xm.bl{c})"]) - np.interp(ts, t, w[f"v(xm.blb{c})"]))
+            split = min(split, d)
+    print(f"pattern_errors = {pattern_errors}")
+    print(f"t_access_ns = {t_access * 1e9:.4f}")
+    print(f"wake_cycles = {wake_cycles}")
+    print(f"wake_errors = {wake_errors}")
+    print(f"wake_vsl_mv = {wake_vsl * 1e3:.3f}")
+    print(f"split_mv = {split * 1e3:.2f}")
+    print(f"q_hold_errors = {q_hold_errors}")
+    print(f"discard_errors = {discard_errors}")
+    print(f"vsl_sleep_mv = {w['v(xm.vsl)'][0] * 1e3:.2f}")
+    print(f"sae_count = {len(sae_up)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

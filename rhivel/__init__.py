@@ -1,0 +1,1 @@
+"""Rhivel: Python side of the 16x16 SRAM macro (figures from bench output, netlist generator)."""
