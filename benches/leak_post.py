@@ -1,9 +1,11 @@
 """Post script of benches/leak.sp: checks the sleeping and the awake states, then prints the
 array standby figures (specification, What each figure means: Array standby current).
 
-Reads leak_on*.raw and leak_off*.raw from $SIGNOFF_DIR. Exits non-zero, printing why, when a
-state is not what the figure needs: FOOT not as intended, VSL outside its window or not steady
-(C dVSL/dt at least 5% of the current). Lost bits are a figure (leak.bits_lost), not a refusal.
+Reads leak_on*.raw and leak_off*.raw from $SIGNOFF_DIR. Before any figure it checks that each
+state is what the figures need: FOOT as intended, VSL inside its window and steady (C dVSL/dt
+below 5% of the current). It always prints state_errors, the number of checks that failed (the
+project's row leak_state), and prints the standby figures only when it is 0: a state that is not
+the sleeping array gives no figure (design-review R6). Lost bits are a figure (leak.bits_lost).
 """
 import math
 import os
@@ -53,8 +55,9 @@ def main():
     i_off, _, vsl_off, _, lost_off, why_off = state(run, "off", vdd, corner, False)
     for w in why_on + why_off:
         print(f"leak_post: refused: {w}", file=sys.stderr)
+    print(f"state_errors = {len(why_on) + len(why_off)}")
     if why_on or why_off:
-        return 1
+        return 0
     print(f"i_on_na = {i_on * 1e9:.4f}")
     print(f"i_off_na = {i_off * 1e9:.4f}")
     print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")

@@ -1,9 +1,10 @@
 """Post script of benches/macro.sp (specification, What each figure means: read access, wake,
 pattern). Reads macro.raw from $SIGNOFF_DIR and the sequence from rhivel/sequence.py.
 
-Refuses the run (exit 1, printing why) when the start is not the sleeping state that the figures
-need: FOOT not low, VSL outside its window, or Q not at the complement of row 15's word. A timed
-read with a bit that does not cross has no access time and refuses the run too (design-review R3).
+Always prints start_errors, the checks of the start that failed (the project's row macro_start):
+the figures need the sleeping state, FOOT low, VSL inside its window, Q at the complement of row
+15's word; the other figures are printed only when it is 0. A timed read with a bit that does not
+cross has no access time and refuses the run (exit 1, design-review R3).
 """
 import os
 import sys
@@ -51,8 +52,9 @@ def main():
         why.append(f"Q starts at {q0:#06x}, not the complement of row 15's word")
     for x in why:
         print(f"macro_post: refused: {x}", file=sys.stderr)
+    print(f"start_errors = {len(why)}")
     if why:
-        return 1
+        return 0
     # --- wake: the first edge whose read of row 15 appears on Q
     wake_k = None
     for k in range(1, WAKE_LIMIT + 1):

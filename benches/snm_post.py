@@ -1,8 +1,9 @@
 """Post script of benches/snm.sp: the sleep hold SNM and the read SNM of the separate cell
 (specification, What each figure means), from the four DC sweeps in $SIGNOFF_DIR.
 
-Refuses the run (exit 1, printing why) when the array's VSL moved by more than 5 mV from its
-operating point during any sweep (design-review R2), or when a curve cannot give a margin.
+Always prints vsl_moved_mv, how far the array's VSL moved from its operating point during the
+sweeps (the project's row snm_vsl_still: at most 5 mV, design-review R2), and the margins only when
+it moved less than that. A curve that cannot give a margin refuses the run (exit 1).
 """
 import os
 import sys
@@ -37,14 +38,14 @@ def main():
     hold, vsl_h = butterfly(run, "hold")
     read, vsl_r = butterfly(run, "read")
     moved = max(np.max(np.abs(vsl_h - ops["vsl_op_sleep"])), np.max(np.abs(vsl_r - ops["vsl_op_read"])))
+    print(f"vsl_moved_mv = {moved * 1e3:.4f}")
     if moved > MOVE_V:
         print(f"snm_post: refused: the array's VSL moved by {moved * 1e3:.2f} mV during the sweeps", file=sys.stderr)
-        return 1
+        return 0
     print(f"hold_snm_mv = {hold * 1e3:.3f}")
     print(f"read_snm_mv = {read * 1e3:.3f}")
     print(f"vsl_mv = {ops['vsl_op_sleep'] * 1e3:.3f}")
     print(f"vsl_read_mv = {ops['vsl_op_read'] * 1e3:.3f}")
-    print(f"vsl_moved_mv = {moved * 1e3:.4f}")
     return 0
 
 
