@@ -53,7 +53,78 @@ within a nanosecond) and raises READY; the first access is launched at edge 2.
 
 ## Results
 
-RESULTS_TABLE
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit 809891e with an empty
+HOME, 2026-12-25: SIGNOFF OPEN, 26.7 minutes on 8 cores. Every row is judged on schematics: the core
+is not drawn yet, so the rows that the specification binds on the extracted core (marked
+"extracted") are met on the schematic only and the extracted run stays open (signoff/pending). The
+one failing row, model_agreement, waits for the Python model (pending). The table is signoff's own
+(build/signoff/rhivel/spec/table.md of that run; "Worst" is the worst corner's figure):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and its inverse written and read at 50 MHz after sleep and wake, critical row and column (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 2.7788 | ns | ss_cold | 1.4222 | 2.7788 | met on the schematic |
+| Array standby current with bias off over bias on, ff, 1.32 V, 70 C (extracted) | at least 4 | 4.7234 |  | ff_hot | 4.7234 | 4.7234 | met on the schematic |
+| Bits lost while the array sleeps at its clamp level | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, tt (schematic) | at least 60 | 398.25 | mV | tt, mean of 50 samples | 398.25 | 398.25 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, tt; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.6128 | mV | tt, sigma of 50 samples | 7.6128 | 7.6128 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ss_cold (schematic) | at least 60 | 395.81 | mV | ss_cold, mean of 50 samples | 395.81 | 395.81 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ss_cold; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 4.9439 | mV | ss_cold, sigma of 50 samples | 4.9439 | 4.9439 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ff_hot (schematic) | at least 60 | 346.86 | mV | ff_hot, mean of 50 samples | 346.86 | 346.86 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ff_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.892 | mV | ff_hot, sigma of 50 samples | 7.892 | 7.892 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, sf_hot (schematic) | at least 60 | 336.52 | mV | sf_hot, mean of 50 samples | 336.52 | 336.52 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, sf_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 5.298 | mV | sf_hot, sigma of 50 samples | 5.298 | 5.298 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, fs_hot (schematic) | at least 60 | 310.47 | mV | fs_hot, mean of 50 samples | 310.47 | 310.47 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, fs_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 8.349 | mV | fs_hot, sigma of 50 samples | 8.349 | 8.349 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic) | at least 80 | 164.98 | mV | tt, 3sigma of 50 samples | 164.98 | 228.25 | met on the schematic |
+| Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.007 | mV | ff_hot | 0 | 0.007 | met on the schematic |
+| Wrong bits in the first read after wake (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Rising clock edges from the release of SLEEP to the one that launches that first correct read (extracted) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
+| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 119.2 | uA | tt | 119.2 | 119.2 | met on the schematic |
+| Python model against transistors on array standby current, same corner | at most 25 |  | % |  |  |  | not measured |
+| Array standby current with bias off over bias on, ff, 1.32 V, 70 C, stretch | at least 8 | 4.7234 |  | ff_hot | 4.7234 | 4.7234 | missed on the schematic (stretch) |
+| Array standby current with bias on, ff, 1.32 V, 70 C, stretch | at most 60 | 56.652 | nA | ff_hot | 56.652 | 56.652 | met on the schematic (stretch) |
+| Checkerboard and its inverse through sleep and wake at typical (schematic) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| The macro bench starts from the sleeping state: FOOT low, VSL in its window, Q at the complement of row 15's word | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Each standby state is what the figures need: FOOT as intended, VSL in its window and steady (design-review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The array's VSL stays within 5 mV of its operating point through every butterfly sweep (design-review R2) | at most 5 | 0.0005 | mV | tt sample 6 | 0 | 0.0005 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, ss_cold (schematic) | at least 80 | 201.99 | mV | ss_cold, 3sigma of 50 samples | 201.99 | 268.13 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, ff_hot (schematic) | at least 80 | 96.068 | mV | ff_hot, 3sigma of 50 samples | 96.068 | 160.5 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, sf_hot (schematic) | at least 80 | 164.03 | mV | sf_hot, 3sigma of 50 samples | 164.03 | 228.5 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, fs_hot (schematic) | at least 80 | 111.93 | mV | fs_hot, 3sigma of 50 samples | 111.93 | 175.39 | met on the schematic |
+| Q holds through every write and every edge with no access (design-review R5) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| A write presented together with SLEEP high is discarded: the row reads its old word after wake (second review, case 1) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Every read of the supply-current bench returns its word, so the current is a working macro's | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+
+Per corner, from the same run's bench output (benches' post.log and run.log; the hold and read SNM
+statistics over the 50 mismatch samples of each corner; "mean - 3 sigma" of the read SNM is the
+figure the project's rows read_snm_CORNER judge, since signoff judges the locked row at tt only):
+
+| corner | pattern errors | t_access (ns) | wake cycles | wake errors | VSL at wake edge (mV) | smallest split at SAE (mV) | Q-hold errors | discarded-write errors | VSL asleep (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.877 | 2 | 0 | 0.000 | 1128 | 0 | 0 | 190.1 |
+| ss_cold | 0 | 2.779 | 2 | 0 | 0.000 | 1008 | 0 | 0 | 181.8 |
+| ff_hot | 0 | 1.422 | 2 | 0 | 0.007 | 1219 | 0 | 0 | 347.9 |
+| sf_hot | 0 | 2.372 | 2 | 0 | 0.001 | 996 | 0 | 0 | 254.2 |
+| fs_hot | 0 | 2.363 | 2 | 0 | 0.003 | 1012 | 0 | 0 | 243.2 |
+
+| corner | i_on (nA) | i_off (nA) | ratio | VSL asleep (mV) | bits lost | footer share of i_on |
+|---|---|---|---|---|---|---|
+| tt | 3.06 | 9.17 | 2.99 | 190.1 | 0 | 8.8% |
+| ss_cold | 0.24 | 0.70 | 2.95 | 181.8 | 0 | 0.9% |
+| ff_hot | 56.65 | 267.59 | 4.72 | 347.9 | 0 | 24.2% |
+| sf_hot | 8.08 | 16.14 | 2.00 | 254.1 | 0 | 8.8% |
+| fs_hot | 18.87 | 78.56 | 4.16 | 243.2 | 0 | 27.2% |
+
+| corner | hold SNM mean (mV) | sigma | mean - 4 sigma | read SNM mean (mV) | sigma | mean - 3 sigma | VSL asleep (mV) | VSL, row reading (mV) | VSL moved in sweeps, max (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (50 samples) | 398.2 | 7.61 | 367.8 | 196.6 | 10.55 | 165.0 | 191.9 | 24.6 | 0.0005 |
+| ss_cold (50 samples) | 395.8 | 4.94 | 376.0 | 235.1 | 11.02 | 202.0 | 182.0 | 16.5 | 0.0162 |
+| ff_hot (50 samples) | 346.9 | 7.89 | 315.3 | 128.3 | 10.74 | 96.1 | 354.7 | 35.4 | 0.0005 |
+| sf_hot (50 samples) | 336.5 | 5.30 | 315.3 | 196.3 | 10.75 | 164.0 | 256.8 | 19.6 | 0.0017 |
+| fs_hot (50 samples) | 310.5 | 8.35 | 277.1 | 143.7 | 10.58 | 111.9 | 249.4 | 23.7 | 0.0031 |
+
+Supply current at tt, 1.2 V, 27 C: 119.2 uA on alternating reads and writes at 50 MHz.
 
 ## Use
 

@@ -180,7 +180,9 @@ tt` (with reltol 1e-3) took 14.8 CPU-minutes (889 s); a 45 ns slice of it 143 s.
 `signoff sim ... snm --corner tt --samples 2` took 29 CPU-s for the two (14.6 CPU-s a sample with
 KLU, 20 s without). One leak corner: 13 to 15 s. The power bench: about 10 CPU-minutes at reltol
 1e-4 (its deck now uses 1e-3). The first whole `signoff run signoff/rhivel.toml` of issue 2 took
-29.0 minutes of wall time and 149.5 CPU-minutes (`time`, build/full1.log, not committed).
+29.0 minutes of wall time and 149.5 CPU-minutes (`time`, build/full1.log, not committed); the
+last, `bash .ci/run` in a clean clone of commit 809891e with an empty HOME, 26.7 minutes and 144.4
+CPU-minutes.
 
 | line | runs | CPU-minutes, measured or from the figures above | plan (architecture.md) |
 |---|---|---|---|
