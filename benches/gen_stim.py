@@ -11,10 +11,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from rhivel import sequence as S  # noqa: E402
 
 
-def edge(k):
-    return S.T_EDGE1 + (k - 1) * S.PERIOD
-
-
 def pwl(name, node, v0, changes):
     """changes: [(time, level 0/1)], in order; the level holds until the next change."""
     pts = [(0.0, v0)]
@@ -33,14 +29,14 @@ def stim(ops, start_sleep):
     sig.update({f"A{b}": [] for b in range(4)})
     sig.update({f"D{b}": [] for b in range(S.COLS)})
     for k, o in enumerate(ops, start=1):
-        t = edge(k - 1) + S.HOLD if k > 1 else S.HOLD
+        t = S.edge(k - 1) + S.HOLD if k > 1 else S.HOLD
         sig["CE"].append((t, int(o["kind"] != "idle")))
         sig["WE"].append((t, int(o["kind"] == "write")))
         for b in range(4):
             sig[f"A{b}"].append((t, (o["row"] >> b) & 1))
         for b in range(S.COLS):
             sig[f"D{b}"].append((t, (o["data"] >> b) & 1))
-        ts = edge(k) - S.SETUP if o["sleep_at"] == "setup" else t
+        ts = S.edge(k) - S.SETUP if o["sleep_at"] == "setup" else t
         sig["SLEEP"].append((ts, o["sleep"]))
     sig["SLEEP"].sort()
     init = {k: 0 for k in sig}
@@ -50,7 +46,7 @@ def stim(ops, start_sleep):
              f"VCLK CLK 0 pulse(0 {{vdd}} {S.T_EDGE1 * 1e9:g}n {S.SLEW * 1e9:g}n {S.SLEW * 1e9:g}n "
              f"{(S.PERIOD / 2 - S.SLEW) * 1e9:g}n {S.PERIOD * 1e9:g}n)"]
     for k, o in enumerate(ops, start=1):
-        lines.append(f"* edge {k} at {edge(k) * 1e9:g} ns: {o['kind']} row {o['row']} data {o['data']:#06x} "
+        lines.append(f"* edge {k} at {S.edge(k) * 1e9:g} ns: {o['kind']} row {o['row']} data {o['data']:#06x} "
                      f"SLEEP {o['sleep']} -- {o['note']}")
     for name, ch in sig.items():
         lines.append(pwl(name, name, init[name], ch))

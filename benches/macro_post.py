@@ -18,18 +18,8 @@ from rhivel import sequence as S  # noqa: E402
 WAKE_LIMIT = 3  # edges presented with the wake read
 
 
-def word_at(w, t):
-    """The word on Q at time t (bit c is Q_c above VDD/2)."""
-    vdd = float(np.interp(t, w["time"], w["v(vdd)"]))
-    return sum(int(np.interp(t, w["time"], w[f"v(q{c})"]) > vdd / 2) << c for c in range(S.COLS))
-
-
 def bits(a, b):
     return bin((a ^ b) & S.MASK).count("1")
-
-
-def edge(k):
-    return S.T_EDGE1 + (k - 1) * S.PERIOD
 
 
 def main():
@@ -47,7 +37,7 @@ def main():
         why.append(f"FOOT is {w['v(xm.foot)'][0]:.3f} V at the start, not low")
     if not lo <= w["v(xm.vsl)"][0] <= hi:
         why.append(f"VSL {w['v(xm.vsl)'][0]:.3f} V at the start, outside {lo:.2f}..{hi:.2f} V")
-    q0 = word_at(w, 0.0)
+    q0 = S.q_word(w, 0.0)
     if q0 != ~S.W15 & S.MASK:
         why.append(f"Q starts at {q0:#06x}, not the complement of row 15's word")
     for x in why:
@@ -58,7 +48,7 @@ def main():
     # --- wake: the first edge whose read of row 15 appears on Q
     wake_k = None
     for k in range(1, WAKE_LIMIT + 1):
-        if word_at(w, edge(k + 1) - 0.5e-9) != q0:
+        if S.q_word(w, S.edge(k + 1) - 0.5e-9) != q0:
             wake_k = k
             break
     timed = []
@@ -68,16 +58,16 @@ def main():
     else:
         wake_cycles = wake_k
         t0 = measure.crossings(t, w["v(clk)"], vdd / 2, +1)
-        t0 = t0[t0 >= edge(wake_k) - 1e-9][0]
+        t0 = t0[t0 >= S.edge(wake_k) - 1e-9][0]
         wake_vsl = float(np.interp(t0, t, w["v(xm.vsl)"]))
-        wake_errors = bits(word_at(w, edge(wake_k + 1) - 0.5e-9), S.W15)
+        wake_errors = bits(S.q_word(w, S.edge(wake_k + 1) - 0.5e-9), S.W15)
         timed.append(wake_k)
     # --- every read of the pattern: its word at the end of its cycle; each flips all 16 bits
     accepted = S.accepted(ops)
     pattern_errors, q_hold_errors = 0, 0
     for k, o in enumerate(ops, start=1):
-        before = word_at(w, edge(k) - 0.5e-9)
-        after = word_at(w, edge(k + 1) - 0.5e-9)
+        before = S.q_word(w, S.edge(k) - 0.5e-9)
+        after = S.q_word(w, S.edge(k + 1) - 0.5e-9)
         if o["kind"] == "read" and k in accepted:
             pattern_errors += bits(after, expect[k])
             if k > WAKE_LIMIT:
@@ -85,11 +75,11 @@ def main():
         elif o["kind"] == "write" or k not in accepted:
             q_hold_errors += bits(after, before)   # Q holds through writes and idle edges (R5)
     # edge 3 repeats the wake read (its word is checked, it cannot flip Q, so it is not timed)
-    discard_errors = bits(word_at(w, edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
+    discard_errors = bits(S.q_word(w, S.edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
     # --- access time over the timed reads (each must flip all outputs)
     t_access = 0.0
     for k in sorted(set(timed)):
-        _, d, _ = measure.read_delays(t, w["v(clk)"], qs, vdd, edge(k), 12e-9)
+        _, d, _ = measure.read_delays(t, w["v(clk)"], qs, vdd, S.edge(k), 12e-9)
         t_access = max(t_access, max(d))
     # --- the split at SAE of each read: the smallest over columns and reads (R11)
     sae_up = measure.crossings(t, w["v(xm.sae)"], vdd / 2, +1)

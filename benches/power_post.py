@@ -4,8 +4,6 @@ power_errors. The supply current itself is printed by the deck (i_vdd_ua)."""
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
 from rhivel import raw  # noqa: E402
 from rhivel import sequence as S  # noqa: E402
@@ -19,9 +17,7 @@ def main():
     for k, o in enumerate(ops, start=1):
         if o["kind"] != "read":
             continue
-        tq = S.T_EDGE1 + k * S.PERIOD - 0.5e-9
-        vdd = float(np.interp(tq, w["time"], w["v(vdd)"]))
-        got = sum(int(np.interp(tq, w["time"], w[f"v(q{c})"]) > vdd / 2) << c for c in range(S.COLS))
+        got = S.q_word(w, S.edge(k + 1) - 0.5e-9)
         errors += bin((got ^ expect[k]) & S.MASK).count("1")
     print(f"power_errors = {errors}")
     return 0

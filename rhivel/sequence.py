@@ -14,6 +14,18 @@ SETUP = 1.0e-9          # SLEEP falls at the setup limit before the wake edge
 SLEW = 0.1e-9           # input edges
 
 
+def edge(k):
+    """Time of clock edge k (edge 1 at T_EDGE1)."""
+    return T_EDGE1 + (k - 1) * PERIOD
+
+
+def q_word(wave, t):
+    """The word on the outputs at time t of a saved waveform (bit c is v(qc) above VDD/2)."""
+    import numpy as np
+    vdd = float(np.interp(t, wave["time"], wave["v(vdd)"]))
+    return sum(int(np.interp(t, wave["time"], wave[f"v(q{c})"]) > vdd / 2) << c for c in range(COLS))
+
+
 def word(row):
     """The checkerboard word that row `row` holds at the start: bit c = (row + c) mod 2."""
     return sum(checker_bit(row, c) << c for c in range(COLS))
