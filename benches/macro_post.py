@@ -18,10 +18,6 @@ from rhivel import sequence as S  # noqa: E402
 WAKE_LIMIT = 3  # edges presented with the wake read
 
 
-def bits(a, b):
-    return bin((a ^ b) & S.MASK).count("1")
-
-
 def main():
     run, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
     w = raw.read(os.path.join(run, "macro.raw"))[0]
@@ -60,7 +56,7 @@ def main():
         t0 = measure.crossings(t, w["v(clk)"], vdd / 2, +1)
         t0 = t0[t0 >= S.edge(wake_k) - 1e-9][0]
         wake_vsl = float(np.interp(t0, t, w["v(xm.vsl)"]))
-        wake_errors = bits(S.q_word(w, S.edge(wake_k + 1) - 0.5e-9), S.W15)
+        wake_errors = S.bit_errors(S.q_word(w, S.edge(wake_k + 1) - 0.5e-9), S.W15)
         timed.append(wake_k)
     # --- every read of the pattern: its word at the end of its cycle; each flips all 16 bits
     accepted = S.accepted(ops)
@@ -69,13 +65,13 @@ def main():
         before = S.q_word(w, S.edge(k) - 0.5e-9)
         after = S.q_word(w, S.edge(k + 1) - 0.5e-9)
         if o["kind"] == "read" and k in accepted:
-            pattern_errors += bits(after, expect[k])
+            pattern_errors += S.bit_errors(after, expect[k])
             if k > WAKE_LIMIT:
                 timed.append(k)
         elif o["kind"] == "write" or k not in accepted:
-            q_hold_errors += bits(after, before)   # Q holds through writes and idle edges (R5)
+            q_hold_errors += S.bit_errors(after, before)   # Q holds through writes and idle edges (R5)
     # edge 3 repeats the wake read (its word is checked, it cannot flip Q, so it is not timed)
-    discard_errors = bits(S.q_word(w, S.edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
+    discard_errors = S.bit_errors(S.q_word(w, S.edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
     # --- access time over the timed reads (each must flip all outputs)
     t_access = 0.0
     for k in sorted(set(timed)):

@@ -18,7 +18,7 @@ def main():
         if o["kind"] != "read":
             continue
         got = S.q_word(w, S.edge(k + 1) - 0.5e-9)
-        errors += bin((got ^ expect[k]) & S.MASK).count("1")
+        errors += S.bit_errors(got, expect[k])
     print(f"power_errors = {errors}")
     return 0
 

@@ -5,6 +5,8 @@ expected data of every read comes from one place.
 """
 import random
 
+import numpy as np
+
 from rhivel.gen_array import COLS, checker_bit
 
 PERIOD = 20e-9          # 50 MHz
@@ -21,9 +23,13 @@ def edge(k):
 
 def q_word(wave, t):
     """The word on the outputs at time t of a saved waveform (bit c is v(qc) above VDD/2)."""
-    import numpy as np
     vdd = float(np.interp(t, wave["time"], wave["v(vdd)"]))
     return sum(int(np.interp(t, wave["time"], wave[f"v(q{c})"]) > vdd / 2) << c for c in range(COLS))
+
+
+def bit_errors(got, want):
+    """Bits in which two words differ."""
+    return bin((got ^ want) & MASK).count("1")
 
 
 def word(row):
