@@ -54,8 +54,9 @@ within a nanosecond) and raises READY; the first access is launched at edge 2.
 ## Results
 
 From `bash .ci/run` (which runs `make test`) in a clean clone of commit 809891e with an empty
-HOME, 2026-12-25: SIGNOFF OPEN, 26.7 minutes on 8 cores. The same run on commit ee1b3ce (a
-refactor of the post scripts) gave the same spec table, SIGNOFF OPEN, in 24.7 minutes. Every row is judged on schematics: the core
+HOME, 2026-12-25: SIGNOFF OPEN, 26.7 minutes on 8 cores. The same run on commits ee1b3ce and
+3b4db7c (refactors of the post scripts) gave the same spec table, SIGNOFF OPEN, in 24.7 and 25.1
+minutes. Every row is judged on schematics: the core
 is not drawn yet, so the rows that the specification binds on the extracted core (marked
 "extracted") are met on the schematic only and the extracted run stays open (signoff/pending). The
 one failing row, model_agreement, waits for the Python model (pending). The table is signoff's own
