@@ -1,11 +1,4 @@
-# Rhivel: 16 x 16 SRAM macro on IHP SG13G2 (README.md). Simulation goes through `signoff`.
-#   make netlist    xschem leaf schematics -> build/xschem/*.spice
-#   make sim        the macro bench (write and read across a sleep-wake cycle), CORNER VDD TEMP
-#   make leak       standby current with bias on and off, CORNER VDD TEMP
-#   make power      supply current on alternating reads and writes (typical)
-#   make test       known-answer tests, then `signoff run`, then the pending list
-#   make yield      retention failures of a larger bank from the Python model (not built yet)
-#   make generated  rewrites the generated netlists and stimuli from their generators
+# Rhivel: netlists, benches, layout and sign-off
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -45,25 +38,43 @@ yield:
 	@exit 1
 
 generated:
-	$(PYTHON) -m rhivel.gen_array > spice/array.sp
 	$(PYTHON) -m rhivel.gen_array --nodeset xcore.xarr > benches/inc/checker_core.inc
 	$(PYTHON) -m rhivel.gen_array --save xcore.xarr > benches/inc/save_core.inc
-	$(PYTHON) -m rhivel.gen_array --ic-ones xm.xcore.xarr > benches/inc/checker_macro_ic.inc
+	$(PYTHON) -m rhivel.gen_array --ic-ones xm.xcore.xarr --flat > benches/inc/checker_macro_ic.inc
 	$(PYTHON) benches/gen_stim.py macro > benches/inc/macro_stim.inc
 	$(PYTHON) benches/gen_stim.py power > benches/inc/power_stim.inc
+	$(PYTHON) benches/gen_stim.py drivers > benches/inc/drivers.inc
+
+# The drawn core: layout/core.tcl painted by Magic on the kit's technology
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/core.log 2>&1
+	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/core.log)"; exit 1; }
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# The tests: known answers first, then the sign-off; SIGNOFF FAIL or ERROR fails the target.
-test: netlist
+# The tests: known answers first, then the sign-off of every configuration in signoff/; SIGNOFF FAIL
+# or ERROR of any of them fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	  last=$$(tail -n 1 build/signoff.log); \
-	  $(MAKE) --no-print-directory pending; \
-	  echo "$$last"; \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) exit 1;; esac
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config =="; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; done; \
+	exit $$status
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -1,38 +1,4 @@
-* benches/ctrl.sp: control block through sleep, wake, reads and writes at the timing limits
-*
-* Instantiates spice/ctrl.sp with the loads of architecture.md and drives 12 clock edges
-* e0..e11 at t_k = 10 + 20 k ns (50 MHz, high phase 10 ns). Inputs at each edge and what the
-* control must do (acc: access accepted):
-*
-*   edge   e0   e1   e2   e3   e4   e5   e6   e7   e8   e9   e10  e11
-*   SLEEP  1    1    0    0    0    0    1    1    0    0    0    0
-*   CE     1    1    1    1    1    1    1    1    1    1    0    1
-*   WE     0    1    0    0    1    0    1    0    0    0    1    1
-*   acc    0    0    0    1    1    1    0    0    0    1    0    1
-*   op     -    -    wake rd   wr   rd   -    -    wake rd   -    wr
-*   A      0    F    5    A    3    C    6    9    E    1    7    8
-*   D      0000 FFFF A5A5 5A5A 1234 EDCB 0F0F F0F0 3C3C C3C3 8001 7FFE
-*
-* e0, e1: asleep, accesses presented and rejected (they also set the registers' unknown start).
-* e2, e8: wake edge 1 (SLEEP low): footer released, read presented and rejected.
-* e3, e9: wake edge 2, the first access. e5: read with SLEEP rising 0.5 ns after its edge (the
-* hold limit): accepted. e6: write presented with SLEEP high: rejected, foot falls. e10: CE low.
-* CE, WE and D change 0.5 ns after the previous edge (hold limit), A 1 ns before its edge
-* (setup limit); SLEEP falls 1 ns before a wake edge (setup), rises 0.5 ns after e5 (hold).
-*
-* Figures (ns at the corner; worst over the accepted accesses):
-*   t_wlen_ns       CLK 50% to wlen 50% rising            t_wen_ns  the same for wen (writes)
-*   t_sae_ns        CLK to sae rising (reads)             t_pre_off_ns  CLK to pre_n rising
-*   t_wl_pre_ns     wlen falling to pre_n falling (> 0: wordlines off before precharge on)
-*   t_a_ns          CLK to the last a bit that changes    m_a_wlen_ns  wlen rise - that (>= 0.3)
-*   t_foot_ns       wake edge 1 to foot at 90% of VDD (80 fF), worst of e2 and e8
-*   t_wl_foot_ns    wlen falling (e5) to foot falling (e6) at sleep entry (> 0)
-*   m_pre_glitch_ns pg rising - acc_q falling where an access is followed by none (e6, e10):
-*                   > 0 means pre_n cannot pulse there
-*   t_iso_sae_ns    blsel_n rising to sae rising on reads (>= 0: isolation closes first)
-*   i_static_na     supply current asleep (e7) with every node settled, clock high and low
-*   ctrl_errors     wrong accept/reject, level or polarity at the sample times (must be 0)
-* Per-edge detail goes to the log as lines without '=' (not figures).
+* ctrl: control block through sleep, wake, reads and writes at the timing limits
 
 .include spice/ctrl.sp
 
@@ -40,32 +6,33 @@
 .option method=gear reltol=1e-4
 
 VDD VDD 0 {vdd}
+.include benches/inc/drivers.inc
 * CLK: 50% rising at 10 ns + 20 k ns, 50 ps edges
-VCLK CLK 0 PULSE(0 {vdd} 9.975n 50p 50p 9.95n 20n)
+VCLK clk_pwl 0 PULSE(0 {vdd} 9.975n 50p 50p 9.95n 20n)
 * inputs (table above); each step is 0.1 ns long and centred on the time named
-VCE CE 0 PWL(0n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VWE WE 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 190.45n 0 190.55n {vdd})
-VSLEEP SLEEP 0 PWL(0n {vdd} 48.95n {vdd} 49.05n 0 110.45n 0 110.55n {vdd} 168.95n {vdd} 169.05n 0)
-VA0 A0 0 PWL(0n 0 28.95n 0 29.05n {vdd} 68.95n {vdd} 69.05n 0 88.95n 0 89.05n {vdd} 108.95n {vdd} 109.05n 0 148.95n 0 149.05n {vdd} 168.95n {vdd} 169.05n 0 188.95n 0 189.05n {vdd} 228.95n {vdd} 229.05n 0)
-VA1 A1 0 PWL(0n 0 28.95n 0 29.05n {vdd} 48.95n {vdd} 49.05n 0 68.95n 0 69.05n {vdd} 108.95n {vdd} 109.05n 0 128.95n 0 129.05n {vdd} 148.95n {vdd} 149.05n 0 168.95n 0 169.05n {vdd} 188.95n {vdd} 189.05n 0 208.95n 0 209.05n {vdd} 228.95n {vdd} 229.05n 0)
-VA2 A2 0 PWL(0n 0 28.95n 0 29.05n {vdd} 68.95n {vdd} 69.05n 0 108.95n 0 109.05n {vdd} 148.95n {vdd} 149.05n 0 168.95n 0 169.05n {vdd} 188.95n {vdd} 189.05n 0 208.95n 0 209.05n {vdd} 228.95n {vdd} 229.05n 0)
-VA3 A3 0 PWL(0n 0 28.95n 0 29.05n {vdd} 48.95n {vdd} 49.05n 0 68.95n 0 69.05n {vdd} 88.95n {vdd} 89.05n 0 108.95n 0 109.05n {vdd} 128.95n {vdd} 129.05n 0 148.95n 0 149.05n {vdd} 188.95n {vdd} 189.05n 0 228.95n 0 229.05n {vdd})
-VD0 D0 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
-VD1 D1 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD2 D2 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD3 D3 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD4 D4 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD5 D5 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD6 D6 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD7 D7 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD8 D8 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD9 D9 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD10 D10 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD11 D11 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD12 D12 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD13 D13 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
-VD14 D14 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
-VD15 D15 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
+VCE ce_pwl 0 PWL(0n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VWE we_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 190.45n 0 190.55n {vdd})
+VSLEEP sleep_pwl 0 PWL(0n {vdd} 48.95n {vdd} 49.05n 0 110.45n 0 110.55n {vdd} 168.95n {vdd} 169.05n 0)
+VA0 a0_pwl 0 PWL(0n 0 28.95n 0 29.05n {vdd} 68.95n {vdd} 69.05n 0 88.95n 0 89.05n {vdd} 108.95n {vdd} 109.05n 0 148.95n 0 149.05n {vdd} 168.95n {vdd} 169.05n 0 188.95n 0 189.05n {vdd} 228.95n {vdd} 229.05n 0)
+VA1 a1_pwl 0 PWL(0n 0 28.95n 0 29.05n {vdd} 48.95n {vdd} 49.05n 0 68.95n 0 69.05n {vdd} 108.95n {vdd} 109.05n 0 128.95n 0 129.05n {vdd} 148.95n {vdd} 149.05n 0 168.95n 0 169.05n {vdd} 188.95n {vdd} 189.05n 0 208.95n 0 209.05n {vdd} 228.95n {vdd} 229.05n 0)
+VA2 a2_pwl 0 PWL(0n 0 28.95n 0 29.05n {vdd} 68.95n {vdd} 69.05n 0 108.95n 0 109.05n {vdd} 148.95n {vdd} 149.05n 0 168.95n 0 169.05n {vdd} 188.95n {vdd} 189.05n 0 208.95n 0 209.05n {vdd} 228.95n {vdd} 229.05n 0)
+VA3 a3_pwl 0 PWL(0n 0 28.95n 0 29.05n {vdd} 48.95n {vdd} 49.05n 0 68.95n 0 69.05n {vdd} 88.95n {vdd} 89.05n 0 108.95n 0 109.05n {vdd} 128.95n {vdd} 129.05n 0 148.95n 0 149.05n {vdd} 188.95n {vdd} 189.05n 0 228.95n 0 229.05n {vdd})
+VD0 d0_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
+VD1 d1_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD2 d2_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD3 d3_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD4 d4_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD5 d5_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD6 d6_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD7 d7_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD8 d8_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD9 d9_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD10 d10_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD11 d11_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 130.45n {vdd} 130.55n 0 150.45n 0 150.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD12 d12_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 90.45n {vdd} 90.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD13 d13_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 170.45n {vdd} 170.55n 0 210.45n 0 210.55n {vdd})
+VD14 d14_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
+VD15 d15_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
 
 XDUT CLK CE WE SLEEP A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

@@ -1,12 +1,4 @@
-* macro: the whole Rhivel macro through sleep and wake (architecture.md, Benches and rows)
-* 17 edges from benches/inc/macro_stim.inc (rhivel/sequence.py): starts asleep at the sleeping
-* array's operating point (checkerboard by .ic on the 1-nodes only, design-review R6;
-* registers and output latches by .ic; .nodeset was lost to gmin stepping, docs/notes.md), Q at the
-* complement of row 15's word; wake and read 15 (read presented at edges 1 to 3); checkerboard and
-* its inverse written to rows 15 and 14 and read back; sleep entered with SLEEP rising at the hold
-* limit of a read (R1), a write presented with SLEEP high (discarded), wake, read back.
-* benches/macro_post.py checks the start state and prints pattern_errors, t_access_ns, wake_*,
-* split_mv, q_hold_errors and discard_errors.
+* macro: the whole macro through sleep and wake
 .include spice/rhivel.sp
 Xm CLK CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
@@ -31,6 +23,7 @@ CQ14 Q14 0 10f
 CQ15 Q15 0 10f
 CRDY READY 0 10f
 .include benches/inc/macro_stim.inc
+.include benches/inc/drivers.inc
 * sleeping state: checkerboard in the array, SLEEP registered high twice, the other registers
 * low, Q at the complement of row 15's word (0x5555): 0xAAAA
 .include benches/inc/checker_macro_ic.inc

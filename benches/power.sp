@@ -1,8 +1,4 @@
-* power: supply current on alternating reads and writes at 50 MHz (specification, What each
-* figure means: supply current). Starts awake (SLEEP low, FOOT high) with the checkerboard stored;
-* 10 edges from benches/inc/power_stim.inc (rhivel/sequence.py: a new address and new data each
-* cycle). i_vdd_ua is the mean current from VDD over the whole cycles from edge 2 to edge 10;
-* benches/power_post.py also checks each read's word.
+* power: supply current on alternating reads and writes at 50 MHz
 .include spice/rhivel.sp
 Xm CLK CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
@@ -27,6 +23,7 @@ CQ14 Q14 0 10f
 CQ15 Q15 0 10f
 CRDY READY 0 10f
 .include benches/inc/power_stim.inc
+.include benches/inc/drivers.inc
 * awake: checkerboard in the array, every register low, Q low
 .include benches/inc/checker_macro_ic.inc
 .ic v(xm.xctrl.xrs1.net5)=0 v(xm.xctrl.xrs1.net2)={vdd} v(xm.xctrl.xrac.net5)=0 v(xm.xctrl.xrac.net2)={vdd} v(xm.xctrl.xrwe.net5)=0 v(xm.xctrl.xrwe.net2)={vdd} v(xm.xctrl.xra0.net5)=0 v(xm.xctrl.xra0.net2)={vdd} v(xm.xctrl.xra1.net5)=0 v(xm.xctrl.xra1.net2)={vdd} v(xm.xctrl.xra2.net5)=0 v(xm.xctrl.xra2.net2)={vdd} v(xm.xctrl.xra3.net5)=0 v(xm.xctrl.xra3.net2)={vdd} v(xm.xctrl.xrd0.net5)=0 v(xm.xctrl.xrd0.net2)={vdd} v(xm.xctrl.xrd1.net5)=0 v(xm.xctrl.xrd1.net2)={vdd} v(xm.xctrl.xrd2.net5)=0 v(xm.xctrl.xrd2.net2)={vdd} v(xm.xctrl.xrd3.net5)=0 v(xm.xctrl.xrd3.net2)={vdd} v(xm.xctrl.xrd4.net5)=0 v(xm.xctrl.xrd4.net2)={vdd}

@@ -1,6 +1,4 @@
-"""Post script of benches/power.sp: checks that every read of the power bench returned the word
-written before it (a current drawn by a macro that does not work is no figure), and prints
-power_errors. The supply current itself is printed by the deck (i_vdd_ua)."""
+"""Figures of the power bench: mean supply current and the words read."""
 import os
 import sys
 

@@ -1,40 +1,4 @@
-* Rhivel rowdec bench: WLEN to far-end WL15, the address race, WL off, and a decode sweep
-*
-* The row decoder with its 16 wordlines loaded as in the array: each wordline is a 16-section
-* RC ladder (per cell 1.6 um of Metal1/Metal2 at 0.1 ohm/um and 0.25 fF/um) with the two real
-* access devices of each cell (W=0.20u L=0.13u, bitlines at VDD, one cell side storing 0 and the
-* other 1) as its gate load. WLn<k> is the driver output (near end), WF<k> is column 15 (far end).
-* A0..A3 and WLEN come from ideal 60 ps edges (the flip-flop's output edge) through kit buf_2
-* cells, as from the control block. The vertical wires of the decoder's own lines (WLE and the
-* eight predecode lines, 16 rows of about 6 um) are estimated at 24 fF each and hung on the
-* decoder's inner nets until the macro is drawn.
-*
-* Timeline (ns; every edge starts at the time given and lasts 60 ps):
-*   0      address 15, WLEN low
-*   2/10   case 1: WLEN rises/falls, address 15 held:   t_wlen_wl15_ns, wl_off_ns
-*   12     address -> 14 (WLEN low)
-*   22     case 2: A0 rises (14 -> 15) as WLEN rises     race, one bit, same instant
-*   32     address -> 0
-*   42     case 3: all bits rise (0 -> 15) as WLEN rises race, all bits, same instant
-*   52/62  address -> 14; WLEN rises at 62, A0 at 62.3  race, one bit, address 0.3 ns late
-*   72/82  address -> 0;  WLEN rises at 82, A at 82.3    race, all bits, address 0.3 ns late
-*   (WLEN falls 8 ns after each rise)
-*   100+5k address k (k = 0..15), WLEN high from 101+5k to 103.5+5k: decode sweep
-*
-* Figures: t_wlen_wl15_ns (WLEN pin 50% to WF15 50%), wl_off_ns (WLEN pin 50% falling to WF15
-* below 10% of VDD), wl_other_max_pct (highest near-end level of any wordline but WL15 in the four
-* race cases, % of VDD), with its split wl_other_sync_pct (address with WLEN) and
-* wl_other_late_pct (address 0.3 ns after WLEN, set by .param lag), decode_errors (rows of the
-* sweep where the addressed wordline did not pass 90% at the far end or another passed 10%), and
-* i_leak_na (the decoder's own supply current with WLEN low, address 15, from the transient's
-* settled start, which is also checked: every wordline below 10%). A measure that fails prints its
-* figure as a failing value (999 ns, 100 %, 16 errors) and a line starting "ERROR".
-*
-* The late cases are expected to fail: a static decoder cannot tell a stale address from a valid
-* one, so the old row rises for as long as the address lags. With WLE rising 280 ps after WLEN at
-* ss_cold (of a 0.6 ns budget) and about 130 ps at ff_hot, the decoder absorbs an address that
-* lags WLEN by about 45 ps at ff_hot (lag=0.045n: 4.6%; 0.06n: 20%); the rest is the control's
-* WLEN delay (design review R4). Sweep .param lag to find the tolerance of a new sizing.
+* rowdec: WLEN to the far wordline, the address race, wordline off and a decode sweep
 
 .param rseg=0.16 cseg=0.4f cgate=0.9f cvert=24f lag=0.3n
 

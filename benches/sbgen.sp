@@ -1,4 +1,4 @@
-* sbgen: the source-bias generator with its array (design run; design-review R7, R10)
+* sbgen: the source-bias generator with its array
 * Prints, at the corner: the sleeping VSL and the current through footer and clamp, the footer's
 * off-current, the VSL of a whole row reading (DC, bitlines held at VDD, FOOT high) and the wake:
 * FOOT rising in 0.2 ns from the sleeping operating point, time until VSL is below 30 mV.

@@ -1,30 +1,4 @@
-* senseamp bench: read 1 and 0 at a 100 mV split, write isolation, and offset by bisection
-*
-* One column's sense amplifier with its bitlines. Each bitline is a source behind 1 kohm onto
-* 50 fF (16 cells, wire, precharge and write devices), so the amplifier's kickback and its
-* latch node charge land on a real bitline capacitance. Cycles of 20 ns (clock rises at 0, 20 ...):
-*   0  read 0 (BL falls), Q already 0     Q must not glitch
-*   1  read 1 (BLB falls)                 Q rises: t_sae_q1
-*   2  write 0 (BL to 0.1 V)              BLSEL_N high, SAE low: Q must stay 1
-*   3  read 1 again                       Q must not glitch
-*   4  read 0 (BL falls)                  Q falls: t_sae_q0
-*   5  write 1 (BLB to 0.1 V)             Q must stay 0
-* A read: BLSEL_N falls at +1 ns (precharge off); the falling bitline leaves VDD at +1 ns at
-* split/1 ns, like a cell discharging it; SAE rises at +2.0 ns (50% at +2.05 ns, where the
-* split reaches its value) and BLSEL_N rises with it; SAE falls at +10 ns (clock low); the
-* bitlines return to VDD at +10.5 ns (precharge).
-* Offset: cycle 0 alone is rerun with a signed split d0 (> 0: BLB falls, reads 1) under
-* alterparam + reset, which keep the sample's mismatch; a bisection finds the split at which the
-* decision changes, and offset_mv is the BL - BLB difference at SAE 50% at that point
-* (a read of 1 needs BL - BLB > offset_mv, a read of 0 BL - BLB < offset_mv).
-* Figures: t_sae_q1_ns, t_sae_q0_ns, t_sae_q_ns (the worse), split_mv (BL-BLB at SAE 50%, the
-* smaller), sl_split_mv (the same on the latch nodes), q_glitch_mv (Q's largest excursion in a
-* read that leaves it), write_droop_mv (SL/SLB drop in a write), i_hold_na and i_lat_na
-* (supply current holding and latched: leakage only, no static path), offset_mv, sa_errors
-* (wrong or missing reads, Q moved in a write or crossed VDD/2 in a read that leaves it, offset
-* search out of its +-40 mV range). The meas lines print their own intermediate values too.
-* Not modelled here: while BLSEL_N is low the latch node (~10 fF at tt) rides on the bitline,
-* which a real cell must discharge as well; the sources here hide that slowing of the split.
+* senseamp: reads at a 100 mV split, write isolation and offset by bisection
 
 .param split=0.1
 * signed split of cycle 0: reads 0 in the main run; the offset search moves it

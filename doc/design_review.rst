@@ -1,23 +1,229 @@
-Rhivel: cases from the second review of the plan
-================================================
+Rhivel design review
+====================
 
-The cases of the second review (issue 4) that held for the plan, in the project's words. The first
-review's findings R1 to R11 and their tests are in docs/review.md.
+The plan was reviewed before any circuit existed, the plan's revision after the first cut was
+reviewed again, and the first cut itself was read against the specification. Each row below is a
+failing case that held, its severity, the fix (or the reason for none) and the test or run that
+covers it. The sign-off run is ``make test`` (``signoff run`` on every configuration in signoff/),
+whose figures are in README.md, Results. A row marked open stands in signoff/pending.
 
-Case 1: READY promised an access that SLEEP then discarded
-----------------------------------------------------------
+Review of the plan
+------------------
 
-The plan defined READY as "the access presented at the next edge will be accepted", and READY is
-made from the registered SLEEP, so it can only fall after the edge at which SLEEP is first sampled
-high. A master that saw READY high and presented a write at the same edge at which SLEEP rose had
-its write discarded with no sign of the loss.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
 
-Fix: READY is defined as "an access presented at the next edge is accepted if SLEEP is low at that
-edge" (README.md, Pins); an access presented together with SLEEP high is discarded and must be
-repeated after wake (the datasheet states it when it is written).
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A read accepted at edge N with SLEEP rising 0.5 ns later: FOOT = not SLEEP opens the footer
+       under the wordline, and the row reads on a rail lifted towards 0.5 V.
+     - high
+     - CE and SLEEP registered together; an access needs SLEEP low at its edge and the edge
+       before; FOOT and READY come from the registered SLEEP and FOOT falls only while every
+       wordline is off.
+     - benches/macro.sp edges 12 to 17 (read of row 14 with SLEEP rising at its hold limit, sleep,
+       wake, rows 15 and 14 read back), row ``pattern`` at every corner; benches/ctrl.sp
+       ``ctrl_errors`` at five corners.
+   * - R2
+     - Forcing a node of a cell inside the sleeping array drives micro-amps into a VSL that the
+       clamp holds at nano-amps, so the cell's rail collapses during its own butterfly.
+     - high
+     - VSL solved on the whole core by operating points; the butterflies are swept on a separate
+       cell whose VSL pin is a source at that value, in a deck of its own.
+     - benches/snm_run.py prints ``vsl_moved_mv``, the largest difference between the cell's rail
+       and the solved VSL over every sweep; row ``snm_vsl_still`` (at most 5 mV, 250 samples).
+   * - R3
+     - A read that leaves Q unchanged scores zero errors and no access time; the wake read could
+       return what the operating point left on Q.
+     - high
+     - Q starts at the complement of row 15's word and every timed read flips all 16 outputs;
+       a bit that does not cross has no delay and refuses the run.
+     - tests/test_measure.py ``test_read_that_does_not_flip_is_refused``; fault ``swapped_edge``.
+   * - R4
+     - NAND2 predecode lines are active low, and WLEN at the row gates while the address still
+       settles pulses the previous row.
+     - high
+     - NAND2 plus inverter predecode (active-high lines); WLEN rises after clock-to-Q and
+       predecode have settled.
+     - benches/rowdec.sp (address changing as WLEN rises: other wordlines at most 0.21% of VDD);
+       macro.sp writes rows 15 and 14 back to back. The case with the address 0.3 ns after WLEN
+       fails and is listed (``rowdec_late_address``); the control keeps the address at least
+       0.24 ns ahead (ctrl bench).
+   * - R5
+     - With SAE alone, the PMOS isolation passes a written bitline into the latch, and Q changes
+       on writes.
+     - high
+     - Bitline select BLSEL_N, low only while a read evaluates; latch nodes precharged while SAE
+       is low; SAE on reads only.
+     - benches/senseamp.sp write-isolation case; macro.sp row ``q_hold`` at every corner.
+   * - R6
+     - ``.ic`` on every storage node holds the 0-nodes at 0 V during the solution, so VSL stays
+       near 0 V, i_on is near zero and the ratio passes falsely.
+     - high
+     - The pattern is set by ``.nodeset`` (or ``.ic`` on 1-nodes only); the bench checks FOOT and
+       VSL's steadiness (C dVSL/dt below 5% of the current) before it prints a figure, and counts
+       every bit.
+     - benches/leak_post.py (row ``leak_state``); planted fault ``ic_pattern``.
+   * - R7
+     - One VSL window for all corners cannot hold both the ratio at ff_hot and hold margin at the
+       1.08 V corners if VSL climbs towards them.
+     - medium
+     - Per-corner windows, used as sizing targets; the clamp sized into them.
+     - sbgen bench at five corners: VSL is lowest at ss_cold and highest at ff_hot, so the climb
+       does not happen (doc/notes.md).
+   * - R8
+     - The ratio budget left out the pull-down's residue and gate tunnelling; the kit's small
+       body factor cuts the off pull-down only a few times.
+     - medium
+     - Four-term budget, each cut measured on one cell at ff_hot; PMOS load at most 5% of the
+       bias-off current.
+     - benches/cell_leak.sp at ff_hot and fs_hot, each term's share printed (doc/notes.md,
+       sizing round).
+   * - R9
+     - Five macro corners, five leak corners and 500 mismatch runs of the whole array exceed the
+       CI budget.
+     - medium
+     - Hold and read SNM share one bench; the butterflies sweep one cell alone; faults aim at
+       short benches.
+     - doc/notes.md, CI budget: each line's CPU time and the whole run.
+   * - R10
+     - A footer sized for a 20 mV row drop leaks 15 to 60% of the bias-on current; the VSL
+       wiring and the FOOT driver had no budget.
+     - medium
+     - Footer off-current at most 20% of the bias-on current; the drop shared between footer and
+       wiring; a FOOT driver that swings the footer gate within 1 ns at ss_cold.
+     - sbgen bench (drop, off-current, wake) and ctrl bench (FOOT driver); the footer budget is
+       listed where missed (``footer_budget``).
+   * - R11
+     - The smallest bitline split is at sf_hot, not at the slowest corner.
+     - medium
+     - SAE set for the split at sf_hot.
+     - macro.sp prints ``split_mv``, the smallest split at SAE over every read and column, at every
+       corner.
 
-Test: the macro bench presents a write of the inverted word to row 15 at edge 13, the first edge
-with SLEEP high, and reads row 15 after wake; ``macro.discard_errors`` counts the bits of that read
-that differ from the word stored before the sleep, under the project's row ``sleep_discard``
-(max 0 bits, every corner). The control bench (benches/ctrl.sp) checks the same rejection at
-gate level.
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - READY promised that the access at the next edge would be accepted, but a write presented
+       at the edge where SLEEP rose was discarded with no sign of the loss.
+     - high
+     - READY means that an access at the next edge is accepted if SLEEP is low at that edge; an
+       access presented with SLEEP high is discarded and must be repeated after wake.
+     - macro.sp presents a write of the inverted word to row 15 at edge 13 with SLEEP high and
+       reads row 15 after wake: row ``sleep_discard`` at every corner; ctrl bench.
+
+Review of the revision after the first cut
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The co-simulated sequencer had no reset: Icarus starts every register at X, FOOT never
+       rises at wake and the first read runs on the clamp level.
+     - high
+     - An asynchronous active-low reset RST_N whose state is asleep; FOOT follows the registered
+       sleep.
+     - Open: the wake sequencer is not built yet (``wake_sequencer`` in signoff/pending).
+   * - R13
+     - Two registers decide one sleep edge: the sequencer sampling the raw pin drops FOOT under
+       an accepted read.
+     - high
+     - One register decides the sleep edge for the access decision and the sequencer.
+     - Open with the sequencer. Today one register (the control's sleep register) drives both
+       the access decision and FOOT.
+   * - R14
+     - A slip patched into a drawn leaf's schematic alone leaves the extracted core unchanged, so
+       only LVS fails.
+     - medium
+     - A slip in a drawn leaf is patched into its schematic and layout/core.tcl together and aimed
+       at the leak ratio at ff_hot, one short run.
+     - Fault ``clamp_gate`` (the clamp's gate on VSS in the schematic and the layout together, LVS
+       clean in the faulted copy). The clamp off raises VSL and the ratio, so the locked row
+       ``retained`` catches it (512 bits lost at sf_hot), one short leak run a corner; its CPU time
+       in doc/notes.md.
+   * - R15
+     - A longer load alone cannot reach the stretch ratio of 8.
+     - medium
+     - VSL near 0.5 V at ff_hot and the load's leakage about halved, with the cell ratio paying
+       back the read margin.
+     - Sizing round in doc/notes.md (one-cell terms and shares at ff_hot and fs_hot, then the
+       rows).
+
+Reading the first cut
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The benches drove every input from an ideal PWL source with 0.1 ns edges, where the
+       specification asks for a real source impedance and real edges.
+     - medium
+     - Every input of the macro, power and control benches is driven through a kit buffer
+       (sg13g2_buf_2, the clock sg13g2_buf_8) from its PWL source, on a bench supply of its own
+       so that I(VDD) stays the macro's (benches/inc/drivers.inc).
+     - The macro, power and ctrl rows at every corner in the sign-off run.
+   * - F2
+     - ``make leak CORNER=ff VDD=1.32 TEMP=0`` and ``make sim CORNER=ff VDD=1.08 TEMP=0`` printed
+       no figure: the post scripts refused a VSL outside the ff_hot design window, although the
+       macro works there.
+     - medium
+     - The window is a sizing target, reported as ``vsl_outside_window_mv``; the benches refuse a
+       state only on FOOT and on VSL's steadiness, and count lost bits as a figure.
+     - Both commands print their figures (doc/notes.md, crossings).
+   * - F3
+     - Retention was counted for the checkerboard only.
+     - medium
+     - The leak bench holds the inverse pattern in a second core at its own sleeping operating
+       point; ``leak.bits_lost`` counts both.
+     - Row ``retained`` at every corner.
+   * - F4
+     - The macro bench's second sleep lasts 40 ns and never reaches the clamp level.
+     - low
+     - None in the bench: that phase tests the discarded write and the wake from a sleep entered
+       at a read's hold limit, and says so (doc/notes.md, the macro bench). Retention at the clamp
+       level is the leak bench's, from the sleeping operating point of each pattern.
+     - Row ``sleep_discard``; row ``retained``.
+   * - F5
+     - Project files named issues, files outside the project and review numbers; long headers
+       opened the sources; two documents folders.
+     - low
+     - Each source opens with a short title; the tables moved to doc/notes.md; one folder, doc/.
+     - ``git grep`` for those names finds none outside this table.
+   * - F6
+     - The first cut differed from the specification's "How it is checked and built" where it
+       asks for tests/cases, the two kit rules measured by the project's own script, and a word on
+       stability and start-up.
+     - low
+     - tests/test_rules.py writes its GDS cases into tests/cases; layout/rules.py measures LU.b and
+       the wide-metal spacing on the core; the README says that the design has no feedback
+       amplifier and no self-biased block that could fail to start.
+     - Rows ``rules_*`` on the drawn core; tests/test_rules.py.

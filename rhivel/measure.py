@@ -1,6 +1,4 @@
-"""Figures of the Rhivel benches, as the specification defines them (specification.md, What each
-figure means). Each function refuses a curve that cannot give its figure rather than return a pass.
-"""
+"""Figures of the Rhivel benches: SNM, access time, leakage ratio, retention."""
 import math
 
 import numpy as np
@@ -75,7 +73,7 @@ def read_delays(t, clk, qs, vdd, edge, window):
     """Clock-to-output delay of each output bit for the read launched at the rising clock edge
     nearest after `edge` - 1 ns, each bit crossing VDD/2 towards its new value.
 
-    Every read of the benches flips every output (design-review R3): a bit whose value before the
+    Every read of the benches flips every output: a bit whose value before the
     edge is already on the side it must reach, or that does not cross within `window` seconds, has
     no delay, and the read is refused with MeasureError.
     Returns (t_clk, [delay of each bit], [new value of each bit]).
@@ -131,10 +129,9 @@ def bits_wrong(q, qb, expected):
     return int(np.sum(got != np.asarray(expected, dtype=int)))
 
 
-# VSL windows of the sleeping array, per corner (architecture.md, Budgets: VSL windows), in volts.
-# Lower bound at ff_hot: the one-cell ratio reaches 4 at 0.30 V (bench cell_leak, docs/notes.md);
-# upper bounds at the 1.08 V corners are the plan's first guess (0.45 V) until the hold-against-VSL
-# sweeps of the next issue; elsewhere the lower bound only says that the bias is on.
+# Design windows of the sleeping VSL per corner, in volts: a target for sizing, reported beside the
+# figure and never a reason to refuse a state. The lower bound at ff_hot is where the one-cell
+# ratio reaches 4; the other lower bounds only say that the bias is on.
 VSL_WINDOW_V = {
     "tt": (0.05, 0.50),
     "ss_cold": (0.05, 0.45),
@@ -143,8 +140,13 @@ VSL_WINDOW_V = {
     "fs_hot": (0.05, 0.45),
 }
 
-
 def vsl_window(corner):
     if corner not in VSL_WINDOW_V:
         raise MeasureError(f"no VSL window for corner {corner!r}")
     return VSL_WINDOW_V[corner]
+
+
+def outside_window(vsl, corner):
+    """How far VSL lies outside the corner's design window, in volts (0 inside it)."""
+    lo, hi = vsl_window(corner)
+    return max(lo - vsl, vsl - hi, 0.0)

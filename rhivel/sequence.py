@@ -1,8 +1,4 @@
-"""The macro bench's sequence (architecture.md, Benches and rows: macro.sp) and the power bench's
-alternating reads and writes, as lists of clock-edge operations. benches/gen_stim.py turns them
-into PWL sources; benches/macro_post.py and benches/power_post.py read the same lists, so the
-expected data of every read comes from one place.
-"""
+"""Clock-edge sequences of the macro and power benches."""
 import random
 
 import numpy as np

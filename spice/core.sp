@@ -1,6 +1,6 @@
-* spice/core.sp: the core, the block that is drawn, checked and extracted (architecture.md, Blocks).
-* The 16 x 16 array and the source-bias generator (footer and clamp) on the shared virtual ground VSL,
-* which is a port so that benches can probe it.
+* Rhivel core: the array and the source-bias generator on the shared virtual ground VSL
+* VSL is a port so that benches can probe it. The spine that joins the row rails to the
+* footer and the clamp is drawn, so extraction supplies its capacitance.
 .include spice/array.sp
 .subckt core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -10,7 +10,5 @@ Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSL VSS array
-* spine from the row rails to the footer and clamp: 1 ohm of Metal2 (estimate until drawn)
-Rspine VSL vslf 1
-Xsb vslf FOOT VSS sbgen
+Xsb VSL FOOT VSS sbgen
 .ends core

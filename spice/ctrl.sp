@@ -1,35 +1,5 @@
-* Rhivel control block: input registers, access phases, WLEN/SAE delays, FOOT driver.
-* Kit standard cells only (sg13g2_stdcell); no static path in any state (all CMOS logic).
-*
-* Ports, in the order of architecture.md (Blocks, control):
-*   CLK CE WE SLEEP A0..A3 D0..D15     inputs, sampled at CLK rising (setup 1 ns, hold 0.5 ns)
-*   aq0..aq3 dq0..dq15                 registered address and data  (the a[3:0], d[15:0] outputs)
-*   wlen pre_n wen blsel_n sae         phases to row decoder, column periphery, sense amplifiers
-*   foot READY VDD VSS
-* ngspice folds node names to lower case, so the outputs a, d and we cannot share the inputs'
-* names A, D and WE: they are called aq, dq and wen here (the order is what connects them).
-*
-* Cycle (50 MHz, clock high 10 ns is the access). Times from CLK 50%, ss_cold / ff_hot, from
-* benches/ctrl.sp:
-*   acc_q   = ce_q & !slp_q & !slp_q2, registered directly (below): an access needs SLEEP low at
-*             its own edge and the one before, so after wake edge 1 only releases the footer (R1)
-*   pre_n   = acc_q & (clkd_pre | wlen)      rises 0.86 / 0.39 ns, ~0.17 / 0.07 ns after acc_q
-*             has settled (no pulse when acc_q falls); falls only after the wlen pin has fallen
-*   wlen    = acc_q & CLK & clkd_wl           rises 0.99 / 0.44 ns: after pre_n, and 0.54 / 0.24 ns
-*             after the last a bit (R4); falls one nand and one inverter after CLK falls
-*   wen     = acc_q & we_q, wlen's timing     rises 1.07 / 0.48 ns (writes only)
-*   sae     = acc_q & !we_q & CLK & clkd_sae  rises 2.50 / 1.30 ns (reads only), falls with CLK;
-*             ~1.0 ns after the far wordline at ss_cold (R11), to be tuned with the array
-*   blsel_n = !(acc_q & !we_q & pre_n & !clkd_iso)  low on reads from precharge off until
-*             0.29 / 0.12 ns before sae (R5); clkd_iso stays high until pre_n has fallen, so
-*             the select does not reopen in the low phase
-*   READY = foot = !slp_q                     foot at 90% 0.72 / 0.33 ns after wake edge 1;
-*             falls at the sleep edge, 10 ns after the last wlen fell (R1, R10)
-* The delayed clocks are taps of one chain of delay cells from the buffered clock, so their
-* order is fixed; the chain's falling edges come late, which only the gates with clkb as an
-* input see (wlen, wen, sae fall promptly). pre_n must not rise before acc_q has settled: that
-* race (a register output against a delay tap) sets pre_n at ~0.86 ns at ss_cold, and wlen
-* after it, rather than the ~0.5 / 0.9 ns first planned.
+* Rhivel control block
+* Output names aq, dq and wen differ from the inputs A, D and WE because ngspice folds case.
 
 .subckt ctrl CLK CE WE SLEEP A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

@@ -1,6 +1,4 @@
-* spice/rhivel.sp: the Rhivel macro, 16 words x 16 bits (architecture.md, Organisation).
-* Wires the blocks: control (kit cells), row decoder, core (array, footer, clamp), 16 column
-* peripheries and 16 sense amplifiers. Row 15 and column 15 are the far ends (critical).
+* Rhivel macro, 16 words x 16 bits
 * Inner nets are lower case and never share a name with a pin: ngspice folds case.
 .include spice/ctrl.sp
 .include spice/core.sp

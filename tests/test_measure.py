@@ -1,6 +1,4 @@
-"""Known-answer tests of rhivel/measure.py: curves whose figures are known in closed form, so that
-a halved margin or a swapped edge fails (specification: the project's own SNM, leakage-ratio and
-access-time code)."""
+"""Known-answer tests of rhivel/measure.py."""
 import math
 
 import numpy as np
@@ -99,7 +97,7 @@ def test_access_time_uses_the_rising_clock_edge():
 
 
 def test_read_that_does_not_flip_is_refused():
-    # design-review R3: a bit already at its value, or one that never crosses, has no delay
+    # a bit already at its value, or one that never crosses, has no delay
     t = np.linspace(0, 40e-9, 40001)
     clk = clock(t)
     qs = [ramp_edge(t, 22e-9, start=0), np.full_like(t, V)]

@@ -6,15 +6,16 @@ S {}
 E {}
 T {Rhivel 6T bitcell: Q/QB storage, pull-down sources on the virtual ground VSL,
 NMOS bodies on VSS, PMOS bodies on VDD. In sleep VSL sits at the clamp level.} -420 -460 0 0 0.3 0.3 {}
-T {MPL/MPR: loads 0.15/0.50. Narrow and 4x minimum L: in sleep the off load
-leaks VDD->0 node and bias cuts it only ~1.3x (DIBL), so it must stay
-under 5% of the bias-off array current at ff_hot (architecture.md, Budgets).} 120 -330 0 0 0.22 0.22 {}
-T {MNL/MNR: pull-downs 0.40/0.15. Cell ratio 2 against the access devices
-for read SNM with the footer's drop; L a little over minimum cuts their
-off leakage, the term that bias cuts only 2-4x (design-review R8).} 120 -140 0 0 0.22 0.22 {}
-T {MAL/MAR: access 0.20/0.13. Minimum L; in sleep the 0 side sees Vgs=-VSL,
-cutting its leakage ~1000x, so its share of the bias-off current is the
-ratio's friend; width against the pull-down sets read SNM.} -420 -60 0 0 0.22 0.22 {}
+T {load 0.15/1.0: narrow and long; the bias
+does not cut its leakage, so it is kept small} -40 -360 0 0 0.2 0.2 {}
+T {load 0.15/1.0: as MPL} 120 -360 0 0 0.2 0.2 {}
+T {pull-down 0.40/0.13: minimum L leaks least; its
+off leakage is most of the sleeping cell's current} -40 -230 0 0 0.2 0.2 {}
+T {pull-down 0.40/0.13: as MNL} 120 -230 0 0 0.2 0.2 {}
+T {access 0.15/1.2: weak, for read margin and a small
+row read current at the footer; in sleep the bias
+cuts its leakage over 1000x} -420 -60 0 0 0.2 0.2 {}
+T {access 0.15/1.2: as MAL} 280 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=BLB}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=WL}
@@ -22,7 +23,7 @@ C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=VSL}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MPL
-l=0.50u
+l=1.0u
 w=0.15u
 ng=1
 m=1
@@ -34,7 +35,7 @@ C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=QB}
 C {lab_pin.sym} -80 -270 0 1 {name=l3 lab=Q}
 C {lab_pin.sym} -80 -300 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -300 0 0 {name=MPR
-l=0.50u
+l=1.0u
 w=0.15u
 ng=1
 m=1
@@ -46,7 +47,7 @@ C {lab_pin.sym} 40 -300 0 0 {name=l6 lab=Q}
 C {lab_pin.sym} 80 -270 0 1 {name=l7 lab=QB}
 C {lab_pin.sym} 80 -300 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -170 0 0 {name=MNL
-l=0.15u
+l=0.13u
 w=0.40u
 ng=1
 m=1
@@ -58,7 +59,7 @@ C {lab_pin.sym} -120 -170 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} -80 -140 0 1 {name=l11 lab=VSL}
 C {lab_pin.sym} -80 -170 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -170 0 0 {name=MNR
-l=0.15u
+l=0.13u
 w=0.40u
 ng=1
 m=1
@@ -70,8 +71,8 @@ C {lab_pin.sym} 40 -170 0 0 {name=l14 lab=Q}
 C {lab_pin.sym} 80 -140 0 1 {name=l15 lab=VSL}
 C {lab_pin.sym} 80 -170 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -100 0 0 {name=MAL
-l=0.13u
-w=0.20u
+l=1.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,8 +83,8 @@ C {lab_pin.sym} -280 -100 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} -240 -70 0 1 {name=l19 lab=Q}
 C {lab_pin.sym} -240 -100 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=MAR
-l=0.13u
-w=0.20u
+l=1.2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -12,7 +12,7 @@ Awake (FOOT=1) the footer holds VSL near VSS; asleep (FOOT=0) the array's leakag
 lifts VSL until the diode-connected clamp sinks it.} -600 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MF
 l=0.13u
-w=24u
+w=12u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -22,9 +22,10 @@ C {lab_pin.sym} -280 -430 0 1 {name=l1 lab=VSL}
 C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=FOOT}
 C {lab_pin.sym} -280 -370 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=VSS}
-T {Footer 24/0.13, 8 fingers of 3 um: a whole row reading sinks 16 cell currents\ninto VSL; 24 um keeps that drop near 20 mV (sbgen bench). Minimum L leaks least\nhere (halo: L 0.2-0.3 leaked 3-6x more at ff_hot); its off-current sets part of VSL.} -210 -430 0 0 0.2 0.2 {}
+T {footer 12/0.13, 8 fingers: a row's read current within 20 mV,
+off-current under a fifth of the sleeping array's; minimum L leaks least} -210 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=MC
-l=40u
+l=50u
 w=0.15u
 ng=1
 m=1
@@ -35,4 +36,5 @@ C {lab_pin.sym} -280 -230 0 1 {name=l5 lab=VSL}
 C {lab_pin.sym} -320 -200 0 0 {name=l6 lab=VSL}
 C {lab_pin.sym} -280 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 -200 0 1 {name=l8 lab=VSS}
-T {Clamp 0.15/40, diode-connected: sinks the array's bias-on current (about 50 nA at\nff_hot) at VSL near 0.4 V. Long and narrow for a W/L of 1/270; 6 um2 of gate keeps\nits own Vt mismatch near 2 mV, since it moves the whole array's VSL.} -210 -230 0 0 0.2 0.2 {}
+T {clamp 0.15/50, diode: moderate inversion at 0.2-0.35 V, so VSL follows
+the array's leakage; the long gate keeps its mismatch small} -210 -230 0 0 0.2 0.2 {}

@@ -1,0 +1,121 @@
+"""Array standby current with source bias on and off, their ratio, and retention of both patterns."""
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from rhivel import measure, ngspice, raw  # noqa: E402
+from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
+from rhivel.gen_array import node as cell_node  # noqa: E402
+
+# the two cores of the deck and the pattern each holds: 0 the checkerboard, 1 its inverse
+CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
+
+
+def node(netlist, core, r, c, side):
+    """A cell's storage node: the extracted core is flat, its nets named after the schematic's path."""
+    return cell_node(f"{core}.xarr", r, c, side, netlist["flat"])
+
+
+def pattern_lines(netlist):
+    """The .nodeset of each core's pattern and the .save of every storage node: .nodeset only seeds
+    the operating point, so VSL settles where the clamp holds it."""
+    lines = []
+    for core, (_, inverse) in CORES.items():
+        for r in range(ROWS):
+            sets, saves = [], []
+            for c in range(COLS):
+                one = checker_bit(r, c) ^ inverse
+                q, qb = node(netlist, core, r, c, "q"), node(netlist, core, r, c, "qb")
+                sets += [f"v({q})={'{vdd}' if one else '0'}", f"v({qb})={'0' if one else '{vdd}'}"]
+                saves += [f"v({q})", f"v({qb})"]
+            lines += [".nodeset " + " ".join(sets), ".save " + " ".join(saves)]
+    return lines
+
+
+def current_saves(netlist):
+    """The footer's and the clamp's channel currents in each core."""
+    names = {core: [f"@n.{core}.{d}.nsg13_lv_nmos[ids]" for d in netlist["footer"] + netlist["clamp"]] for core in CORES}
+    lines = [".save v(vdd) v(foot) " + " ".join(f"v({vsl})" for vsl, _ in CORES.values())]
+    lines += [".save " + " ".join(n) for n in names.values()]
+    return names, lines
+
+
+def state(run, name, vdd, netlist, currents, bias_on):
+    tr = raw.read(os.path.join(run, f"leak_{name}.raw"))[0]
+    ac = raw.read(os.path.join(run, f"leak_{name}_ac.raw"))[0]
+    t, foot = tr["time"], tr["v(foot)"]
+    half = t >= t[-1] / 2
+    f = float(np.real(ac["frequency"][0]))
+    why, out = [], {}
+    if bias_on and not np.all(foot < 0.05):
+        why.append(f"FOOT is not low in sleep (max {foot.max():.3f} V)")
+    if not bias_on and not np.all(foot > vdd - 0.05):
+        why.append(f"FOOT is not high with bias off (min {foot.min():.3f} V)")
+    for core, (vsl_name, inverse) in CORES.items():
+        vsl = tr[f"v({vsl_name})"]
+        # footer and clamp: all the current that leaves VSL for VSS. The PSP model gives ids in the
+        # direction of the higher end whichever terminal the extraction named drain, so the size
+        # of each device's current is what leaves VSL.
+        i_out = float(np.mean(sum(np.abs(tr[f"i({n})"]) for n in currents[core])[half]))
+        i_foot = float(np.mean(sum(np.abs(tr[f"i({n})"]) for n in currents[core][:len(netlist["footer"])])[half]))
+        # VSL's capacitance from the AC probe (1 A injected): C = Im(1/v) / omega
+        c_vsl = float(np.imag(1.0 / ac[f"v({vsl_name})"][0]) / (2 * math.pi * f))
+        dvdt = float((vsl[-1] - vsl[half][0]) / (t[-1] - t[half][0]))
+        if not bias_on and vsl[-1] > 0.03:
+            why.append(f"VSL {vsl[-1]:.3f} V in {core} with the footer on")
+        if not measure.steady(c_vsl, dvdt, i_out):
+            why.append(f"VSL not steady in {core} ({name}): C dV/dt = {c_vsl * dvdt:.3e} A against {i_out:.3e} A")
+        q = [tr[f"v({node(netlist, core, r, c, 'q')})"][-1] for r in range(ROWS) for c in range(COLS)]
+        qb = [tr[f"v({node(netlist, core, r, c, 'qb')})"][-1] for r in range(ROWS) for c in range(COLS)]
+        want = [checker_bit(r, c) ^ inverse for r in range(ROWS) for c in range(COLS)]
+        out[core] = dict(i=i_out, foot=i_foot, vsl=float(vsl[-1]), c=c_vsl, lost=measure.bits_wrong(q, qb, want))
+    return out, why
+
+
+def main():
+    run, vdd, corner = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    ngspice.spiceinit(run, ROOT)
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    # the footer (gate FOOT) and the clamp: every device from VSL to VSS
+    sinks = ngspice.find_nmos(netlist_path, "core", ends=("VSL", "VSS"))
+    footer = [d for d, gate in sinks if gate == "FOOT"]
+    clamp = [d for d, gate in sinks if gate != "FOOT"]
+    if not footer or not clamp:
+        raise RuntimeError(f"the core has no footer or no clamp between VSL and VSS: {sinks}")
+    netlist = {"footer": footer, "clamp": clamp, "flat": "." not in footer[0]}
+    print(f"leak: footer {' '.join(footer)}; clamp {' '.join(clamp)}", file=sys.stderr)
+
+    # both patterns, bias on then off
+    currents, saves = current_saves(netlist)
+    ngspice.run_deck(run, "leak", "leak: array standby current",
+                     pattern_lines(netlist) + saves + [f".include {ROOT}/benches/leak.sp"])
+    on, why_on = state(run, "on", vdd, netlist, currents, True)
+    off, why_off = state(run, "off", vdd, netlist, currents, False)
+    for w in why_on + why_off:
+        print(f"leak: refused: {w}", file=sys.stderr)
+    print(f"state_errors = {len(why_on) + len(why_off)}")
+    if why_on or why_off:
+        return 0
+
+    # the figures are the checkerboard's; retention counts both patterns
+    i_on, i_off, vsl = on["xcore"]["i"], off["xcore"]["i"], on["xcore"]["vsl"]
+    lo, hi = measure.vsl_window(corner)
+    print(f"leak: VSL {vsl * 1e3:.1f} mV against the {corner} design window {lo * 1e3:.0f}..{hi * 1e3:.0f} mV", file=sys.stderr)
+    print(f"i_on_na = {i_on * 1e9:.4f}")
+    print(f"i_off_na = {i_off * 1e9:.4f}")
+    print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")
+    print(f"vsl_mv = {vsl * 1e3:.2f}")
+    print(f"vsl_inverse_mv = {on['xinv']['vsl'] * 1e3:.2f}")
+    print(f"vsl_outside_window_mv = {measure.outside_window(vsl, corner) * 1e3:.2f}")
+    print(f"bits_lost = {sum(s[core]['lost'] for s in (on, off) for core in CORES)}")
+    print(f"foot_share_pct = {100 * on['xcore']['foot'] / i_on:.2f}")
+    print(f"c_vsl_pf = {on['xcore']['c'] * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,320 @@
+# Rhivel core layout
+
+# Device sizes (um); every coordinate below follows from them
+set Wpl 0.15 ;  set Lpl 1.0       ;# load PMOS
+set Wpd 0.40 ;  set Lpd 0.13      ;# pull-down NMOS
+set Wax 0.15 ;  set Lax 1.2       ;# access NMOS
+set Wfoot 12.0 ; set Lfoot 0.13 ; set fingers 8   ;# footer, total W
+set Wclamp 0.15 ; set Lclamp 50.0 ;# clamp, one straight device
+
+set rows 16
+set cols 16
+set out build/layout/core.gds
+
+# Take other sizes from a Tcl file named by CORE_SIZES, and another output from CORE_GDS
+if {[info exists env(CORE_SIZES)]} { source $env(CORE_SIZES) }
+if {[info exists env(CORE_GDS)]} { set out $env(CORE_GDS) }
+
+# Kit rules used (ordinary logic rules, um)
+set cnt 0.16        ;# Cnt.a
+set cnt_act 0.07    ;# Cnt.c
+set cnt_gate 0.11   ;# Cnt.f
+set pc_act 0.14     ;# Cnt.e
+set gat_ext 0.18    ;# Gat.c
+set gat_sp 0.18     ;# Gat.b
+set gat_act 0.07    ;# Gat.d
+set act_sp 0.21     ;# Act.b
+set nw_ndiff 0.31   ;# NW.d
+set nw_pdiff 0.31   ;# NW.c
+set m1_sp 0.18      ;# M1.b
+set m1_end 0.05     ;# M1.c1
+set via 0.20        ;# Via1 or Via2 as Magic draws it (0.19 cut)
+
+# Check the sizes this cell plan holds
+if {$Wpd < 0.30} { error "pull-down W under 0.30 um needs a dogbone this cell does not draw" }
+if {$Lpl < 0.34} { error "load L under 0.34 um leaves no room for its poly contact" }
+
+# Snap to the 5 nm grid
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# Paint one rectangle in the cell being edited
+proc r {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Paint a square contact or via centred at x y
+proc c {layer x y size} {
+    set h [expr {$size / 2.0}]
+    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Label a port on a metal shape
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make
+}
+
+# Place a cell with its origin at x y, mirrored about its own x axis when flip is set
+proc place {cell x y flip} {
+    if {$flip} {
+        getcell $cell v child 0 0 parent [g $x]um [g $y]um
+    } else {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    }
+}
+
+# ---- bitcell geometry ------------------------------------------------------------------------
+# x from the cell centre, y from the bitline contact row; the cell is mirrored about both ends.
+set hc [expr {$cnt / 2.0}]
+set dog [expr {$hc + $cnt_act}]
+set cg_p [expr {$Wpl < 2 * $dog ? $dog + $gat_act - $hc : $cnt_gate}]
+set cg_n [expr {max($cnt_gate, $Wax / 2.0 + $gat_act - $hc)}]
+set gi [expr {$hc + max($cg_p, $cnt_gate)}]
+set xqn [expr {-($gi + $Lpd + $cg_n + $hc)}]
+set xqp [expr {-($gi + $Lpl + $cg_p + $hc)}]
+set Wcell [g [expr {2 * (max(-$xqp, -$xqn) + $dog) + $act_sp}]]
+set hw [expr {$Wcell / 2.0}]
+
+set yw0 [expr {$Wax < 2 * $dog ? $dog + $gat_act : $hc + $cnt_gate}]
+set yw1 [expr {$yw0 + $Lax}]
+set yn0 [expr {$yw1 + $gat_sp + $gat_ext}]
+set yn1 [expr {$yn0 + $Wpd}]
+set ync [expr {($yn0 + $yn1) / 2.0}]
+set ya [expr {$yn1 + $pc_act}]
+set yb [expr {$ya + $cnt + $m1_sp}]
+set yp0 [expr {max($yb + $cnt + $pc_act, $yn1 + $nw_ndiff + $nw_pdiff)}]
+set yp1 [expr {$yp0 + $Wpl}]
+set pdog [expr {$Wpl < 2 * $dog}]
+set ypc [expr {$pdog ? $yp0 + $dog : ($yp0 + $yp1) / 2.0}]
+set vddw 0.26
+set Hcell [g [expr {max($ypc + $hc + $m1_sp + $vddw / 2.0, $yp1 + $gat_ext + $gat_sp / 2.0)}]]
+set nw0 [expr {$yn1 + $nw_ndiff}]
+set p1x [expr {-$gi - $Lpl / 2.0}]
+set m1e [expr {$hc + $m1_end}]
+
+drc off
+load bitcell
+# Draw the wordline poly and the access legs
+r poly -$hw $yw0 $hw $yw1
+foreach s {-1 1} {
+    set xl [expr {$s * $xqn}]
+    r ndiff [expr {$xl - $Wax / 2.0}] 0 [expr {$xl + $Wax / 2.0}] $yn0
+    r ndiff [expr {$xl - $dog}] -$dog [expr {$xl + $dog}] $dog
+    c ndc $xl 0 $cnt
+    r m1 [expr {$xl - 0.15}] -0.16 [expr {$xl + 0.15}] 0.16
+    c via1 $xl 0 $via
+    r m2 [expr {$xl - $via / 2.0}] -0.15 [expr {$xl + $via / 2.0}] $Hcell
+}
+# Draw the pull-down strip: Q, MNL, VSL, MNR, QB
+r ndiff [expr {$xqn - $dog}] $yn0 [expr {-$xqn + $dog}] $yn1
+foreach x [list $xqn 0 [expr {-$xqn}]] { c ndc $x $ync $cnt }
+# Draw the gates: P1 = QB (MNL, MPL), P2 = Q (MNR, MPR)
+r poly [expr {-$gi - $Lpd}] [expr {$yn0 - $gat_ext}] -$gi [expr {$yb - $cnt_act}]
+r poly [expr {-$gi - $Lpl}] [expr {$yb - $cnt_act}] -$gi [expr {$yp1 + $gat_ext}]
+r poly $gi [expr {$yn0 - $gat_ext}] [expr {$gi + $Lpd}] [expr {$ya - $cnt_act}]
+r poly $gi [expr {$ya - $cnt_act}] [expr {$gi + $Lpl}] [expr {$yp1 + $gat_ext}]
+c pc $p1x [expr {$yb + $hc}] $cnt
+c pc [expr {-$p1x}] [expr {$ya + $hc}] $cnt
+# Draw the load strip in the well: Q, MPL, VDD, MPR, QB
+r nwell -$hw $nw0 $hw $Hcell
+r pdiff [expr {$xqp - $dog}] $yp0 [expr {-$xqp + $dog}] $yp1
+foreach x [list $xqp 0 [expr {-$xqp}]] {
+    if {$pdog} { r pdiff [expr {$x - $dog}] $yp0 [expr {$x + $dog}] [expr {$yp0 + 2 * $dog}] }
+    c pdc $x $ypc $cnt
+}
+# Strap Q from both drains to P2's contact (track A), and QB to P1's (track B)
+r m1 [expr {$xqp - $m1e}] [expr {$ync - $hc}] [expr {$xqn + $m1e}] [expr {$ync + $hc}]
+r m1 [expr {$xqp - $m1e}] [expr {$ync - $hc}] [expr {$xqp + $m1e}] [expr {$ypc + $hc}]
+r m1 [expr {$xqp - $m1e}] $ya [expr {-$p1x + $m1e}] [expr {$ya + $cnt}]
+r m1 [expr {-$xqn - $m1e}] [expr {$ync - $hc}] [expr {-$xqp + $m1e}] [expr {$ync + $hc}]
+r m1 [expr {-$xqp - $m1e}] [expr {$ync - $hc}] [expr {-$xqp + $m1e}] [expr {$ypc + $hc}]
+r m1 [expr {$p1x - $m1e}] $yb [expr {-$xqp + $m1e}] [expr {$yb + $cnt}]
+# Stack VSL up to the row's Metal3 rail
+r m1 -0.18 [expr {$ync - 0.13}] 0.18 [expr {$ync + 0.13}]
+c via1 0 $ync $via
+r m2 -0.19 [expr {$ync - 0.19}] 0.19 [expr {$ync + 0.19}]
+c via2 0 $ync $via
+r m3 -$hw [expr {$ync - 0.15}] $hw [expr {$ync + 0.15}]
+# Join VDD to the Metal1 rail shared with the mirrored row
+r m1 -0.13 [expr {$ypc - $hc}] 0.13 $Hcell
+r m1 -$hw [expr {$Hcell - $vddw / 2.0}] $hw [expr {$Hcell + $vddw / 2.0}]
+
+# ---- tie column: substrate tie (VSS) and well tie (VDD), one row high ---------------------------
+set Wtie 0.80
+set ht [expr {$Wtie / 2.0}]
+load tiecol
+r poly -$ht $yw0 $ht $yw1
+# Make it 0.5 um square, so that its pSD passes pSD.k
+r psd -0.25 [expr {$ync - 0.25}] 0.25 [expr {$ync + 0.25}]
+c psc 0 $ync $cnt
+r m1 -0.15 [expr {$ync - 0.15}] 0.15 [expr {$ync + 0.15}]
+c via1 0 $ync $via
+r m2 -0.15 0 0.15 $Hcell
+r m3 -$ht [expr {$ync - 0.15}] $ht [expr {$ync + 0.15}]
+r nwell -$ht $nw0 $ht $Hcell
+# Make it 0.3 x 0.5 um, for Act.d and for NW.e at the array's ends
+r nsd -0.15 [expr {$Hcell - 0.25}] 0.15 [expr {$Hcell + 0.25}]
+c nsc 0 $Hcell $cnt
+r m1 -$ht [expr {$Hcell - $vddw / 2.0}] $ht [expr {$Hcell + $vddw / 2.0}]
+
+# ---- floorplan --------------------------------------------------------------------------------
+# x: WL ports, tie, columns 0-7, tie, columns 8-15, tie, VDD line, spine, footer, VSS line
+set xport 0.30
+set xtie0 [expr {0.80 + $ht}]
+set xcol {}
+set x [expr {$xtie0 + $ht}]
+set xties [list $xtie0]
+for {set col 0} {$col < $cols} {incr col} {
+    if {$col == $cols / 2} { lappend xties [expr {$x + $ht}]; set x [expr {$x + $Wtie}] }
+    lappend xcol [expr {$x + $hw}]
+    set x [expr {$x + $Wcell}]
+}
+lappend xties [expr {$x + $ht}]
+set xright [expr {$x + $Wtie}]
+set ytop [expr {$rows * $Hcell}]
+# the clamp's diffusion, clear of row 15's bitline contacts (Act.b, M1.b)
+set ycl0 [expr {$ytop + 0.45}]
+
+load core
+# Place the array and tie columns: even rows upright, odd rows mirrored onto the shared VDD rail
+for {set row 0} {$row < $rows} {incr row} {
+    set flip [expr {$row % 2}]
+    set y0 [expr {($row + $flip) * $Hcell}]
+    foreach xc $xcol { place bitcell $xc $y0 $flip }
+    foreach xt $xties { place tiecol $xt $y0 $flip }
+}
+
+# Bring each wordline out to a Metal1 port left of the first tie column
+for {set row 0} {$row < $rows} {incr row} {
+    if {$row % 2} { set yc [expr {($row + 1) * $Hcell - ($yw0 + $yw1) / 2.0}] } { set yc [expr {$row * $Hcell + ($yw0 + $yw1) / 2.0}] }
+    set yl [expr {$yc - $Lax / 2.0}]
+    r poly [expr {$xport - 0.15}] $yl [expr {$xtie0 - $ht}] [expr {$yl + $Lax}]
+    r poly [expr {$xport - 0.15}] [expr {$yc - 0.15}] [expr {$xport + 0.15}] [expr {$yc + 0.15}]
+    c pc $xport $yc $cnt
+    r m1 [expr {$xport - 0.15}] [expr {$yc - 0.15}] [expr {$xport + 0.15}] [expr {$yc + 0.15}]
+    port_label WL$row m1 [expr {$xport - 0.15}] [expr {$yc - 0.15}] [expr {$xport + 0.15}] [expr {$yc + 0.15}]
+}
+
+# Label the bitlines at the bottom edge (row 0 is nearest the column periphery)
+for {set col 0} {$col < $cols} {incr col} {
+    set xc [lindex $xcol $col]
+    foreach {name s} {BL -1 BLB 1} {
+        set xl [expr {$xc + $s * (-$xqn)}]
+        port_label $name$col m2 [expr {$xl - $via / 2.0}] -0.15 [expr {$xl + $via / 2.0}] 0.0
+    }
+}
+
+# End the VDD rails on a Metal2 line beside the last tie column
+set xvdd0 [expr {$xright + 0.10}]
+set xvdd1 [expr {$xvdd0 + 0.36}]
+r m2 $xvdd0 0 $xvdd1 $ytop
+for {set k 1} {$k < $rows} {incr k 2} {
+    set y [expr {$k * $Hcell}]
+    r m1 [expr {$xright - 0.10}] [expr {$y - $vddw / 2.0}] $xvdd1 [expr {$y + $vddw / 2.0}]
+    c via1 [expr {($xvdd0 + $xvdd1) / 2.0}] $y $via
+}
+port_label VDD m2 $xvdd0 0 $xvdd1 1.0
+
+# ---- spine and footer -------------------------------------------------------------------------
+# x of the footer's drain contacts, which the VSL spine (Metal2) runs over
+set Wfinger [g [expr {$Wfoot / $fingers}]]
+set xd [expr {$xvdd1 + 0.30 + 0.18}]
+set xg0 [expr {$xd + $hc + $cnt_gate}]
+set xg1 [expr {$xg0 + $Lfoot}]
+set xs [expr {$xg1 + $cnt_gate + $hc}]
+set xtap [expr {$xs + $dog + $act_sp + $dog}]
+set pitch [expr {$cnt + 0.20}]
+set vpitch [expr {$via + 0.25}]
+
+# Join every row's VSL rail to the spine through a Via2
+# the lowest point of the spine and the footer: FOOT's contact, below the first finger
+set yfirst [expr {min(0.0, $Hcell - $Wfoot / (2.0 * $fingers) - 0.40)}]
+set spine_top [expr {$ycl0 + $Wclamp / 2.0 + 0.15}]
+r m2 [expr {$xd - 0.18}] $yfirst [expr {$xd + 0.18}] $spine_top
+for {set row 0} {$row < $rows} {incr row} {
+    if {$row % 2} { set y [expr {($row + 1) * $Hcell - $ync}] } { set y [expr {$row * $Hcell + $ync}] }
+    r m3 [expr {$xright - 0.10}] [expr {$y - 0.15}] [expr {$xd + 0.18}] [expr {$y + 0.15}]
+    c via2 $xd $y $via
+}
+port_label VSL m2 [expr {$xd - 0.18}] $yfirst [expr {$xd + 0.18}] [expr {$yfirst + 0.40}]
+
+# Draw the fingers, one per row pair, centred on its VDD rail
+for {set k 0} {$k < $fingers} {incr k} {
+    set yc [expr {(2 * $k + 1) * $ytop / (2.0 * $fingers)}]
+    set y0 [expr {$yc - $Wfinger / 2.0}]
+    set y1 [expr {$yc + $Wfinger / 2.0}]
+    r ndiff [expr {$xd - $dog}] $y0 [expr {$xs + $dog}] $y1
+    r psd [expr {$xtap - $dog}] $y0 [expr {$xtap + $dog}] $y1
+    set n [expr {int(($Wfinger - 2 * $cnt_act + 0.20) / $pitch)}]
+    set yc0 [expr {$yc - ($n - 1) * $pitch / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set y [expr {$yc0 + $i * $pitch}]
+        c ndc $xd $y $cnt
+        c ndc $xs $y $cnt
+        c psc $xtap $y $cnt
+    }
+    r m1 [expr {$xd - 0.14}] [expr {$yc0 - $m1e}] [expr {$xd + 0.14}] [expr {$yc0 + ($n - 1) * $pitch + $m1e}]
+    r m1 [expr {$xs - 0.14}] [expr {$yc0 - $m1e}] [expr {$xtap + 0.14}] [expr {$yc0 + ($n - 1) * $pitch + $m1e}]
+    set nv [expr {max(1, int(($Wfinger - 0.10) / $vpitch))}]
+    set yv0 [expr {$yc - ($nv - 1) * $vpitch / 2.0}]
+    for {set i 0} {$i < $nv} {incr i} {
+        c via1 $xd [expr {$yv0 + $i * $vpitch}] $via
+        c via1 $xtap [expr {$yv0 + $i * $vpitch}] $via
+    }
+}
+# Run one FOOT gate line through every finger, contacted below the first
+r poly $xg0 [expr {$yfirst - 0.05}] $xg1 [expr {$ytop - $ytop / (2.0 * $fingers) + $Wfinger / 2.0 + $gat_ext}]
+set xfc [expr {($xg0 + $xg1) / 2.0}]
+r poly [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
+c pc $xfc $yfirst $cnt
+r m1 [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
+port_label FOOT m1 [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
+
+# ---- clamp along the far edge, drain under the spine ------------------------------------------
+set ycl1 [expr {$ycl0 + $Wclamp}]
+set yclc [expr {($ycl0 + $ycl1) / 2.0}]
+set xcd $xd
+set xcg1 [expr {$xcd - $dog - $gat_act}]
+set xcg0 [expr {$xcg1 - $Lclamp}]
+set xcs [expr {$xcg0 - $gat_act - $dog}]
+r ndiff $xcs $ycl0 $xcd $ycl1
+foreach x [list $xcs $xcd] {
+    r ndiff [expr {$x - $dog}] [expr {$yclc - $dog}] [expr {$x + $dog}] [expr {$yclc + $dog}]
+    c ndc $x $yclc $cnt
+}
+r poly $xcg0 [expr {$ycl0 - $gat_ext}] $xcg1 [expr {$ycl1 + $gat_ext}]
+set ypcc [expr {$ycl1 + $pc_act + $hc}]
+set xpcc [expr {$xcg1 - 0.60}]
+r poly [expr {$xpcc - 0.15}] $ycl1 [expr {$xpcc + 0.15}] [expr {$ypcc + 0.15}]
+c pc $xpcc $ypcc $cnt
+# Tie the gate to the drain (VSL), which lands on the spine
+r m1 [expr {$xpcc - $m1e}] [expr {$ypcc - $hc}] [expr {$xcd + 0.15}] [expr {$ypcc + $hc}]
+r m1 [expr {$xcd - 0.15}] [expr {$yclc - 0.16}] [expr {$xcd + 0.15}] [expr {$ypcc + $hc}]
+c via1 $xcd $yclc $via
+
+# ---- VSS: tie strip and rail along the top, one Metal2 line per tie column ----------------------
+set yt0 [expr {$ycl0 + 0.65}]
+set yt1 [expr {$yt0 + 0.30}]
+set xleft [expr {min(0.0, $xcs - 0.30)}]
+set xend [expr {$xtap + 0.18}]
+r psd $xleft $yt0 $xend $yt1
+for {set x [expr {$xleft + 0.30}]} {$x < $xend - 0.30} {set x [expr {$x + 2.0}]} { c psc $x [expr {($yt0 + $yt1) / 2.0}] $cnt }
+r m1 $xleft [expr {$yt0 + 0.02}] $xend [expr {$yt1 - 0.02}]
+# Take the clamp's source up to the rail
+r m1 [expr {$xcs - 0.15}] [expr {$yclc - 0.15}] [expr {$xcs + 0.15}] [expr {$yt0 + 0.1}]
+foreach xt [concat $xties [list $xtap]] {
+    set w [expr {$xt == $xtap ? 0.18 : 0.15}]
+    r m2 [expr {$xt - $w}] [expr {$xt == $xtap ? $yfirst : $ytop - 0.1}] [expr {$xt + $w}] $yt1
+    c via1 $xt [expr {($yt0 + $yt1) / 2.0}] $via
+}
+port_label VSS m2 [expr {$xtap - 0.18}] $yfirst [expr {$xtap + 0.18}] [expr {$yfirst + 0.40}]
+
+# ---- write ------------------------------------------------------------------------------------
+file mkdir [file dirname $out]
+select top cell
+puts "cell $Wcell x $Hcell um = [format %.3f [expr {$Wcell * $Hcell}]] um2"
+puts "core bbox [box values]"
+gds write $out
+quit -noprompt

@@ -1,0 +1,588 @@
+# Rhivel: design notes
+
+Design runs, the failures met on the way (each with its cause and fix), and the CI budget. Every
+figure names the run that made it: `signoff sim signoff/rhivel.toml BENCH --corner C` (the run
+folder is build/signoff/rhivel.sim.BENCH/ or the one given by --out, not committed). Figures of the
+sign-off run are in README.md.
+
+## The benches
+
+Every bench runs through `signoff sim signoff/rhivel.toml BENCH --corner C` (one bench at one
+corner) or the sign-off. Inputs of the macro, power and control benches come from PWL sources
+through kit buffers (sg13g2_buf_2, the clock sg13g2_buf_8) on a bench supply VDDB of their own, so
+the edges are real and the current from VDD is the macro's (benches/inc/drivers.inc, written by
+benches/gen_stim.py).
+
+| bench | holds | what it does | figures |
+|---|---|---|---|
+| macro | macro | 17 edges (below), starting asleep at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors |
+| power | macro | starts awake with the checkerboard stored; 10 edges of alternating reads and writes, a new address and new data each cycle; mean current from VDD over edges 2 to 10 | i_vdd_ua, power_errors |
+| leak | two cores | checkerboard in one core and its inverse in the other, every wordline low, bitlines at VDD; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct |
+| snm | core, then one cell | VSL solved on the whole core asleep and with row 15 reading; the butterflies of a separate cell swept on a source at each value, two DC sweeps a butterfly | hold_snm_mv, read_snm_mv, vsl_mv, vsl_read_mv, vsl_moved_mv |
+| cell_leak | one cell | one cell's four sleep-leakage terms and their shares, bias off and at three VSL values | ipd, iax, ipl, ig, k, shares |
+| sbgen | core | sleeping VSL, footer off-current, whole-row drop, wake | vsl_sleep_mv, i_array_na, foot_off_na, vsl_read_mv, t_wake_ns |
+| rowdec | row decoder | wordlines loaded as in the array; WLEN to WL15, the address race, wordline off, a decode sweep | t_wlen_wl15_ns, wl_off_ns, wl_other_*_pct, decode_errors, i_leak_na |
+| senseamp | one sense amplifier | reads at a 100 mV split on 50 fF bitlines, write isolation, offset by bisection | t_sae_q_ns, split_mv, offset_mv, sa_errors |
+| ctrl | control block | 12 edges through sleep, wake, reads and writes at the timing limits | t_wlen_ns, t_sae_ns, t_foot_ns, ctrl_errors and the margins below |
+
+### The macro bench's sequence
+
+The bench starts asleep: the checkerboard is set by `.ic` on the 1-nodes only, so the 0-nodes
+and VSL settle where the pull-downs and the clamp put them; the registers and output latches are
+set by `.ic`, and Q starts at the complement of row 15's word. Each read flips all 16 outputs.
+
+| edges | operation |
+|---|---|
+| 1 to 3 | SLEEP low 1 ns before edge 1; read row 15 presented at each edge; the first that appears on Q gives wake_cycles |
+| 4, 5 | write row 15 and row 14 inverted |
+| 6, 7 | read 15, read 14 |
+| 8, 9 | write them back |
+| 10, 11 | read 14, read 15 |
+| 12 | read 14 with SLEEP rising 0.5 ns after the edge (its hold limit) |
+| 13 | write of the inverted word to row 15 presented with SLEEP high (discarded) |
+| 14 | SLEEP low before edge 15: wake |
+| 15 to 17 | read 15 (must be the old word), read 14 |
+
+The second sleep lasts two cycles (40 ns), so VSL rises only a little towards the clamp level: that
+phase tests the discarded write and a wake from a sleep entered at a read's hold limit, not
+retention. Retention at the clamp level is the leak bench's, from each pattern's own sleeping
+operating point.
+
+### The control bench's edges
+
+Edges e0 to e11 at 10 + 20 k ns. CE, WE and D change 0.5 ns after the previous edge, A 1 ns
+before its edge; SLEEP falls 1 ns before a wake edge and rises 0.5 ns after e5.
+
+| edge | e0 | e1 | e2 | e3 | e4 | e5 | e6 | e7 | e8 | e9 | e10 | e11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SLEEP | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| CE | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
+| WE | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 1 | 1 |
+| accepted | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 1 | 0 | 1 |
+| operation | - | - | wake | read | write | read | - | - | wake | read | - | write |
+
+Its figures: t_wlen_ns and t_wen_ns (CLK to wlen and wen), t_sae_ns, t_pre_off_ns (CLK to pre_n
+rising), t_wl_pre_ns (wlen falling to pre_n falling, positive), m_a_wlen_ns (wlen after the last
+address bit), t_foot_ns (wake edge to FOOT at 90% into 80 fF), t_wl_foot_ns (wlen falling to FOOT
+falling at sleep entry), m_pre_glitch_ns, t_iso_sae_ns, i_static_na and ctrl_errors.
+
+### Control timing
+
+The control block (spice/ctrl.sp) is built from kit cells. Times from CLK at 50%, ss_cold / ff_hot,
+from the ctrl bench of the first cut:
+
+| signal | function | timing |
+|---|---|---|
+| acc_q | ce_q & !slp_q & !slp_q2, registered directly: an access needs SLEEP low at its edge and the one before | |
+| pre_n | acc_q & (clkd_pre or wlen) | rises 0.86 / 0.39 ns, after acc_q has settled; falls only after wlen has fallen |
+| wlen | acc_q & CLK & clkd_wl | rises 0.99 / 0.44 ns, 0.54 / 0.24 ns after the last address bit |
+| wen | acc_q & we_q, wlen's timing | rises 1.07 / 0.48 ns (writes only) |
+| sae | acc_q & !we_q & CLK & clkd_sae | rises 2.50 / 1.30 ns (reads only), falls with CLK |
+| blsel_n | !(acc_q & !we_q & pre_n & !clkd_iso) | low on reads from precharge off until 0.29 / 0.12 ns before sae |
+| READY, foot | !slp_q | foot at 90% 0.72 / 0.33 ns after wake edge 1; falls at the sleep edge, 10 ns after the last wlen fell |
+
+The delayed clocks are taps of one chain of delay cells, so their order is fixed. pre_n must not
+rise before acc_q has settled, which sets pre_n near 0.86 ns at ss_cold and wlen after it.
+
+### The row decoder bench's timeline
+
+Wordlines are 16-section RC ladders (1.6 um a cell at 0.1 ohm/um and 0.25 fF/um) with two real
+access devices a cell; A0..A3 and WLEN come through kit buffers. The late-address cases (address
+0.3 ns after WLEN) fail by design of a static decoder and are listed; the control keeps the
+address ahead of WLEN.
+
+| time (ns) | case |
+|---|---|
+| 2 / 10 | WLEN rises / falls, address 15 held: t_wlen_wl15_ns, wl_off_ns |
+| 22 | A0 rises (14 to 15) as WLEN rises |
+| 42 | every bit rises (0 to 15) as WLEN rises |
+| 62 | WLEN rises, A0 0.3 ns later |
+| 82 | WLEN rises, every bit 0.3 ns later |
+| 100 + 5 k | decode sweep, address k |
+
+### The sense amplifier bench's cycles
+
+Each bitline is a source behind 1 kohm onto 50 fF. Cycles of 20 ns: read 0 with Q already 0
+(no glitch), read 1, write 0 (Q must hold), read 1 again, read 0, write 1. The offset comes from
+rerunning cycle 0 with a signed split under alterparam and reset, which keep the sample's
+mismatch, and bisecting for the split at which the decision changes.
+
+## The sizing round: bitcell and source-bias generator
+
+The first cut met every locked row on schematics, but its read SNM (mean - 3 sigma 96.1 mV at
+ff_hot) and its standby ratio (4.72 at ff_hot) were thin, and the footer broke both of its budgets
+(off-current 24% of the bias-on current at ff_hot, 27% at fs_hot; whole-row read drop 35 mV). One
+round of one-cell and generator runs chose the sizes below, and the benches checked them once.
+
+| device | first cut | chosen | reason |
+|---|---|---|---|
+| MPL, MPR (load) | 0.15/0.50 | 0.15/1.0 | halves the off load's leakage (68 to 30 pA at ff_hot), which the bias does not cut |
+| MNL, MNR (pull-down) | 0.40/0.15 | 0.40/0.13 | minimum L leaks 31% less (568 to 390 pA at ff_hot, bias off) and drives harder |
+| MAL, MAR (access) | 0.20/0.13 | 0.15/1.2 | row read current 4x lower (79.7 to 19.8 uA a cell at ff_hot), so the footer can be narrow; read margin |
+| MF (footer) | 24/0.13, 8 fingers | 12/0.13, 8 fingers of 1.5 um | whole-row drop under 20 mV with an off-current under 20% of the array's bias-on current |
+| MC (clamp) | 0.15/40 | 0.15/50 | VSL 338 mV at ff_hot, bias-on current 38 nA |
+
+Every device of the cell is one finger. Sizes are on the 5 nm grid.
+
+### What the kit decides
+
+The NMOS off-current at Vgs = 0 rises with L in sg13_lv (halo implants), while the PMOS
+off-current falls with L. Scratch I-V runs of single 0.15 um devices at ff_hot, |Vds| = 1.32 V
+(scratch decks, not committed):
+
+| L (um) | NMOS off (pA) | NMOS on (uA) | PMOS off (pA) | PMOS on (uA) |
+|---|---|---|---|---|
+| 0.13 | 290 | 117.7 | 399 | 70.5 |
+| 0.15 | 396 | 110.1 | 362 | 55.9 |
+| 0.20 | 875 | 93.8 | 253 | 37.4 |
+| 0.30 | 1986 | 71.2 | 138 | 23.7 |
+| 0.50 | 3289 | 47.5 | 68 | 14.2 |
+| 0.80 | 3735 | 31.5 | 39 | 9.0 |
+| 1.00 | 3691 | 25.7 | 30 | 7.2 |
+| 1.50 | 3336 | 17.6 | 20 | 4.9 |
+
+Three consequences set the round:
+
+- The pull-down, the main term of the sleeping cell, belongs at minimum L.
+- The access device leaks 12 times more with the bias off once L passes 0.5 um, but in sleep
+  its gate sits VSL below its source and the bias cuts it over 3,000 times. A long access
+  device therefore raises the bias-off current and the ratio, and leaves the bias-on current
+  alone.
+- The footer's off-current and its on-resistance both scale with its width, so the product of
+  the two footer budgets is fixed by the row's read current against the array's bias-on current.
+  With the first cut's footer figures (0.57 nA/um off at 348 mV, about 640 ohm um on), meeting
+  both budgets needs a whole row's read current of at most about 11,000 times i_on, that is 26 to
+  34 uA a cell at ff_hot for i_on of 38 to 50 nA. Only a weaker access device gets there.
+
+### Candidates
+
+Explored with a scratch deck (not committed): one cell whose VSL current is copied 256
+times into a VSL node that holds the footer and clamp, a reading cell copied 16 times on a 5 ohm
+rail and 1 ohm spine, butterflies of a separate cell (50 mismatch seeds where a margin is quoted),
+and a write trip (the BL level at which a stored 1 flips, WL high). It reproduced the first cut's
+sbgen and leak figures to 0.1 mV and 1.5%. Nominal figures:
+
+| candidate | cell (load, pull-down, access) | footer, clamp | corner | VSL (mV) | i_on (nA) | i_off (nA) | ratio | footer share | row drop (mV) | read current (uA) | read SNM (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| first cut | 0.15/0.50, 0.40/0.15, 0.20/0.13 | 24 um, 0.15/40 | ff_hot | 348 | 56.7 | 264 | 4.65 | 24.1% | 35.4 | 79.7 | 137 |
+| | | | fs_hot | 243 | 18.9 | 78 | 4.13 | 27.2% | 23.7 | 42.5 | 153 |
+| P (the plan's levers) | 0.15/1.0, 0.60/0.13, 0.15/0.20 | 24 um, 0.15/120 | ff_hot | 432 | 40.4 | 434 | 10.7 | 38.4% | 33.0 | 74.4 | 190 |
+| | | | fs_hot | 316 | 15.5 | 126 | 8.12 | 37.8% | 23.9 | 42.8 | 179 |
+| C1 | 0.15/1.0, 0.50/0.13, 0.15/0.80 | 17 um, 0.15/30 | ff_hot | 311 | 51.6 | 1129 | 21.9 | 16.1% | 17.9 | 28.5 | 279 |
+| | | | fs_hot | 229 | 18.4 | 335 | 18.2 | 17.4% | 13.8 | 17.4 | 247 |
+| C2 | 0.15/1.0, 0.60/0.13, 0.15/0.80 | 17 um, 0.15/40 | ff_hot | 352 | 53.1 | 1166 | 21.9 | 16.8% | 18.1 | 28.8 | 283 |
+| | | | fs_hot | 261 | 19.9 | 347 | 17.5 | 17.2% | 13.9 | 17.6 | 253 |
+| C4 (chosen) | 0.15/1.0, 0.40/0.13, 0.15/1.2 | 12 um, 0.15/50 | ff_hot | 338 | 38.3 | 1051 | 27.5 | 14.9% | 17.8 | 19.8 | 299 |
+| | | | fs_hot | 242 | 13.3 | 321 | 24.1 | 16.0% | 13.9 | 12.2 | 263 |
+
+Write trip, lowest over the five corners (BL must fall below it): first cut 363 mV (ss_cold), P
+438 mV, C1 413 mV, C4 373 mV (sf_hot and ss_cold). The write drivers pull BL below 0.1 V.
+
+P follows the plan's levers (VSL near 0.45 V, the load halved, the cell ratio raised) and reaches
+the ratio honestly, with the lowest bias-off current, but its footer carries 38% of i_on and its
+row drop is 33 mV. C2 meets every aim and was checked first (below); C4 was then found by the same
+explorer: with the access device weak, the cell ratio needs no extra pull-down width, and a narrow
+pull-down cuts the sleeping cell's main term, so i_on falls from 53 to 38 nA with every budget still
+met. C2's leak, sbgen and macro runs are kept below as its record.
+
+One cell's terms at ff_hot and fs_hot, the cell_leak deck with each candidate's cell (chosen:
+`signoff sim signoff/rhivel.toml cell_leak --corner ff_hot --out build/w-sizing/c4_cl_ff`, and
+fs_hot into c4_cl_fs; the others: the same deck on each candidate's cell, by a scratch script). Currents in
+pA, share of the total in parentheses:
+
+| candidate | corner | VSL | I_pd | I_ax | I_pl | I_g | total | cell ratio |
+|---|---|---|---|---|---|---|---|---|
+| first cut | ff_hot | 0 | 568 (55.2%) | 238 (23.1%) | 67.9 (6.6%) | 156 (15.2%) | 1030 | |
+| | | 0.35 V | 127 (57.8%) | 0.011 (0.0%) | 67.4 (30.6%) | 25.5 (11.6%) | 220 | 4.68 |
+| | fs_hot | 0 | 204 (66.8%) | 77.0 (25.3%) | 2.49 (0.8%) | 21.6 (7.1%) | 305 | |
+| | | 0.25 V | 64.3 (90.0%) | 0.055 (0.1%) | 2.48 (3.5%) | 4.63 (6.5%) | 71.5 | 4.26 |
+| P | ff_hot | 0 | 600 (35.4%) | 875 (51.7%) | 30.2 (1.8%) | 189 (11.1%) | 1694 | |
+| | | 0.35 V | 147 (70.2%) | 0.015 (0.0%) | 30.1 (14.4%) | 32.2 (15.4%) | 209 | 8.10 |
+| | fs_hot | 0 | 222 (45.0%) | 245 (49.7%) | 1.11 (0.2%) | 25.1 (5.1%) | 493 | |
+| | | 0.25 V | 74.5 (91.7%) | 0.090 (0.1%) | 1.10 (1.4%) | 5.54 (6.8%) | 81.2 | 6.07 |
+| C2 | ff_hot | 0 | 600 (13.2%) | 3735 (82.0%) | 30.2 (0.7%) | 189 (4.1%) | 4553 | |
+| | | 0.35 V | 147 (70.2%) | 0.038 (0.0%) | 30.1 (14.4%) | 32.2 (15.4%) | 209 | 21.8 |
+| | fs_hot | 0 | 222 (16.4%) | 1108 (81.7%) | 1.11 (0.1%) | 25.1 (1.9%) | 1356 | |
+| | | 0.25 V | 74.5 (91.5%) | 0.29 (0.4%) | 1.10 (1.4%) | 5.54 (6.8%) | 81.4 | 16.7 |
+| C4 (chosen) | ff_hot | 0 | 390 (9.5%) | 3565 (86.8%) | 30.2 (0.7%) | 122 (3.0%) | 4107 | |
+| | | 0.35 V | 90.8 (63.3%) | 0.035 (0.0%) | 30.1 (21.0%) | 22.5 (15.7%) | 144 | 28.6 |
+| | fs_hot | 0 | 140 (11.1%) | 1098 (87.5%) | 1.10 (0.1%) | 15.9 (1.3%) | 1254 | |
+| | | 0.25 V | 45.2 (89.9%) | 0.29 (0.6%) | 1.10 (2.2%) | 3.71 (7.4%) | 50.3 | 25.0 |
+
+C1's terms lie between C2's and C4's. The bench also prints 0.3, 0.4
+and 0.5 V; for C4 at ff_hot the cell ratio is 24.2, 33.6 and 45.2 there, and k_pd 3.5, 5.2 and 7.7.
+
+### Check of the choice
+
+All on the schematic netlists of this round (`make netlist`), with `--schematic` where a bench
+holds the core, because the drawn core took the new sizes only after the round. The snm bench
+includes spice/core.sp itself and needs no flag. The schematic array has no wire loads.
+
+Generator, `signoff sim signoff/rhivel.toml sbgen --corner C --schematic --out build/w-sizing/c4s_sb_C`:
+
+| corner | VSL asleep (mV) | array current, bias on (nA) | footer off-current (nA) | footer share | wake to VSL < 30 mV (ns) | VSL, whole row reading (mV) |
+|---|---|---|---|---|---|---|
+| tt | 194.5 | 2.70 | 0.109 | 4.0% | 0.139 | 14.3 |
+| ss_cold | 190.7 | 0.292 | 0.0008 | 0.3% | 0.177 | 11.7 |
+| ff_hot | 337.6 | 38.25 | 5.70 | 14.9% | 0.174 | 17.5 |
+| sf_hot | 233.1 | 4.95 | 0.271 | 5.5% | 0.201 | 11.8 |
+| fs_hot | 242.3 | 13.33 | 2.14 | 16.0% | 0.180 | 13.8 |
+
+Standby, `signoff sim signoff/rhivel.toml leak --corner ff_hot --schematic --out build/w-sizing/c4s_leak_ff`:
+i_on 38.25 nA, i_off 1051.5 nA, ratio 27.49, VSL 337.6 mV, bits_lost 0, footer share 14.9%,
+state_errors 0.
+
+Margins, `signoff sim -j 1 signoff/rhivel.toml snm --corner C --samples 50 --out build/w-sizing/c4_snm_C`
+(statistics over the 50 samples' printed figures):
+
+| corner | hold mean (mV) | sigma | mean - 4 sigma | read mean (mV) | sigma | mean - 3 sigma | VSL asleep (mV) | VSL, row reading (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 396.3 | 7.13 | 367.8 | 313.6 | 7.78 | 290.2 | 196.1 | 14.3 |
+| ss_cold | 392.1 | 5.15 | 371.5 | 298.8 | 8.73 | 272.6 | 190.8 | 11.7 |
+| ff_hot | 345.1 | 7.75 | 314.1 | 287.5 | 8.54 | 261.9 | 344.4 | 17.5 |
+| sf_hot | 342.6 | 5.93 | 318.9 | 289.2 | 7.75 | 265.9 | 235.2 | 11.8 |
+| fs_hot | 310.5 | 7.13 | 282.0 | 251.4 | 7.62 | 228.6 | 248.7 | 13.8 |
+
+vsl_moved_mv was 0 in every sample.
+
+Macro, `signoff sim signoff/rhivel.toml macro --corner C --schematic --out build/w-sizing/macro_C_c4`:
+
+| corner | pattern errors | t_access (ns) | split at SAE (mV) | wake cycles | wake errors | VSL at wake edge (mV) | Q-hold errors | discarded-write errors | VSL asleep (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf_hot | 0 | 2.391 | 715.7 | 2 | 0 | 0.003 | 0 | 0 | 233.1 |
+| ss_cold | 0 | 2.789 | 856.9 | 2 | 0 | 0 | 0 | 0 | 190.7 |
+
+The split is larger than C2's below only because this array has no wire loads; C4's cell read
+current is 0.7 times C2's, so on the old loads its split at sf_hot would be near 360 mV (an
+estimate, not a run), still over three times the 100 mV plan.
+
+C2's record (old array with estimated wire loads, before the core was listed with its layout):
+`signoff sim signoff/rhivel.toml leak --corner ff_hot --out build/w-sizing/leak_ff` gave i_on 53.09
+nA, i_off 1166.8 nA, ratio 21.98, VSL 352.2 mV, footer share 16.8%, bits_lost 0; sbgen
+(build/w-sizing/sb_C) gave VSL 193 (ss_cold) to 352 mV (ff_hot), footer 8.90 nA at ff_hot and
+3.41 nA at fs_hot (17.2%), row drop 18.1 mV at ff_hot; the macro (build/w-sizing/macro_sf,
+macro_ss) gave pattern errors 0, t_access 2.392 ns at sf_hot and 2.792 ns at ss_cold, split 512 mV
+and 590 mV, wake in 2 cycles.
+
+### Aims of the round
+
+| aim | result (C4) | met |
+|---|---|---|
+| read SNM mean - 3 sigma >= 110 mV at every corner | 228.6 mV at fs_hot, the least | yes |
+| ratio >= 8 at ff_hot, i_on <= 60 nA | 27.49, 38.25 nA | yes, see the caution below |
+| hold SNM mean - 4 sigma >= 60 mV (plan 90), no bit lost | 282.0 mV at fs_hot, the least; bits_lost 0 at ff_hot | yes |
+| footer off-current <= 20% of i_on at ff_hot and fs_hot | 14.9% and 16.0% | yes |
+| whole-row read drop <= 20 mV | 17.5 mV at ff_hot | yes |
+| writes work, the read meets the macro's rows | pattern errors 0, t_access 2.79 ns at ss_cold | yes |
+
+### The trade the ratio hides
+
+The ratio rose from 4.72 to 27.5, but only 1.5 times of that is a smaller sleeping current (i_on
+56.65 to 38.25 nA at ff_hot). The other 3.9 times is a larger bias-off current (267.6 to 1051.5
+nA): the long access device leaks 3.6 nA with the bias off, 87% of the cell's current, because of
+the same halo effect. At the first cut's bias-off current the new i_on would give a ratio of 7.0.
+The bias-off current is what the array draws awake and idle, so an SoC that keeps the macro awake
+pays 0.78 uA more at ff_hot (about 10 nA more at tt). No row of the specification bounds it, but
+read the ratio with this in mind. The plan's own levers (candidate P) reach ratio 10.7 with the
+bias-off current 1.6 times the first cut's, but not the footer budgets.
+
+Other costs of the choice:
+
+- The row read current is 4 times lower (9.8 uA a cell at sf_hot). The macro still splits the
+  bitlines by 716 mV at SAE on the unloaded array; the extracted core will take part of that.
+- The access device is 1.2 um long and the load 1.0 um, so the drawn cell grows; the layout's
+  parameters must follow (load_l 1.0, pd_l 0.13, acc_w 0.15, acc_l 1.2, foot_w 1.5 a finger,
+  clamp_l 50).
+- The ratio now has a wide margin over its row (27.5 against 4), so a planted circuit fault aimed
+  at it must be gross: a clamp twice as strong (0.15/25, explorer) still gives VSL 283 mV, ratio
+  22.7 and i_on 46.3 nA at ff_hot, and a clamp ten times as strong (0.15/5, drawn and extracted)
+  ratio 15.7 with VSL 187 mV. The planted clamp fault is aimed at retention instead.
+- The clamp is 50 um long. A longer clamp raises VSL and lowers i_on further (explorer, clamp
+  0.15/60: VSL 353 mV, i_on 36.3 nA, footer share 16.1% and 17.1%), at more length to draw.
+
+### Design failures met in this round (cause; fix)
+
+1. The first cut's pull-down at L 0.15 leaked more than at 0.13 (568 against 390 pA for 0.40 um at
+   ff_hot): in this kit the NMOS threshold falls as L grows (halo implants). Fix: minimum L.
+2. The plan's levers alone (VSL near 0.45 V, a halved load, a higher cell ratio) reached ratio 10.7
+   but left the footer at 38% of i_on and the row drop at 33 mV: the footer's leakage and
+   resistance per micrometre fix the product of the two budgets. Fix: a weak access device, which
+   cuts the row's read current 4 times and lets the footer narrow from 24 to 12 um.
+3. The sbgen bench stops on the drawn core: the extraction renumbers the devices, so the footer
+   and clamp currents cannot be probed by name. The leak bench finds them by their terminals
+   (every NMOS from VSL to VSS); the sbgen bench, a design run, is run with `--schematic`.
+
+## The drawn core
+
+layout/core.tcl draws the core in Magic on the kit's technology, from rectangles under the kit's
+ordinary logic rules, and writes build/layout/core.gds (`make layout`). Every coordinate follows
+from the device sizes at its top, so a new sizing redraws a clean cell; `CORE_SIZES=FILE` takes
+the sizes from another Tcl file and `CORE_GDS` writes elsewhere.
+
+The cell's diffusions run along the row and its gates across it. From the bottom edge: BL and BLB
+contacts (shared with the mirrored row below) with Via1 to the Metal2 bitlines; the wordline, one
+poly line along the row over both access devices; the pull-down strip (Q, MNL, the VSL contact in
+the middle, MNR, QB), whose VSL contact goes up a Cont, Via1 and Via2 stack to the row's Metal3 VSL
+rail; the cross-coupling in Metal1 on two tracks; the load strip in the NWell; the VDD Metal1 rail
+shared with the mirrored row above. Rows alternate upright and mirrored, so each pair shares its
+VDD rail and NWell, and neighbouring pairs share the bitline contacts.
+
+| net | layer |
+|---|---|
+| WL0 to WL15 | poly along the row; port on Metal1 at the left edge |
+| BL, BLB | Metal2 down each column; ports at the bottom edge |
+| VSL | Metal3 rail a row, joined by a Metal2 spine on the right; port at the spine's bottom |
+| VDD | Metal1 rail a row pair, Metal2 line right of the array |
+| VSS | substrate ties in three tie columns with Metal2 lines, Metal1 rail along the top, Metal2 port line on the right |
+| FOOT | the footer's poly gate line; port on Metal1 at the bottom right |
+
+Tie columns (a 0.5 um substrate tie on VSS and a well tie under each VDD rail) stand left of
+column 0, between columns 7 and 8 and right of column 15, so no N+ area lies farther than 20 um
+from a substrate tie (LU.b). The footer's 8 fingers lie along the spine, one a row pair; the clamp
+runs straight along the far edge above row 15, its drain under the spine and its gate tied to it.
+
+The schematic that LVS compares is spice/core.sp over spice/array.sp (a `row` of 16 bitcells and an
+`array` of 16 rows, no wire loads: the extraction carries them) and the xschem leaves. Cell (r, c)
+is instance xarr.xr{r}.xc{c}; in the flat extracted core its nets are xarr_xr{r}_xc{c}_q and _qb.
+signoff rewrites schematic names to extracted ones only where the core instance stands at the top
+of a deck, so the macro's start state is written with the extracted names
+(`python3 -m rhivel.gen_array --ic-ones xm.xcore.xarr --flat`).
+
+signoff/core.toml signs the core off alone: DRC in the kit's KLayout deck, LVS, extraction
+(capacitance only), its area and the hold bench (benches/core_hold.sp: the sleeping core keeps a
+checkerboard at its clamp level, and its VSL sits in the corner's design window).
+
+### The rule script
+
+layout/rules.py (KLayout's Python) measures two of the kit's rules on the core's GDS, besides the
+kit's deck: LU.b (every part of an N+ area outside NWell within 20 um of a contacted substrate
+tie) and the space beside wide metal (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR). The layers
+and derivations are the kit's deck's (ihp-sg13g2.drc: `nact_fet = (Activ - (pSD + nSD.block)) &
+pwell`, `ptap = Activ & pSD & pwell`). It is stricter than the deck in two places: it measures the
+distance from every point of an N+ area, as the specification words LU.b, where the deck flags an
+area only when no tie lies within 20 um of any part of it; and a tie must be contacted. The LU.b
+distance comes from growing the ties by a 128-gon inscribed in a circle and bisecting to one
+database unit (at most 0.03% long on a diagonal, never short). A layout that lacks a layer the
+measure needs, or a file that can't be read, gives no figure and a non-zero exit.
+
+tests/test_rules.py writes small GDS cases into tests/cases at run time, with known distances:
+each layer class passes at its rule space and fails at half of it and at 95% of it; a run shorter
+than the threshold is no violation; a missing layer, a missing file and two top cells fail. 31
+deliberate edits of the script (halved and doubled spaces, widths and runs, 10 or 40 um for 20,
+octagon or square growth, dropped NWell, pSD, contact or IND terms, `<` for `<=`) were each caught
+by these tests (build/w-rules/mutate.sh, not committed). On a GDS of combined cases the kit's deck
+(`run_drc.py --mp=1 --no_density --no_offgrid`) and the script agreed marker for marker (LU.b 2,
+M1.e 1, M1.f 1, M3.f 1, M5.e 1, TM2.bR 1, none on a Metal2 pair at exactly 0.24 um).
+
+### Design failures met while drawing (cause; fix)
+
+1. pSD.k (least pSD area 0.25 um2) on 0.30 x 0.40 um substrate ties; fix: 0.5 um squares.
+2. Act.d (least Activ area 0.122 um2) on 0.30 um well ties; fix: 0.4 um squares.
+3. Gat.d: a dogbone for a contact beside a gate narrower than 0.30 um came 0.04 um from the gate
+   poly at 0.11 um contact-to-gate; fix: 0.14 um wherever a dogbone is drawn.
+4. An analog configuration with the area row alone ends in `ERROR spec: no binding row is measured
+   by a bench`; fix: the hold bench gives the core two rows of its own.
+5. A clamp of L = 80 um in one straight line needs a core at least 81 um wide (3,545 um2 with the
+   longer cell); narrower tie columns, FOOT's contact inside the array's height and a tighter top
+   strip brought it to 3,476 um2. The clamp fits without widening the core up to about 41 um with
+   the first cut's cell.
+6. Act.b and M1.b: moving the tie columns put the clamp's source contact over a row-15 bitline
+   contact; fix: the clamp sits 0.45 um above the array.
+7. NW.e at the array's ends: a 0.4 um well tie in a 0.8 um tie column had 0.2 um of NWell beside
+   it; fix: 0.3 x 0.5 um.
+8. `db.Region(...).enlarged` does not exist in KLayout 0.30 (Box has it); the rule script takes the
+   substrate extent from the cell's box.
+
+## Design runs of the first cut (benches that no locked row uses)
+
+### One cell's four sleep-leakage terms at ff_hot
+`signoff sim signoff/rhivel.toml cell_leak --corner ff_hot`. One bitcell holding Q=1, WL low, both
+bitlines at VDD; VSL from a source. Currents in pA; k = bias-off current / bias-on current.
+
+| VSL | I_pd (off pull-down) | I_ax (0-side access) | I_pl (off load) | I_g (rest: gate) | total | k_pd | k_ax | k_pl | k_g | cell ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 (bias off) | 568.2 | 238.0 | 67.9 | 156.1 | 1030.2 | | | | | |
+| 0.30 V | 155.9 | 0.044 | 67.5 | 33.7 | 257.2 | 3.65 | 5360 | 1.01 | 4.63 | 4.01 |
+| 0.40 V | 103.9 | 0.0025 | 67.4 | 19.0 | 190.3 | 5.47 | 94600 | 1.01 | 8.22 | 5.41 |
+| 0.50 V | 69.7 | 0.0001 | 67.2 | 10.4 | 147.3 | 8.16 | ~10^6 | 1.00 | 15.0 | 6.99 |
+
+Read: the access term is gone once VSL is above 0.3 V; the pull-down's cut k_pd (3.6 to 8) is larger
+than the plan's 2 to 4; the PMOS load (0.15/0.50) is not cut at all (k_pl = 1.0: a long PMOS has no
+DIBL to lose) and is 6.6% of the bias-off current, over the 5% budget. It sets the ceiling of the
+ratio: at VSL 0.5 V the load alone is 46% of the bias-on current. The lever for the ratio-8
+stretch row is a longer load (L 1 um halves I_pl) together with VSL near 0.45 V at ff_hot.
+
+### The source-bias generator with the array at five corners
+`signoff sim signoff/rhivel.toml sbgen --corner C` (footer 24/0.13 in 8 fingers, clamp 0.15/40,
+VSL wiring estimated at 5 ohm a row and 1 ohm of spine).
+
+| corner | VSL asleep (mV) | array current, bias on (nA) | footer off-current (nA) | footer share | wake: FOOT 50% to VSL < 30 mV (ns) | VSL, whole row reading (mV) |
+|---|---|---|---|---|---|---|
+| tt | 190.1 | 3.06 | 0.27 | 8.8% | 0.097 | 24.6 |
+| ss_cold | 181.8 | 0.24 | 0.002 | 0.9% | 0.117 | 16.5 |
+| ff_hot | 347.9 | 56.65 | 13.69 | 24.2% | 0.108 | 35.4 |
+| sf_hot | 254.1 | 8.08 | 0.71 | 8.8% | 0.134 | 19.6 |
+| fs_hot | 243.2 | 18.87 | 5.14 | 27.3% | 0.117 | 23.7 |
+
+Read: VSL does not climb toward the cold and 1.08 V corners as the plan feared: the clamp
+works in moderate inversion, where its current falls with the array's, so VSL sits lowest where
+hold is hardest (182 mV at ss_cold) and highest at ff_hot (348 mV), where the ratio needs it. The
+footer's off-current is 24% of the bias-on current at ff_hot and 27% at fs_hot, over the 20%
+budget; the footer's drop for a whole row reading (DC, bitlines held at VDD) is 35 mV at ff_hot,
+over the planned 20 mV. A footer a little narrower with the row's read current cut (wordline off
+once SAE fires) moves both the right way.
+
+Device facts met while sizing (scratch I-V runs of single devices at each corner):
+- NMOS off-current at Vgs = 0 rises with L in this kit (halo implants): 10 um at VDS 0.4 V, ff_hot:
+  9.9 nA at L 0.13, 31.8 nA at L 0.20, 61.8 nA at L 0.30. Footers and off NMOS stay at minimum L.
+- A diode-connected clamp at 0.3 to 0.5 V is in moderate inversion: W/L = 0.15/4 sinks 503 nA at
+  0.4 V at ff_hot, so the clamp needs W/L near 1/270 (0.15/40) for the array's 50 nA.
+
+### Row decoder: `signoff sim signoff/rhivel.toml rowdec --corner C`
+192 devices. Wordlines loaded as in the array (16-section RC, real access devices on WL0, 14, 15).
+
+| corner | WLEN to WL15 at column 15 (ns) | WLEN fall to WL15 < 10% (ns) | other WL, address with WLEN (%) | other WL, address 0.3 ns late (%) | decode errors | decoder leakage (nA) |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.514 | 0.857 | 0.14 | 102.8 | 0 | 0.15 |
+| tt | 0.336 | 0.540 | 0.16 | 104.0 | 0 | 2.16 |
+| sf_hot | 0.423 | 0.681 | 0.16 | 103.3 | 0 | 16.3 |
+| fs_hot | 0.429 | 0.691 | 0.16 | 101.7 | 0 | 8.08 |
+| ff_hot | 0.248 | 0.390 | 0.21 | 103.5 | 0 | 58.6 |
+
+The case "address 0.3 ns after WLEN" fails at every corner and stays in the bench as a listed miss
+(signoff/pending, `rowdec_late_address`): a static decoder cannot tell a stale address from a new
+one, so the old row rises for as long as the address lags; it absorbs about 45 ps at ff_hot. The
+control block meets the requirement this sets: its WLEN comes 0.24 ns (ff_hot) to 0.54 ns (ss_cold)
+after the last address bit (ctrl bench, `m_a_wlen_ns`).
+
+### Sense amplifier: `signoff sim signoff/rhivel.toml senseamp --corner C`
+25 devices; offset from `--samples 20` (seeds 1 to 20) at tt and ss_cold.
+
+| corner | SAE to Q, 100 mV split, 10 fF (ns) | errors (reads, write isolation) |
+|---|---|---|
+| ss_cold | 0.252 | 0 |
+| tt | 0.161 | 0 |
+| sf_hot | 0.206 | 0 |
+| ff_hot | 0.114 | 0 |
+| fs_hot | 0.199 | 0 |
+
+Offset sigma 6.94 mV at tt and 6.84 mV at ss_cold (20 samples each; budget 10 mV). During a read the
+latch node rides on the bitline and adds about 10 fF to it (0.86 fF with BLSEL_N high).
+
+### Control: `signoff sim signoff/rhivel.toml ctrl --corner C`
+50 kit cells. ctrl_errors = 0 at all five corners over a 12-edge sequence (wake, reads and writes,
+SLEEP at the hold limit, a write with SLEEP high rejected). A planted fault in a copy (the term
+"SLEEP low at the edge before" removed) gave 8 errors, all at the wake edges.
+
+| figure (ns) | ss_cold | tt | sf_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| CLK to wlen | 0.985 | 0.619 | 0.781 | 0.441 | 0.787 |
+| CLK to sae | 2.495 | 1.689 | 2.147 | 1.303 | 2.141 |
+| CLK to pre_n rising | 0.858 | 0.543 | 0.684 | 0.389 | 0.688 |
+| wlen falling to pre_n falling | 0.608 | 0.375 | 0.459 | 0.259 | 0.487 |
+| last address bit to wlen | 0.537 | 0.335 | 0.435 | 0.242 | 0.423 |
+| wake edge to FOOT at 90% (80 fF) | 0.716 | 0.459 | 0.566 | 0.330 | 0.587 |
+
+The control block leaks 0.66 uA at ff_hot asleep (56 nA at ss_cold); the specification's array
+standby figure leaves the periphery out, but an SoC sees it (clock gating in sleep is open).
+
+## Design failures met in the first cut (cause; fix)
+
+Lead (integration, bitcell, sbgen, colper, benches):
+1. xschem exited 10 with a good netlist: the symbol's pins were `in` where the schematic has iopin
+   (inout); fix: every pin inout in both.
+2. Two `--tcl` options: xschem keeps only the last, so `set top_is_subckt 1` was lost and the
+   netlist came out with `**.subckt`; fix: one `--tcl 'set top_is_subckt 1; set undo_type memory'`
+   (Makefile; the Makefile also fails a netlist without `.subckt`).
+3. The whole macro's operating point lost every `.nodeset` to gmin stepping: cells, registers and
+   output latches came out metastable at about 0.5 V, READY high, 0.93 mA from VDD; fix: `.ic` on
+   the array's 1-nodes only (the 0-nodes and VSL stay free and settle
+   at the clamp level: VSL 190 mV at tt, the same as the leak bench), `.ic` on the registers'
+   slave nodes and the output latches. The leak and snm benches keep `.nodeset`, and their post
+   scripts check every bit.
+4. Control-section vectors are lost when an analysis makes a new plot, and `{vdd}` is not expanded
+   inside `.control`; fix: values carried in `set` variables, the supply read from `v(vdd)`.
+5. SNM refused real butterflies as non-monotone: the simulator's last digits wiggle by microvolts;
+   fix: rises under 1 mV are flattened (rhivel/measure.py, MONOTONE_TOL_V), larger ones refused.
+6. A monostable butterfly (gain under one) scored a margin: the rotated curves still differ on both
+   sides of their single crossing; fix: a margin needs the metastable crossing where curve A passes
+   from above curve B to below it; without it the SNM is 0 (known-answer test).
+7. The footer's first sizing at L 0.2 to 0.3 um leaked 3 to 6 times more than at 0.13 um (the kit's
+   halo implants); fix: minimum L.
+8. The PMOS load's leakage is not cut by the bias at all (k_pl = 1.0) and caps the ratio; recorded
+   for the sizing round (longer L), see the cell_leak run above.
+9. The macro bench took 15 CPU-minutes at tt with `reltol=1e-4`, and a 45 ns slice 2.4 minutes;
+   `reltol=1e-3` (gear) gave the same figures at tt in 14.8 minutes, while the 1e-4 run had not
+   finished after 35 minutes; the macro and power decks use 1e-3 (the other benches keep 1e-4).
+
+Sense amplifier (helper's first cut):
+10. A precharge PMOS gated by SAE alone fed about 1 uA into the falling bitline during evaluation
+    and cost 18 mV of a 100 mV split at ss_cold; fix: each precharge is two PMOS in series, gated
+    by SAE and by BLSEL (the inverse of BLSEL_N).
+11. A NAND SR output latch took 0.55 ns from SAE to Q at ss_cold (the winning node dips and
+    recovers slowly); fix: an output stage driven straight from the latch nodes through skewed
+    inverters, with a weak keeper: 0.25 ns.
+12. A long-channel latch (L 0.4) regenerated slowly (79 ps at ss_cold); fix: the same area at
+    L 0.25 to 0.30.
+13. Offset sigma 8.5 mV at tt with a 2.4/0.25 pair; fix: 3.0/0.30 pair and 1.6/0.30 loads: 6.9 mV.
+14. 0.5 um isolation let the latch nodes lag the bitlines by about 15 mV; fix: 1.0 um.
+15. A `.nodeset` on Q did not hold under mismatch in one sample; fix: `.ic` on Q and QB in the bench.
+
+Row decoder (helper's first cut):
+16. A same-instant address race reached 10.5 to 11% at ff_hot: a falling predecode line lagged
+    the enable by 60 ps; fix: NAND2 0.8/0.8 and line inverter NMOS 1.6 um: 0.21%.
+17. WLEN to WL15 took 0.574 ns at ss_cold (4% inside the budget); fix: the lower two NAND3 NMOS
+    0.9 um and a retapered enable buffer: 0.514 ns.
+18. The decoder leaked 85 to 92 nA at ff_hot, mostly the off driver PMOS at L 0.13; fix: drivers'
+    PMOS at L 0.20 and the other idle-off PMOS at 0.15: 59 nA.
+19. The bench's decode sweep stepped faster than a wordline falls at ss_cold (0.86 ns); fix: 5 ns
+    steps.
+
+Control (helper's first cut):
+20. pre_n rose after wlen at tt (0.686 against 0.684 ns) through a nand4 and inv_4; fix: tapered
+    drivers and the access decision registered (`acc_q = FF(CE & !SLEEP & !slp_q)`, equal at every
+    edge to ce_q & !slp_q & !slp_q2), so pre_n passes one nand2 and an inv_8.
+21. An and3 after the registers raced the delay taps; fix: the same decision computed before the
+    flip-flop (as above).
+22. The sleep register's Q_N was slowed by the READY and FOOT buffers; fix: both driven from Q
+    through inverters.
+23. SAE came at 2.72 ns at ss_cold against the plan's 2.5 ns; fix: one dlygate4sd3 replaced by an
+    sd2: 2.495 ns.
+
+## The SNM known answer (tests/test_measure.py)
+
+Two equal piecewise-linear inverters with rails 0 and V, trip at V/2 and slope -g (g > 1), flat
+outside [x_a, x_b] = [V/2 - V/(2g), V/2 + V/(2g)]. In the lobe with Q low, a square [a, a+s] x
+[b, b+s] fits when its top-right corner lies under curve A, b + s <= f(a + s), and its bottom-left
+corner right of curve B, a >= f(b) (the other two corners follow for monotone curves). With the
+bottom-left corner on the vertical part of B (a = 0, b >= x_b) the top-right corner gives
+s <= V - b <= x_a while s <= x_a, and s(1 + g) <= V - b + g x_a <= x_a (1 + g) beyond it; on the
+sloped part of B the bound grows with b up to b = x_b, the same point. So the SNM is
+x_a = (V/2)(1 - 1/g): V/2 for ideal inverters, 0 at g = 1. The test checks g = 2, 4, 10 and 50,
+and a halved margin fails it (fault `halved_margin`).
+
+## CI budget of the first cut, measured
+
+Measured on this session's 8-core machine. One macro corner: `signoff sim -j 1 ... macro --corner
+tt` (with reltol 1e-3) took 14.8 CPU-minutes (889 s); a 45 ns slice of it 143 s. One snm sample:
+`signoff sim ... snm --corner tt --samples 2` took 29 CPU-s for the two (14.6 CPU-s a sample with
+KLU, 20 s without). One leak corner: 13 to 15 s. The power bench: about 10 CPU-minutes at reltol
+1e-4 (its deck now uses 1e-3). The first whole `signoff run signoff/rhivel.toml` of the first cut took
+29.0 minutes of wall time and 149.5 CPU-minutes (`time`, build/full1.log, not committed); the
+last, `bash .ci/run` in a clean clone of commit 809891e with an empty HOME, 26.7 minutes and 144.4
+CPU-minutes.
+
+| line | runs | CPU-minutes, measured or from the figures above | plan |
+|---|---|---|---|
+| pytest and netlists | 1 | under 0.5 | 2 |
+| macro | 5 corners | 74 (14.8 each) | 25 |
+| power | 1 | about 5 to 10 | 3 |
+| leak | 5 corners | 1.2 | 10 |
+| snm | 250 samples | 61 (14.6 s each) | 42 |
+| faults | 2 pytest, leak at 5 corners | about 1.5 | 15 |
+| core DRC, LVS, extraction; model; flow | not built | 0 | 35 |
+| whole run | | 149.5 measured | about 140 |
+
+The macro bench is three times its plan: it is a 355 ns transient of about 2,700 PSP devices, and
+ngspice spends its time in device evaluation. On this machine's 8 cores the whole run takes 29
+minutes; on a 2-core machine it would take about 75 minutes, inside CI's 120.
