@@ -14,7 +14,7 @@ TEMP   ?= 27
 corner_of = $(or $(filter $(1),tt),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(if $(filter sf,$(1)),sf_hot),$(if $(filter fs,$(1)),fs_hot))
 SIGNOFF_CORNER = $(or $(call corner_of,$(CORNER)),$(error CORNER is tt, ss, ff, sf or fs, not '$(CORNER)'))
 
-.PHONY: netlist sim leak power test signoff yield generated pending clean
+.PHONY: netlist sim leak power test signoff yield generated plots pending clean
 
 netlist: $(NETLISTS)
 
@@ -23,13 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) macro --corner $(SIGNOFF_CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
-leak: netlist
+leak: netlist layout
 	signoff sim $(CONFIG) leak --corner $(SIGNOFF_CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
-power: netlist
+power: netlist layout
 	signoff sim $(CONFIG) power --corner tt
 
 yield:
@@ -54,6 +54,10 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/core.log 2>&1
 	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/core.log)"; exit 1; }
 
+# Layout plots for the README (doc/*.png), from the drawn core
+plots: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
@@ -76,7 +80,7 @@ test: netlist layout
 	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; done; \
 	exit $$status
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:

@@ -190,7 +190,8 @@ Reading the first cut
      - Every input of the macro, power and control benches is driven through a kit buffer
        (sg13g2_buf_2, the clock sg13g2_buf_8) from its PWL source, on a bench supply of its own
        so that I(VDD) stays the macro's (benches/inc/drivers.inc).
-     - The macro, power and ctrl rows at every corner in the sign-off run.
+     - The macro rows at every corner and the power rows at tt in the sign-off run; the ctrl bench
+       (``ctrl_errors`` 0 at tt, and at the crossings in doc/notes.md).
    * - F2
      - ``make leak CORNER=ff VDD=1.32 TEMP=0`` and ``make sim CORNER=ff VDD=1.08 TEMP=0`` printed
        no figure: the post scripts refused a VSL outside the ff_hot design window, although the
@@ -226,4 +227,5 @@ Reading the first cut
      - tests/test_rules.py writes its GDS cases into tests/cases; layout/rules.py measures LU.b and
        the wide-metal spacing on the core; the README says that the design has no feedback
        amplifier and no self-biased block that could fail to start.
-     - Rows ``rules_*`` on the drawn core; tests/test_rules.py.
+     - Rows ``lub_distance``, ``lub_violations`` and ``wide_space_violations`` on the drawn core;
+       tests/test_rules.py.

@@ -561,28 +561,36 @@ sloped part of B the bound grows with b up to b = x_b, the same point. So the SN
 x_a = (V/2)(1 - 1/g): V/2 for ideal inverters, 0 at g = 1. The test checks g = 2, 4, 10 and 50,
 and a halved margin fails it (fault `halved_margin`).
 
-## CI budget of the first cut, measured
+## CI budget, measured
 
-Measured on this session's 8-core machine. One macro corner: `signoff sim -j 1 ... macro --corner
-tt` (with reltol 1e-3) took 14.8 CPU-minutes (889 s); a 45 ns slice of it 143 s. One snm sample:
-`signoff sim ... snm --corner tt --samples 2` took 29 CPU-s for the two (14.6 CPU-s a sample with
-KLU, 20 s without). One leak corner: 13 to 15 s. The power bench: about 10 CPU-minutes at reltol
-1e-4 (its deck now uses 1e-3). The first whole `signoff run signoff/rhivel.toml` of the first cut took
-29.0 minutes of wall time and 149.5 CPU-minutes (`time`, build/full1.log, not committed); the
-last, `bash .ci/run` in a clean clone of commit 809891e with an empty HOME, 26.7 minutes and 144.4
-CPU-minutes.
+Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
+(RUNNAME). The CPU time of a line is the sum over its runs of each run's span (ngspice runs one
+thread a run), read from the run folders' file times; the whole run's is `time`'s user time.
 
-| line | runs | CPU-minutes, measured or from the figures above | plan |
+| line | runs | CPU-minutes | plan |
 |---|---|---|---|
-| pytest and netlists | 1 | under 0.5 | 2 |
-| macro | 5 corners | 74 (14.8 each) | 25 |
-| power | 1 | about 5 to 10 | 3 |
-| leak | 5 corners | 1.2 | 10 |
-| snm | 250 samples | 61 (14.6 s each) | 42 |
-| faults | 2 pytest, leak at 5 corners | about 1.5 | 15 |
-| core DRC, LVS, extraction; model; flow | not built | 0 | 35 |
-| whole run | | 149.5 measured | about 140 |
+| pytest (62 tests), netlists, layout | 1 | under 1 | 2 |
+| core.toml: DRC, LVS, extraction, hold bench, 2 faults | 1 | about 2.5 | 10 |
+| macro, extracted core | 5 corners | 95.4 (18.4 to 19.7 each) | 25 |
+| power, extracted core | 1 | 12.0 | 3 |
+| leak, two extracted cores | 5 corners | 2.8 | 10 |
+| snm: VSL on the core, then one cell | 250 samples | 21.4 (5.1 s a sample) | 42 |
+| rules | 1 | under 0.1 | |
+| faults: ic_pattern, clamp_gate (5 leak runs each), two pytest | 4 | about 6 | 15 |
+| model, flow | not built | 0 | 25 |
+| whole run | | WHOLECPU (user time) | about 140 |
 
-The macro bench is three times its plan: it is a 355 ns transient of about 2,700 PSP devices, and
-ngspice spends its time in device evaluation. On this machine's 8 cores the whole run takes 29
-minutes; on a 2-core machine it would take about 75 minutes, inside CI's 120.
+The whole run took WALL minutes of wall time. The macro bench sets it: five 19-minute runs side by
+side, each a 355 ns transient of about 2,700 PSP devices with the extracted core's 5,200
+capacitors (the schematic core took 14.8 minutes a corner). On a 2-core machine the same
+CPU time would take about 75 minutes, inside CI's 120. Solving VSL once and sweeping the cell
+alone cut the snm bench from 14.6 to 5.1 CPU-seconds a sample (61 to 21 CPU-minutes).
+
+Each planted fault's CPU time, from the same run: ic_pattern about 2.8 CPU-minutes (the leak bench
+at five corners), clamp_gate about 3 (the netlists and the layout again, then the leak bench at
+five corners), halved_margin and swapped_edge under a second each, layout_footer_finger and
+layout_poly_space 8 seconds together (core.toml).
+
+The first cut's budget, for comparison: its last sign-off took 26.7 minutes and 144.4 CPU-minutes,
+with the macro at 14.8 CPU-minutes a corner on the schematic core and snm at 14.6 CPU-seconds a
+sample.
