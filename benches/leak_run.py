@@ -8,8 +8,8 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from rhivel import measure, ngspice, raw  # noqa: E402
+from rhivel import gen_array  # noqa: E402
 from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
-from rhivel.gen_array import node as cell_node  # noqa: E402
 
 # the two cores of the deck and the pattern each holds: 0 the checkerboard, 1 its inverse
 CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
@@ -17,22 +17,16 @@ CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
 
 def node(netlist, core, r, c, side):
     """A cell's storage node: the extracted core is flat, its nets named after the schematic's path."""
-    return cell_node(f"{core}.xarr", r, c, side, netlist["flat"])
+    return gen_array.node(f"{core}.xarr", r, c, side, netlist["flat"])
 
 
 def pattern_lines(netlist):
-    """The .nodeset of each core's pattern and the .save of every storage node: .nodeset only seeds
-    the operating point, so VSL settles where the clamp holds it."""
+    """The .nodeset of each core's pattern and the .save of every storage node."""
     lines = []
     for core, (_, inverse) in CORES.items():
-        for r in range(ROWS):
-            sets, saves = [], []
-            for c in range(COLS):
-                one = checker_bit(r, c) ^ inverse
-                q, qb = node(netlist, core, r, c, "q"), node(netlist, core, r, c, "qb")
-                sets += [f"v({q})={'{vdd}' if one else '0'}", f"v({qb})={'0' if one else '{vdd}'}"]
-                saves += [f"v({q})", f"v({qb})"]
-            lines += [".nodeset " + " ".join(sets), ".save " + " ".join(saves)]
+        prefix = f"{core}.xarr"
+        lines += gen_array.nodeset(prefix, netlist["flat"], inverse).splitlines()
+        lines += gen_array.saves(prefix, netlist["flat"]).splitlines()
     return lines
 
 
