@@ -24,7 +24,10 @@ def main():
     q = [final(tr, lambda flat, r=r, c=c: node("xcore.xarr", r, c, "q", flat)) for r, c in cells]
     qb = [final(tr, lambda flat, r=r, c=c: node("xcore.xarr", r, c, "qb", flat)) for r, c in cells]
     print(f"vsl_mv = {vsl * 1e3:.2f}")
-    print(f"vsl_outside_mv = {measure.outside_window(vsl, corner) * 1e3:.2f}")
+    outside = measure.outside_window(vsl, corner)
+    if outside is None:
+        raise SystemExit(f"core_hold_post: no VSL design window for corner {corner}")
+    print(f"vsl_outside_mv = {outside * 1e3:.2f}")
     print(f"i_vdd_na = {-float(tr['i(vdd)'][-1]) * 1e9:.4f}")
     print(f"bits_lost = {measure.bits_wrong(q, qb, [checker_bit(r, c) for r, c in cells])}")
     return 0

@@ -97,14 +97,14 @@ def main():
 
     # the figures are the checkerboard's; retention counts both patterns
     i_on, i_off, vsl = on["xcore"]["i"], off["xcore"]["i"], on["xcore"]["vsl"]
-    lo, hi = measure.vsl_window(corner)
-    print(f"leak: VSL {vsl * 1e3:.1f} mV against the {corner} design window {lo * 1e3:.0f}..{hi * 1e3:.0f} mV", file=sys.stderr)
+    outside = measure.outside_window(vsl, corner)
     print(f"i_on_na = {i_on * 1e9:.4f}")
     print(f"i_off_na = {i_off * 1e9:.4f}")
     print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")
     print(f"vsl_mv = {vsl * 1e3:.2f}")
     print(f"vsl_inverse_mv = {on['xinv']['vsl'] * 1e3:.2f}")
-    print(f"vsl_outside_window_mv = {measure.outside_window(vsl, corner) * 1e3:.2f}")
+    if outside is not None:
+        print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"bits_lost = {sum(s[core]['lost'] for s in (on, off) for core in CORES)}")
     print(f"foot_share_pct = {100 * on['xcore']['foot'] / i_on:.2f}")
     print(f"c_vsl_pf = {on['xcore']['c'] * 1e12:.4f}")

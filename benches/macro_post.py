@@ -84,7 +84,9 @@ def main():
     print(f"q_hold_errors = {q_hold_errors}")
     print(f"discard_errors = {discard_errors}")
     print(f"vsl_sleep_mv = {vsl0 * 1e3:.2f}")
-    print(f"vsl_outside_window_mv = {measure.outside_window(vsl0, corner) * 1e3:.2f}")
+    outside = measure.outside_window(vsl0, corner)
+    if outside is not None:
+        print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"sae_count = {len(sae_up)}")
     return 0
 

@@ -140,13 +140,10 @@ VSL_WINDOW_V = {
     "fs_hot": (0.05, 0.45),
 }
 
-def vsl_window(corner):
-    if corner not in VSL_WINDOW_V:
-        raise MeasureError(f"no VSL window for corner {corner!r}")
-    return VSL_WINDOW_V[corner]
-
-
 def outside_window(vsl, corner):
-    """How far VSL lies outside the corner's design window, in volts (0 inside it)."""
-    lo, hi = vsl_window(corner)
+    """How far VSL lies outside the corner's design window, in volts (0 inside it); None for a
+    corner that has no window, such as a crossing's own corner."""
+    if corner not in VSL_WINDOW_V:
+        return None
+    lo, hi = VSL_WINDOW_V[corner]
     return max(lo - vsl, vsl - hi, 0.0)
