@@ -18,13 +18,14 @@ def final(tr, name):
 
 def main():
     run, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     tr = raw.read(os.path.join(run, "core_hold.raw"))[0]
     vsl = float(tr["v(vsl)"][-1])
     cells = [(r, c) for r in range(ROWS) for c in range(COLS)]
     q = [final(tr, lambda flat, r=r, c=c: node("xcore.xarr", r, c, "q", flat)) for r, c in cells]
     qb = [final(tr, lambda flat, r=r, c=c: node("xcore.xarr", r, c, "qb", flat)) for r, c in cells]
     print(f"vsl_mv = {vsl * 1e3:.2f}")
-    outside = measure.outside_window(vsl, corner)
+    outside = measure.outside_window(vsl, corner, vdd, temp)
     if outside is None:
         raise SystemExit(f"core_hold_post: no VSL design window for corner {corner}")
     print(f"vsl_outside_mv = {outside * 1e3:.2f}")

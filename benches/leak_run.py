@@ -97,7 +97,7 @@ def main():
 
     # the figures are the checkerboard's; retention counts both patterns
     i_on, i_off, vsl = on["xcore"]["i"], off["xcore"]["i"], on["xcore"]["vsl"]
-    outside = measure.outside_window(vsl, corner)
+    outside = measure.outside_window(vsl, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
     print(f"i_on_na = {i_on * 1e9:.4f}")
     print(f"i_off_na = {i_off * 1e9:.4f}")
     print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")

@@ -12,7 +12,7 @@ WAKE_LIMIT = 3  # edges presented with the wake read
 
 
 def main():
-    run, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
+    run, corner, temp = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
     w = raw.read(os.path.join(run, "macro.raw"))[0]
     t = w["time"]
     vdd = float(w["v(vdd)"][0])
@@ -84,7 +84,7 @@ def main():
     print(f"q_hold_errors = {q_hold_errors}")
     print(f"discard_errors = {discard_errors}")
     print(f"vsl_sleep_mv = {vsl0 * 1e3:.2f}")
-    outside = measure.outside_window(vsl0, corner)
+    outside = measure.outside_window(vsl0, corner, float(os.environ["SIGNOFF_VDD"]), temp)
     if outside is not None:
         print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"sae_count = {len(sae_up)}")

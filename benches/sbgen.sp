@@ -1,4 +1,5 @@
 * sbgen: the source-bias generator with its array
+* A design run on the schematic core (`--schematic`): it probes the footer and the clamp by name.
 * Prints, at the corner: the sleeping VSL and the current through footer and clamp, the footer's
 * off-current, the VSL of a whole row reading (DC, bitlines held at VDD, FOOT high) and the wake:
 * FOOT rising in 0.2 ns from the sleeping operating point, time until VSL is below 30 mV.

@@ -129,21 +129,26 @@ def bits_wrong(q, qb, expected):
     return int(np.sum(got != np.asarray(expected, dtype=int)))
 
 
-# Design windows of the sleeping VSL per corner, in volts: a target for sizing, reported beside the
-# figure and never a reason to refuse a state. The lower bound at ff_hot is where the one-cell
-# ratio reaches 4; the other lower bounds only say that the bias is on.
+# Design windows of the sleeping VSL per corner, in volts, each at its corner's own supply and
+# temperature: a target for sizing, reported beside the figure and never a reason to refuse a
+# state. The lower bound at ff_hot is where the one-cell ratio reaches 4; the other lower bounds
+# only say that the bias is on.
 VSL_WINDOW_V = {
-    "tt": (0.05, 0.50),
-    "ss_cold": (0.05, 0.45),
-    "ff_hot": (0.30, 0.55),
-    "sf_hot": (0.05, 0.45),
-    "fs_hot": (0.05, 0.45),
+    # corner: (vdd, temp, low, high)
+    "tt": (1.20, 27, 0.05, 0.50),
+    "ss_cold": (1.08, 0, 0.05, 0.45),
+    "ff_hot": (1.32, 70, 0.30, 0.55),
+    "sf_hot": (1.08, 70, 0.05, 0.45),
+    "fs_hot": (1.08, 70, 0.05, 0.45),
 }
 
-def outside_window(vsl, corner):
-    """How far VSL lies outside the corner's design window, in volts (0 inside it); None for a
-    corner that has no window, such as a crossing's own corner."""
+
+def outside_window(vsl, corner, vdd, temp):
+    """How far VSL lies outside the corner's design window, in volts (0 inside it); None where the
+    corner has no window or runs at another supply or temperature (a crossing)."""
     if corner not in VSL_WINDOW_V:
         return None
-    lo, hi = VSL_WINDOW_V[corner]
+    own_vdd, own_temp, lo, hi = VSL_WINDOW_V[corner]
+    if abs(vdd - own_vdd) > 1e-6 or abs(temp - own_temp) > 1e-6:
+        return None
     return max(lo - vsl, vsl - hi, 0.0)
