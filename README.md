@@ -80,8 +80,8 @@ leak and macro benches start each sleep phase from that operating point.
 ## Layout
 
 The core measures 59.6 um x 57.6 um, 3,434.7 um2 (signoff's `core.area_um2`, from signoff/core.toml;
-the plan allows 3,500 um2). The bitcell is tiled at 3.39 um x 3.50 um, 11.9 um2 (layout/core.tcl's
-own print), over the plan's 10 um2 because of the 1.2 um access devices.
+the area budget is 3,500 um2). The bitcell is tiled at 3.39 um x 3.50 um, 11.9 um2 (layout/core.tcl's
+own print), over the 10 um2 budget because of the 1.2 um access devices.
 doc/core_layout.png and doc/bitcell_layout.png are written by layout/plot.py from
 build/layout/core.gds (`make plots`).
 
@@ -91,8 +91,9 @@ build/layout/core.gds (`make plots`).
 
 ## Results
 
-From `bash .ci/run` (which runs `make test`) in a clean clone of commit COMMIT with an empty HOME,
-DATE: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN, WALL minutes on 8 cores. The only open rows
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit 1532264 with an empty HOME
+and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN,
+exit 0, 21.9 minutes and 134.8 CPU-minutes on 8 cores. The only open rows
 are the model's and the wake sequencer's, which are not built yet (signoff/pending).
 
 Each row says where its figure comes from. "Extracted" rows run the drawn core's extraction
@@ -135,7 +136,7 @@ run; "Worst" is the worst corner's figure):
 | Each standby state is what the figures need: FOOT as intended and VSL steady | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The cell under test sits within 5 mV of the VSL solved on the whole core through every butterfly sweep | at most 5 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
 | Q holds through every write and every edge with no access | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| A write presented together with SLEEP high is discarded: the row reads its old word after wake (second review, case 1) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| A write presented together with SLEEP high is discarded: the row reads its old word after wake | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the supply-current bench returns its word, so the current is a working macro's | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Largest distance from any part of an N+ area outside NWell to a contacted substrate tie (the kit's LU.b), drawn core | at most 20 | 12.843 | um | tt | 12.843 | 12.843 | met |
 | N+ areas of the drawn core with a part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -166,7 +167,9 @@ Read the ratio with care. Against the first cut (i_on 56.65 nA, i_off 267.6 nA a
 sleeping current fell 1.5 times, and the rest of the rise comes from a larger bias-off current:
 the 1.2 um access devices leak more with the bias off, and the array draws about 0.78 uA more at
 ff_hot when it is awake and idle. At the first cut's bias-off current the new i_on would give a
-ratio near 7 (doc/notes.md, The sizing round).
+ratio near 7 (doc/notes.md, The sizing round). The ratio is also low when cold (3.14 at ss_cold,
+where gate tunnelling is most of a cell's bias-off current), so the fourfold cut holds where the
+row binds it, at ff, 1.32 V, 70 C, and not at every corner.
 
 Static noise margins, schematic cell with mismatch, 50 samples a corner:
 
@@ -182,10 +185,15 @@ Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.7 uA on alternat
 writes at 50 MHz (limit 160 uA).
 
 The drawn core alone (signoff/core.toml): DRC 0 errors in the kit's KLayout deck, LVS match,
-extraction, area 3,434.7 um2 (plan 3,500), no bit lost asleep at tt, ss_cold and ff_hot, VSL
+extraction, area 3,434.7 um2 (budget 3,500), no bit lost asleep at tt, ss_cold and ff_hot, VSL
 inside each corner's design window; its two layout faults caught (LVS and DRC). The rule script on
 the core: farthest N+ point 12.8 um from a substrate tie (LU.b, 20 um), no wide-metal spacing
 violation.
+
+Each block's shortest bench was also run once at the crossings that the ranges allow (ss 1.08 V at
+0 and 70 C, ff at 1.08 V and 70 C and at 1.32 V and 0 C, and the passives against the transistors):
+no block stopped working and no row was missed. The slowest read is 2.919 ns at ss, 1.08 V, 70 C
+(doc/notes.md, Crossings).
 
 Planted faults in rhivel.toml, all caught: halved_margin and swapped_edge (known-answer tests),
 ic_pattern (the leak bench refuses a pattern set by .ic on every node), clamp_gate (the clamp's

@@ -393,6 +393,200 @@ M1.e 1, M1.f 1, M3.f 1, M5.e 1, TM2.bR 1, none on a Metal2 pair at exactly 0.24 
 8. `db.Region(...).enlarged` does not exist in KLayout 0.30 (Box has it); the rule script takes the
    substrate extent from the cell's box.
 
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow. The crossings are the base corner with one condition moved by `--at`: (1) ss, 1.08 V,
+0 C, which is ss_cold itself; (2) ss, 1.08 V, 70 C; (3) ff, 1.08 V, 70 C; (4) ff, 1.32 V, 0 C. Case
+(5) swaps the passives against the transistors (ff with res and cap wcs, ss with res and cap bcs).
+Each run has its own folder under build/w-crossings/ (not committed). The benches with the
+bitcell or the source-bias generator ran with the chosen sizes of the sizing round, which the
+extracted core of the leak and macro runs has too:
+
+| device | W/L (um) |
+|---|---|
+| bitcell PMOS loads MPL, MPR | 0.15/1.0 |
+| bitcell pull-downs MNL, MNR | 0.40/0.13 |
+| bitcell access MAL, MAR | 0.15/1.2 |
+| footer MF | 12/0.13, 8 fingers |
+| clamp MC | 0.15/50 |
+
+### Commands
+
+| crossing | arguments |
+|---|---|
+| 1 | `--corner ss_cold` |
+| 2 | `--corner ss_cold --at temp=70` |
+| 3 | `--corner ff_hot --at vdd=1.08` |
+| 4 | `--corner ff_hot --at temp=0` |
+| ff_hot (reference) | `--corner ff_hot` |
+
+The periphery ran as `signoff sim signoff/rhivel.toml rowdec senseamp ctrl ARGUMENTS -j 3 --out
+build/w-crossings/cN_periph`. The other benches ran one at a time as `signoff sim
+signoff/rhivel.toml BENCH ARGUMENTS -j 1 --out build/w-crossings/cN_BENCH`. The sbgen bench
+additionally needs `--schematic`, and snm takes `--samples 5` (seeds 1 to 5).
+
+### Row decoder (`rowdec`)
+
+Only decode_errors is checked by the bench. The budget is 0.6 ns from WLEN to WL15 at ss_cold.
+
+| crossing | t_wlen_wl15_ns | wl_off_ns | wl_other_sync_pct | wl_other_late_pct | decode_errors | i_leak_na |
+|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 0.5139 | 0.8568 | 0.1375 | 102.8 | 0 | 0.1507 |
+| 2 ss 1.08 V 70 C | 0.5211 | 0.866 | 0.1516 | 102.1 | 0 | 1.366 |
+| 3 ff 1.08 V 70 C | 0.3482 | 0.5431 | 0.1831 | 103.5 | 0 | 47.72 |
+| 4 ff 1.32 V 0 C | 0.2344 | 0.3668 | 0.1886 | 103.9 | 0 | 7.875 |
+| ff_hot (reference) | 0.2477 | 0.3898 | 0.211 | 103.5 | 0 | 58.57 |
+
+### Sense amplifier (`senseamp`)
+
+Only sa_errors is checked by the bench. The budget is 0.4 ns to resolve 100 mV at ss_cold.
+offset_mv is the offset of the nominal device, with no mismatch.
+
+| crossing | t_sae_q_ns | split_mv | sl_split_mv | q_glitch_mv | write_droop_mv | i_hold_na | i_lat_na | offset_mv | sa_errors |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 0.2521 | 99.76 | 86.7 | 30.23 | 0.067 | 0.008256 | 1.087 | -0.704 | 0 |
+| 2 ss 1.08 V 70 C | 0.2563 | 99.55 | 86.79 | 30.91 | 0.117 | 0.1429 | 2.273 | -0.236 | 0 |
+| 3 ff 1.08 V 70 C | 0.1604 | 99.14 | 89.43 | 88.72 | 0.096 | 9.969 | 31.9 | 0.845 | 0 |
+| 4 ff 1.32 V 0 C | 0.1081 | 98.74 | 89.02 | 113 | 0.039 | 0.8919 | 5.793 | -0.245 | 0 |
+| ff_hot (reference) | 0.1141 | 98.44 | 87.58 | 149.6 | 0.08 | 12 | 39.24 | 0.836 | 0 |
+
+### Control (`ctrl`)
+
+Only ctrl_errors is checked by the bench. The plan puts SAE at 2.5 ns at ss_cold.
+
+| crossing | t_wlen_ns | t_wen_ns | t_sae_ns | t_pre_off_ns | t_wl_pre_ns | t_a_ns | m_a_wlen_ns | t_foot_ns | t_wl_foot_ns | m_pre_glitch_ns | t_iso_sae_ns | i_static_na | ctrl_errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 1.064 | 1.151 | 2.574 | 0.9369 | 0.6078 | 0.5204 | 0.5379 | 0.7961 | 10.38 | 0.1663 | 0.2919 | 56.64 | 0 |
+| 2 ss 1.08 V 70 C | 1.062 | 1.149 | 2.678 | 0.9352 | 0.6015 | 0.517 | 0.5392 | 0.7963 | 10.37 | 0.1661 | 0.2888 | 94.41 | 0 |
+| 3 ff 1.08 V 70 C | 0.676 | 0.7322 | 1.824 | 0.5997 | 0.3698 | 0.3279 | 0.3449 | 0.5134 | 10.23 | 0.0973 | 0.1845 | 545.7 | 0 |
+| 4 ff 1.32 V 0 C | 0.4577 | 0.4939 | 1.23 | 0.408 | 0.2495 | 0.2258 | 0.2298 | 0.3516 | 10.16 | 0.0662 | 0.1192 | 162.8 | 0 |
+| ff_hot (reference) | 0.4774 | 0.5154 | 1.339 | 0.4256 | 0.2584 | 0.2337 | 0.2421 | 0.3667 | 10.16 | 0.0691 | 0.1247 | 656.9 | 0 |
+
+### Source-bias generator (`sbgen --schematic`)
+
+| crossing | vsl_sleep_mv | i_array_na | foot_off_na | t_wake_ns | vsl_read_mv |
+|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 190.7 | 0.2916 | 0.000842 | 0.1766 | 11.69 |
+| 2 ss 1.08 V 70 C | 171.4 | 0.991 | 0.06447 | 0.1698 | 10.96 |
+| 3 ff 1.08 V 70 C | 309.5 | 32.15 | 5.439 | 0.2134 | 14.91 |
+| 4 ff 1.32 V 0 C | 221.4 | 8.914 | 0.2008 | 0.1242 | 18.78 |
+| ff_hot (reference) | 337.6 | 38.24 | 5.698 | 0.1742 | 17.53 |
+
+### Bitcell leakage (`cell_leak`)
+
+The table gives one cell's currents in pA at VSL 0, 0.3 and 0.4 V and the shares at VSL 0 in %. No
+cell_lost was printed at any crossing.
+
+| crossing | I total, VSL 0 | I total, 0.3 V | cell ratio, 0.3 V | I total, 0.4 V | cell ratio, 0.4 V | k_pd, 0.3 V | k_pl, 0.3 V | gate share, VSL 0 | access share, VSL 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 3.474 | 0.6122 | 5.675 | 0.3163 | 10.98 | 5.122 | 1.002 | 83.0 | 15.6 |
+| 2 ss 1.08 V 70 C | 39.42 | 2.155 | 18.29 | 1.459 | 27.02 | 4.243 | 1.001 | 10.4 | 79.4 |
+| 3 ff 1.08 V 70 C | 3853 | 129.2 | 29.83 | 94.6 | 40.73 | 3.756 | 1.002 | 1.0 | 89.3 |
+| 4 ff 1.32 V 0 C | 308.2 | 23.93 | 12.88 | 14.73 | 20.93 | 4.136 | 1.001 | 25.3 | 68.6 |
+
+### Array standby (`leak`, drawn and extracted core)
+
+The rows are leak_state and retained at every crossing. The rows leak_ratio (at least 4),
+leak_ratio_8 and i_array_standby are bound to ff, 1.32 V, 70 C. The last data row below is `make
+leak CORNER=ff VDD=1.32 TEMP=0`, run as `signoff sim signoff/rhivel.toml leak --corner ff_hot --at
+vdd=1.32 --at temp=0`, which prints every figure.
+
+| crossing | state_errors | i_on_na | i_off_na | ratio | vsl_mv | vsl_inverse_mv | vsl_outside_window_mv | bits_lost | foot_share_pct | c_vsl_pf |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 0 | 0.2812 | 0.8839 | 3.143 | 189.5 | 189.5 | 0 | 0 | 0.3 | 1.233 |
+| 2 ss 1.08 V 70 C | 0 | 0.9733 | 10.07 | 10.35 | 170.6 | 170.6 | 0 | 0 | 6.61 | 1.23 |
+| 3 ff 1.08 V 70 C | 0 | 32.02 | 984.3 | 30.74 | 308.9 | 308.9 | 0 | 0 | 16.97 | 1.251 |
+| 4 ff 1.32 V 0 C | 0 | 8.635 | 79.28 | 9.181 | 219.1 | 219.1 | 80.92 | 0 | 2.31 | 1.283 |
+| make leak ff 1.32 V 0 C | 0 | 8.635 | 79.28 | 9.181 | 219.1 | 219.1 | 80.92 | 0 | 2.31 | 1.283 |
+| ff_hot (reference) | 0 | 37.97 | 1050 | 27.66 | 336.4 | 336.4 | 0 | 0 | 14.98 | 1.27 |
+
+### Cell SNM (`snm --samples 5`)
+
+The hold rows need mean - 4 sigma >= 60 mV, the read row needs mean - 3 sigma >= 80 mV, and
+snm_vsl_still allows at most 5 mV. Five samples only check the trend. The sigmas come from the same
+five seeds.
+
+| crossing | samples | hold mean (mV) | hold sigma | hold mean - 4 sigma | read mean (mV) | read sigma | read mean - 3 sigma | VSL asleep (mV) | VSL reading (mV) | VSL moved max (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 5 | 388.4 | 4.38 | 370.9 | 291.3 | 10.24 | 260.6 | 188.9 | 11.7 | 0.0000 |
+| 2 ss 1.08 V 70 C | 5 | 371.4 | 4.16 | 354.7 | 287.4 | 8.96 | 260.5 | 171.5 | 11.0 | 0.0000 |
+| 3 ff 1.08 V 70 C | 5 | 283.4 | 3.87 | 267.9 | 237.4 | 6.74 | 217.1 | 315.4 | 15.0 | 0.0000 |
+| 4 ff 1.32 V 0 C | 5 | 393.3 | 3.57 | 379.1 | 309.8 | 6.81 | 289.4 | 221.7 | 18.8 | 0.0000 |
+| ff_hot (reference) | 5 | 338.7 | 3.94 | 322.9 | 281.2 | 6.13 | 262.8 | 343.2 | 17.6 | 0.0000 |
+
+### Whole macro (`macro`, extracted core, C only)
+
+The rows are pattern, t_access, wake_vsl, wake_read, wake_cycles, function_tt, macro_start, q_hold
+and sleep_discard. Crossing 1 is the ss_cold run `signoff sim signoff/rhivel.toml macro --corner
+ss_cold --out build/w-lead/m_ss_cold`.
+
+| crossing | start_errors | pattern_errors | t_access_ns | wake_cycles | wake_errors | wake_vsl_mv | split_mv | q_hold_errors | discard_errors | vsl_sleep_mv | vsl_outside_window_mv | sae_count |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ss 1.08 V 0 C | 0 | 0 | 2.815 | 2 | 0 | 0 | 377.6 | 0 | 0 | 189.5 | 0 | 9 |
+| 2 ss 1.08 V 70 C | 0 | 0 | 2.919 | 2 | 0 | 0.001 | 338.7 | 0 | 0 | 170.6 | 0 | 9 |
+| 4 ff 1.32 V 0 C | 0 | 0 | 1.343 | 2 | 0 | 0.004 | 446.7 | 0 | 0 | 219.1 | 80.92 | 9 |
+| make sim ff 1.08 V 0 C | 0 | 0 | 1.893 | 2 | 0 | 0.004 | 410.2 | 0 | 0 | 174.7 | 125.3 | 9 |
+
+Commands: `signoff sim signoff/rhivel.toml macro --corner ss_cold --at temp=70 -j 1 --out
+build/w-crossings/c2_macro` (19.3 CPU-minutes), `... macro --corner ff_hot --at temp=0 -j 1 --out
+build/w-crossings/c4_macro` (18.8 CPU-minutes) and, for `make sim CORNER=ff VDD=1.08 TEMP=0`,
+`... macro --corner ff_hot --at vdd=1.08 --at temp=0 -j 1 --out build/w-crossings/make_sim_ff_1v08_0c`
+(18.4 CPU-minutes). All three printed every figure, and every row was met. signoff words this as
+"met on the schematic" because the periphery is still schematic. The core was the extraction of
+build/layout/core.gds.
+
+### Passives against transistors (crossing 5)
+
+No netlist holds a kit passive. A search of build/xschem, spice/, xschem/, benches/, the extracted
+core (build/extracted/core.spice and each run's netlists/core.spice) and the kit-cell netlists for
+rppd, rsil, rhigh, cap_cmim, cap_rfcmim, ptap1, ntap1, Rparasitic, cparasitic and the other kit
+devices finds nothing. The only devices are sg13_lv_nmos, sg13_lv_pmos and the sg13g2_* cells, plus
+plain R and C (bench wiring and the extracted capacitances). The kit's res and cap corners set only
+rsh_*, res_* and cap_* parameters, which are read by resistors_mod.lib and capacitors_mod.lib alone.
+The diode corner follows the process.
+
+The check used scratch configurations made from signoff/rhivel.toml with the include replaced by
+corners: build/w-crossings/cfg/passives.toml (ff_hot, ss_cold, ff_rcwcs, ss_rcbcs), ff_rcwcs.toml
+(the name ff_hot with res and cap wcs) and ss_rcbcs.toml (the name ss_cold with res and cap bcs).
+Each pair below gives identical figures. The decks differ only in the cornerRES, cornerCAP and cornerHBT lines.
+
+| bench, command | ff_hot against ff with res and cap wcs | ss_cold against ss with res and cap bcs |
+|---|---|---|
+| rowdec, senseamp, ctrl: `signoff sim build/w-crossings/cfg/passives.toml rowdec senseamp ctrl --corner ff_hot,ff_rcwcs,ss_rcbcs -j 3` (ss_cold from crossing 1) | every figure equal (for example t_wlen_wl15_ns 0.24766, t_sae_ns 1.3393) | every figure equal (t_wlen_wl15_ns 0.51389, t_sae_ns 2.5741) |
+| leak: `signoff sim build/w-crossings/cfg/ff_rcwcs.toml leak --corner ff_hot` and `.../ss_rcbcs.toml leak --corner ss_cold`, against `.../passives.toml leak --corner ff_hot,ss_cold` | i_on_na 37.965, i_off_na 1050, ratio 27.658, vsl_mv 336.38 in both | i_on_na 0.2812, i_off_na 0.8839, ratio 3.1434, vsl_mv 189.54 in both |
+
+### What the crossings found
+
+No bench check and no row that applies at a crossing was missed, so no block needed mending and
+no case became a row. The rowdec_late_address case (other wordline at 102 to 104% with the address
+0.3 ns late) stays listed at every crossing, as at the five corners. Found on the way, and mended:
+
+1. The leak bench stopped at a corner name other than the five, because the VSL design windows were
+   keyed by corner name and a missing name raised an error. The window is now reported only for a
+   corner that has one, at that corner's own supply and temperature (at ff, 1.32 V, 0 C the ff_hot
+   window would have flagged a VSL of 219 mV that gives a ratio of 9.2).
+2. The hold SNM's sigma, 3.6 to 4.4 mV over five samples, fell under signoff's guess at a missing
+   unit prefix (150 mV x 10^-1.5 = 4.74 mV), so those rows read "not measured"; the snm bench now
+   lists hold_snm_mv under as_printed, since it is printed in mV. The 50-sample sigmas of the
+   sign-off run are 5.1 to 7.8 mV.
+3. The sbgen bench probes the footer and the clamp by name, which the extraction renumbers; it is
+   a design run on the schematic core (`--schematic`) and says so.
+
+Two facts for the datasheet, not misses:
+
+- The slowest read is at ss, 1.08 V, 70 C (2.919 ns against 2.815 ns at ss_cold; limit 5 ns): the
+  control's SAE chain of kit delay cells is 0.10 ns slower hot while WLEN does not move, and the
+  split at SAE falls from 378 to 339 mV. SAE is past the plan's 2.5 ns at both ss crossings (a
+  budget, not a row).
+- The standby ratio is 3.14 at ss_cold, where gate tunnelling is 83% of a cell's bias-off current
+  and the bias cuts it only about 3.6 times. The ratio row binds at ff, 1.32 V, 70 C (27.7); the
+  fourfold cut is not a promise at every corner.
+
+The control figures above were taken with the kit buffers on the bench's inputs; the first cut's
+control table below predates them (ss_cold t_wlen 0.985 against 1.064 ns now, t_sae 2.495 against
+2.574 ns).
+
 ## Design runs of the first cut (benches that no locked row uses)
 
 ### One cell's four sleep-leakage terms at ff_hot
@@ -488,7 +682,7 @@ standby figure leaves the periphery out, but an SoC sees it (clock gating in sle
 
 ## Design failures met in the first cut (cause; fix)
 
-Lead (integration, bitcell, sbgen, colper, benches):
+Integration, bitcell, sbgen, colper and benches:
 1. xschem exited 10 with a good netlist: the symbol's pins were `in` where the schematic has iopin
    (inout); fix: every pin inout in both.
 2. Two `--tcl` options: xschem keeps only the last, so `set top_is_subckt 1` was lost and the
@@ -515,7 +709,7 @@ Lead (integration, bitcell, sbgen, colper, benches):
    `reltol=1e-3` (gear) gave the same figures at tt in 14.8 minutes, while the 1e-4 run had not
    finished after 35 minutes; the macro and power decks use 1e-3 (the other benches keep 1e-4).
 
-Sense amplifier (helper's first cut):
+Sense amplifier:
 10. A precharge PMOS gated by SAE alone fed about 1 uA into the falling bitline during evaluation
     and cost 18 mV of a 100 mV split at ss_cold; fix: each precharge is two PMOS in series, gated
     by SAE and by BLSEL (the inverse of BLSEL_N).
@@ -528,7 +722,7 @@ Sense amplifier (helper's first cut):
 14. 0.5 um isolation let the latch nodes lag the bitlines by about 15 mV; fix: 1.0 um.
 15. A `.nodeset` on Q did not hold under mismatch in one sample; fix: `.ic` on Q and QB in the bench.
 
-Row decoder (helper's first cut):
+Row decoder:
 16. A same-instant address race reached 10.5 to 11% at ff_hot: a falling predecode line lagged
     the enable by 60 ps; fix: NAND2 0.8/0.8 and line inverter NMOS 1.6 um: 0.21%.
 17. WLEN to WL15 took 0.574 ns at ss_cold (4% inside the budget); fix: the lower two NAND3 NMOS
@@ -538,7 +732,7 @@ Row decoder (helper's first cut):
 19. The bench's decode sweep stepped faster than a wordline falls at ss_cold (0.86 ns); fix: 5 ns
     steps.
 
-Control (helper's first cut):
+Control:
 20. pre_n rose after wlen at tt (0.686 against 0.684 ns) through a nand4 and inv_4; fix: tapered
     drivers and the access decision registered (`acc_q = FF(CE & !SLEEP & !slp_q)`, equal at every
     edge to ce_q & !slp_q & !slp_q2), so pre_n passes one nand2 and an inv_8.
@@ -564,32 +758,33 @@ and a halved margin fails it (fault `halved_margin`).
 ## CI budget, measured
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
-(RUNNAME). The CPU time of a line is the sum over its runs of each run's span (ngspice runs one
-thread a run), read from the run folders' file times; the whole run's is `time`'s user time.
+(commit 1532264, with a copy of the lock beside it). The CPU time of a line is the sum over its
+runs of each run's span (ngspice runs one thread a run), read from the run folders' file times;
+the whole run's is `time`'s user time.
 
 | line | runs | CPU-minutes | plan |
 |---|---|---|---|
-| pytest (62 tests), netlists, layout | 1 | under 1 | 2 |
+| pytest (65 tests), netlists, layout | 1 | under 1 | 2 |
 | core.toml: DRC, LVS, extraction, hold bench, 2 faults | 1 | about 2.5 | 10 |
-| macro, extracted core | 5 corners | 95.4 (18.4 to 19.7 each) | 25 |
-| power, extracted core | 1 | 12.0 | 3 |
-| leak, two extracted cores | 5 corners | 2.8 | 10 |
-| snm: VSL on the core, then one cell | 250 samples | 21.4 (5.1 s a sample) | 42 |
+| macro, extracted core | 5 corners | 93.8 (18.1 to 19.3 each) | 25 |
+| power, extracted core | 1 | 11.7 | 3 |
+| leak, two extracted cores | 5 corners | 2.9 | 10 |
+| snm: VSL on the core, then one cell | 250 samples | 20.0 (4.8 s a sample) | 42 |
 | rules | 1 | under 0.1 | |
 | faults: ic_pattern, clamp_gate (5 leak runs each), two pytest | 4 | about 6 | 15 |
 | model, flow | not built | 0 | 25 |
-| whole run | | WHOLECPU (user time) | about 140 |
+| whole run | | 134.8 (user time) | about 140 |
 
-The whole run took WALL minutes of wall time. The macro bench sets it: five 19-minute runs side by
-side, each a 355 ns transient of about 2,700 PSP devices with the extracted core's 5,200
+The whole run took 21.9 minutes of wall time. The macro bench sets it: five 19-minute runs side by
+side, each a 355 ns transient of about 2,700 PSP devices with the extracted core's 6,800
 capacitors (the schematic core took 14.8 minutes a corner). On a 2-core machine the same
 CPU time would take about 75 minutes, inside CI's 120. Solving VSL once and sweeping the cell
-alone cut the snm bench from 14.6 to 5.1 CPU-seconds a sample (61 to 21 CPU-minutes).
+alone cut the snm bench from 14.6 to 4.8 CPU-seconds a sample (61 to 20 CPU-minutes).
 
-Each planted fault's CPU time, from the same run: ic_pattern about 2.8 CPU-minutes (the leak bench
-at five corners), clamp_gate about 3 (the netlists and the layout again, then the leak bench at
-five corners), halved_margin and swapped_edge under a second each, layout_footer_finger and
-layout_poly_space 8 seconds together (core.toml).
+Each planted fault's CPU time, from the same run: ic_pattern about 2.9 CPU-minutes (the leak bench
+at five corners, 1.6 minutes of wall time), clamp_gate about 3.2 (the netlists and the layout
+again, then the leak bench at five corners, 1.6 minutes), halved_margin and swapped_edge under a
+second each, layout_footer_finger and layout_poly_space 10 seconds together (core.toml).
 
 The first cut's budget, for comparison: its last sign-off took 26.7 minutes and 144.4 CPU-minutes,
 with the macro at 14.8 CPU-minutes a corner on the schematic core and snm at 14.6 CPU-seconds a
