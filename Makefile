@@ -39,7 +39,6 @@ yield:
 
 generated:
 	$(PYTHON) -m rhivel.gen_array --nodeset xcore.xarr > benches/inc/checker_core.inc
-	$(PYTHON) -m rhivel.gen_array --save xcore.xarr > benches/inc/save_core.inc
 	$(PYTHON) -m rhivel.gen_array --ic-ones xm.xcore.xarr --flat > benches/inc/checker_macro_ic.inc
 	$(PYTHON) benches/gen_stim.py macro > benches/inc/macro_stim.inc
 	$(PYTHON) benches/gen_stim.py power > benches/inc/power_stim.inc

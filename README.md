@@ -222,7 +222,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 `signoff run` on each configuration in signoff/: rhivel.toml judges every locked row of the
 specification (signoff/rhivel.limits.toml, a copy of the locked file) at its corners and mismatch
 samples, the project's own rows and the planted faults; core.toml signs the drawn core off alone
-(DRC in the kit's KLayout deck, LVS, extraction, its area and its hold bench). The last line of
+(DRC in the kit's KLayout deck, LVS, extraction, its area and the leak bench on the core alone). The last line of
 each run is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason and best figure; the list also holds every part
 of the specification not built yet.

@@ -349,8 +349,8 @@ of a deck, so the macro's start state is written with the extracted names
 (`python3 -m rhivel.gen_array --ic-ones xm.xcore.xarr --flat`).
 
 signoff/core.toml signs the core off alone: DRC in the kit's KLayout deck, LVS, extraction
-(capacitance only), its area and the hold bench (benches/core_hold.sp: the sleeping core keeps a
-checkerboard at its clamp level, and its VSL sits in the corner's design window).
+(capacitance only), its area and the leak bench on the core alone (the sleeping core keeps the
+checkerboard and its inverse at its clamp level, and its VSL sits in the corner's design window).
 
 ### The rule script
 
@@ -381,7 +381,8 @@ M1.e 1, M1.f 1, M3.f 1, M5.e 1, TM2.bR 1, none on a Metal2 pair at exactly 0.24 
 3. Gat.d: a dogbone for a contact beside a gate narrower than 0.30 um came 0.04 um from the gate
    poly at 0.11 um contact-to-gate; fix: 0.14 um wherever a dogbone is drawn.
 4. An analog configuration with the area row alone ends in `ERROR spec: no binding row is measured
-   by a bench`; fix: the hold bench gives the core two rows of its own.
+   by a bench`; fix: the leak bench gives the core two rows of its own (a plain hold deck first;
+   the leak bench replaced it, since it already holds both patterns asleep on the extracted core).
 5. A clamp of L = 80 um in one straight line needs a core at least 81 um wide (3,545 um2 with the
    longer cell); narrower tie columns, FOOT's contact inside the array's height and a tighter top
    strip brought it to 3,476 um2. The clamp fits without widening the core up to about 41 um with
@@ -765,7 +766,7 @@ the whole run's is `time`'s user time.
 | line | runs | CPU-minutes | plan |
 |---|---|---|---|
 | pytest (65 tests), netlists, layout | 1 | under 1 | 2 |
-| core.toml: DRC, LVS, extraction, hold bench, 2 faults | 1 | about 2.5 | 10 |
+| core.toml: DRC, LVS, extraction, leak bench at 3 corners, 2 faults | 1 | about 2.5 | 10 |
 | macro, extracted core | 5 corners | 93.8 (18.1 to 19.3 each) | 25 |
 | power, extracted core | 1 | 11.7 | 3 |
 | leak, two extracted cores | 5 corners | 2.9 | 10 |
