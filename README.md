@@ -91,10 +91,10 @@ build/layout/core.gds (`make plots`).
 
 ## Results
 
-From `bash .ci/run` (which runs `make test`) in a clean clone of commit 666bb8f with an empty HOME
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit 9c80e26 with an empty HOME
 and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN,
-exit 0, 20.5 minutes and 125.5 CPU-minutes on 8 cores. The same run on commit 1532264 gave the same
-table in 21.9 minutes. The only open rows
+exit 0, 19.7 minutes and 120.1 CPU-minutes on 8 cores. The same run on commits 1532264 and 666bb8f
+gave the same table. The only open rows
 are the model's and the wake sequencer's, which are not built yet (signoff/pending).
 
 Each row says where its figure comes from. "Extracted" rows run the drawn core's extraction

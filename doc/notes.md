@@ -787,8 +787,9 @@ at five corners, 1.6 minutes of wall time), clamp_gate about 3.2 (the netlists a
 again, then the leak bench at five corners, 1.6 minutes), halved_margin and swapped_edge under a
 second each, layout_footer_finger and layout_poly_space 10 seconds together (core.toml).
 
-The same run on the final code commit (666bb8f, whose changes were text only) took 20.5 minutes
-and 125.5 CPU-minutes, with the same figures.
+The same run on 666bb8f (text changes only) took 20.5 minutes and 125.5 CPU-minutes, and on the
+final code commit 9c80e26 (core.toml's own rows from the leak bench) 19.7 minutes and 120.1
+CPU-minutes, with the same figures.
 
 The first cut's budget, for comparison: its last sign-off took 26.7 minutes and 144.4 CPU-minutes,
 with the macro at 14.8 CPU-minutes a corner on the schematic core and snm at 14.6 CPU-seconds a
