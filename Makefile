@@ -14,35 +14,49 @@ TEMP   ?= 27
 corner_of = $(or $(filter $(1),tt),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(if $(filter sf,$(1)),sf_hot),$(if $(filter fs,$(1)),fs_hot))
 SIGNOFF_CORNER = $(or $(call corner_of,$(CORNER)),$(error CORNER is tt, ss, ff, sf or fs, not '$(CORNER)'))
 
-.PHONY: netlist sim leak power test signoff yield generated plots pending clean
+.PHONY: netlist rtl sim leak power test signoff yield generated plots pending clean
 
 netlist: $(NETLISTS)
+
+# The wake sequencer compiled for Icarus: the macro's decks co-simulate it through d_cosim
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
-sim: netlist layout
+sim: netlist rtl layout
 	signoff sim $(CONFIG) macro --corner $(SIGNOFF_CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 leak: netlist layout
 	signoff sim $(CONFIG) leak --corner $(SIGNOFF_CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
-power: netlist layout
+power: netlist rtl layout
 	signoff sim $(CONFIG) power --corner tt
 
-yield:
-	@echo "make yield: the Python model of leakage and retention (rhivel/model.py) is not built yet;"
-	@echo "it stands in signoff/pending as 'model'. Nothing was predicted."
-	@exit 1
+# Failing bits of a bank of BITS at VSL from the model's hold-SNM fit, at CORNER (a process) and
+# TEMP; VDD is the corner's unless given. Runs in build/yield.
+yield: build/xschem/bitcell.spice
+	@PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/model_run.py yield --process '$(CORNER)' --temp '$(TEMP)' \
+	  --vdd '$(if $(filter command line,$(origin VDD)),$(VDD))' --vsl '$(VSL)' --bits '$(BITS)' --dir build/yield
 
 generated:
 	$(PYTHON) -m rhivel.gen_array --nodeset xcore.xarr > benches/inc/checker_core.inc
 	$(PYTHON) -m rhivel.gen_array --ic-ones xm.xcore.xarr --flat > benches/inc/checker_macro_ic.inc
 	$(PYTHON) benches/gen_stim.py macro > benches/inc/macro_stim.inc
 	$(PYTHON) benches/gen_stim.py power > benches/inc/power_stim.inc
+	$(PYTHON) benches/gen_stim.py sleep > benches/inc/sleep_stim.inc
 	$(PYTHON) benches/gen_stim.py drivers > benches/inc/drivers.inc
+
+# The wake sequencer through the kit's OpenROAD flow (build/flow), judged at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # The drawn core: layout/core.tcl painted by Magic on the kit's technology
 .PHONY: layout
@@ -53,9 +67,10 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/core.log 2>&1
 	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/core.log)"; exit 1; }
 
-# Layout plots for the README (doc/*.png), from the drawn core
-plots: layout
+# Plots for the README and the datasheet (doc/*.png): the drawn core, then the curves (matplotlib)
+plots: netlist rtl layout
 	$${PYTHON_EXE:-python3} layout/plot.py
+	$(PYTHON) doc/curves.py
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -65,7 +80,7 @@ pending:
 # or ERROR of any of them fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout
+test: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -79,7 +94,7 @@ test: netlist layout
 	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)"; done; \
 	exit $$status
 
-signoff: netlist layout
+signoff: netlist rtl layout
 	signoff run $(CONFIG)
 
 clean:

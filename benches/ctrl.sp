@@ -10,6 +10,8 @@ VDD VDD 0 {vdd}
 * CLK: 50% rising at 10 ns + 20 k ns, 50 ps edges
 VCLK clk_pwl 0 PULSE(0 {vdd} 9.975n 50p 50p 9.95n 20n)
 * inputs (table above); each step is 0.1 ns long and centred on the time named
+* RST_N low through the operating point, released before the first edge
+VRST_N rst_n_pwl 0 PWL(0n 0 4.95n 0 5.05n {vdd})
 VCE ce_pwl 0 PWL(0n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
 VWE we_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 190.45n 0 190.55n {vdd})
 VSLEEP sleep_pwl 0 PWL(0n {vdd} 48.95n {vdd} 49.05n 0 110.45n 0 110.55n {vdd} 168.95n {vdd} 169.05n 0)
@@ -34,7 +36,7 @@ VD13 d13_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.
 VD14 d14_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
 VD15 d15_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
 
-XDUT CLK CE WE SLEEP A0 A1 A2 A3
+XDUT CLK CE WE SLEEP RST_N A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
@@ -122,12 +124,13 @@ while k < 12
   let ek = ek + acc*(x_pr lt vhi) + (1-acc)*(x_pr gt vlo)
   meas tran x_bs min v(blsel_n) from=$&t0 to=$&t1 > /dev/null
   let ek = ek + rd*(x_bs gt vlo) + (1-rd)*(x_bs lt vhi)
-  * mid high phase (after sae): blsel_n closed again, READY and foot = !SLEEP at this edge
+  * mid high phase (after sae): blsel_n closed again
   meas tran y_bs find v(blsel_n) at=$&tm > /dev/null
   let ek = ek + (y_bs lt vhi)
-  meas tran y_ry find v(ready) at=$&tm > /dev/null
+  * mid low phase, after the sequencer's falling edge: READY and foot = !SLEEP at this edge
+  meas tran y_ry find v(ready) at=$&tq > /dev/null
   let ek = ek + aw*(y_ry lt vhi) + (1-aw)*(y_ry gt vlo)
-  meas tran y_ft find v(foot) at=$&tm > /dev/null
+  meas tran y_ft find v(foot) at=$&tq > /dev/null
   let ek = ek + aw*(y_ft lt vhi) + (1-aw)*(y_ft gt vlo)
   * 1 ns after CLK falls: wlen, wen, sae off; mid low phase: precharge on, isolation closed
   meas tran z_wl find v(wlen) at=$&tl > /dev/null
@@ -214,15 +217,15 @@ while k < 12
   let k = k + 1
 end
 
-* wake: edge e2 and e8 to foot at 90% of VDD
+* wake: the falling edge after e2 and e8 to foot at 90% of VDD
 let v9 = 0.9*vd
-meas tran c_f1 when v(foot)=$&v9 rise=1 td=49.9n > /dev/null
-meas tran c_f2 when v(foot)=$&v9 rise=1 td=169.9n > /dev/null
-let t_foot = c_f1 - 50n
-if c_f2 - 170n > t_foot
-  let t_foot = c_f2 - 170n
+meas tran c_f1 when v(foot)=$&v9 rise=1 td=59.9n > /dev/null
+meas tran c_f2 when v(foot)=$&v9 rise=1 td=179.9n > /dev/null
+let t_foot = c_f1 - 60n
+if c_f2 - 180n > t_foot
+  let t_foot = c_f2 - 180n
 end
-* sleep entry: wlen of the read at e5 falls at 120 ns; foot falls after e6 (130 ns)
+* sleep entry: wlen of the read at e5 falls at 120 ns; foot falls after e6's falling edge (140 ns)
 meas tran f_wl5 when v(wlen)=$&vh fall=1 td=119n > /dev/null
 meas tran f_ft when v(foot)=$&vh fall=1 td=100n > /dev/null
 let t_wlft = f_ft - f_wl5

@@ -1,6 +1,6 @@
 * macro: the whole macro through sleep and wake
 .include spice/rhivel.sp
-Xm CLK CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
+Xm CLK CE WE SLEEP RST_N A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + READY VDD 0 rhivel
 VDD VDD 0 {vdd}
@@ -27,13 +27,11 @@ CRDY READY 0 10f
 * sleeping state: checkerboard in the array, SLEEP registered high twice, the other registers
 * low, Q at the complement of row 15's word (0x5555): 0xAAAA
 .include benches/inc/checker_macro_ic.inc
-.ic v(xm.xctrl.xrs1.net5)={vdd} v(xm.xctrl.xrs1.net2)=0 v(xm.xctrl.xrac.net5)=0 v(xm.xctrl.xrac.net2)={vdd} v(xm.xctrl.xrwe.net5)=0 v(xm.xctrl.xrwe.net2)={vdd} v(xm.xctrl.xra0.net5)=0 v(xm.xctrl.xra0.net2)={vdd} v(xm.xctrl.xra1.net5)=0 v(xm.xctrl.xra1.net2)={vdd} v(xm.xctrl.xra2.net5)=0 v(xm.xctrl.xra2.net2)={vdd} v(xm.xctrl.xra3.net5)=0 v(xm.xctrl.xra3.net2)={vdd} v(xm.xctrl.xrd0.net5)=0 v(xm.xctrl.xrd0.net2)={vdd} v(xm.xctrl.xrd1.net5)=0 v(xm.xctrl.xrd1.net2)={vdd} v(xm.xctrl.xrd2.net5)=0 v(xm.xctrl.xrd2.net2)={vdd} v(xm.xctrl.xrd3.net5)=0 v(xm.xctrl.xrd3.net2)={vdd} v(xm.xctrl.xrd4.net5)=0 v(xm.xctrl.xrd4.net2)={vdd}
-.ic v(xm.xctrl.xrd5.net5)=0 v(xm.xctrl.xrd5.net2)={vdd} v(xm.xctrl.xrd6.net5)=0 v(xm.xctrl.xrd6.net2)={vdd} v(xm.xctrl.xrd7.net5)=0 v(xm.xctrl.xrd7.net2)={vdd} v(xm.xctrl.xrd8.net5)=0 v(xm.xctrl.xrd8.net2)={vdd} v(xm.xctrl.xrd9.net5)=0 v(xm.xctrl.xrd9.net2)={vdd} v(xm.xctrl.xrd10.net5)=0 v(xm.xctrl.xrd10.net2)={vdd} v(xm.xctrl.xrd11.net5)=0 v(xm.xctrl.xrd11.net2)={vdd} v(xm.xctrl.xrd12.net5)=0 v(xm.xctrl.xrd12.net2)={vdd} v(xm.xctrl.xrd13.net5)=0 v(xm.xctrl.xrd13.net2)={vdd} v(xm.xctrl.xrd14.net5)=0 v(xm.xctrl.xrd14.net2)={vdd} v(xm.xctrl.xrd15.net5)=0 v(xm.xctrl.xrd15.net2)={vdd}
-.ic v(Q0)=0 v(xm.xsa0.qb)={vdd} v(Q1)={vdd} v(xm.xsa1.qb)=0 v(Q2)=0 v(xm.xsa2.qb)={vdd} v(Q3)={vdd} v(xm.xsa3.qb)=0 v(Q4)=0 v(xm.xsa4.qb)={vdd} v(Q5)={vdd} v(xm.xsa5.qb)=0 v(Q6)=0 v(xm.xsa6.qb)={vdd} v(Q7)={vdd} v(xm.xsa7.qb)=0 v(Q8)=0 v(xm.xsa8.qb)={vdd} v(Q9)={vdd} v(xm.xsa9.qb)=0 v(Q10)=0 v(xm.xsa10.qb)={vdd} v(Q11)={vdd} v(xm.xsa11.qb)=0 v(Q12)=0 v(xm.xsa12.qb)={vdd} v(Q13)={vdd} v(xm.xsa13.qb)=0 v(Q14)=0 v(xm.xsa14.qb)={vdd} v(Q15)={vdd} v(xm.xsa15.qb)=0
+.include benches/inc/asleep_state.inc
 .option method=gear reltol=1e-3 klu
 .control
 set filetype=ascii
-save v(clk) v(sleep) v(ready) v(vdd) v(xm.vsl) v(xm.foot) v(xm.sae) v(xm.wlen) v(xm.pre_n) v(xm.blsel_n) v(xm.wl15) v(xm.wl14) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(sleep) v(ready) v(rst_n) v(xm.xctrl.foot_s) v(xm.xctrl.pre_hold) v(xm.xctrl.ready_s) v(vdd) v(xm.vsl) v(xm.foot) v(xm.sae) v(xm.wlen) v(xm.pre_n) v(xm.blsel_n) v(xm.wl15) v(xm.wl14) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xm.bl0) v(xm.blb0) v(xm.bl1) v(xm.blb1) v(xm.bl2) v(xm.blb2) v(xm.bl3) v(xm.blb3) v(xm.bl4) v(xm.blb4) v(xm.bl5) v(xm.blb5) v(xm.bl6) v(xm.blb6) v(xm.bl7) v(xm.blb7) v(xm.bl8) v(xm.blb8) v(xm.bl9) v(xm.blb9) v(xm.bl10) v(xm.blb10) v(xm.bl11) v(xm.blb11) v(xm.bl12) v(xm.blb12) v(xm.bl13) v(xm.blb13) v(xm.bl14) v(xm.blb14) v(xm.bl15) v(xm.blb15)
 tran 20p 355n
 write macro.raw

@@ -1,4 +1,4 @@
-"""Figures of the macro bench: start state, wake, pattern, access time and split."""
+"""Figures of the macro bench: start state, wake, pattern, access time, split and the sequencer."""
 import os
 import sys
 
@@ -9,6 +9,38 @@ from rhivel import measure, raw  # noqa: E402
 from rhivel import sequence as S  # noqa: E402
 
 WAKE_LIMIT = 3  # edges presented with the wake read
+SEQ_OUTPUTS = ("foot_s", "pre_hold", "ready_s")  # the co-simulated sequencer's bridged outputs
+SLEEP_EDGE = 12  # the read whose SLEEP rises at its hold limit
+
+
+def sequencer_unknowns(w, vdd):
+    """Outputs of the sequencer at neither level (an unknown sits at half the supply) just before
+    every clock edge, rising and falling, after RST_N is released."""
+    t = w["time"]
+    edges = np.concatenate([measure.crossings(t, w["v(clk)"], vdd / 2, +1),
+                            measure.crossings(t, w["v(clk)"], vdd / 2, -1)])
+    count = 0
+    for te in edges[edges > S.RST_RELEASE]:
+        for name in SEQ_OUTPUTS:
+            v = float(np.interp(te - 0.2e-9, t, w[f"v(xm.xctrl.{name})"]))
+            if 0.25 * vdd < v < 0.75 * vdd:
+                count += 1
+    return count, 3 * len(edges[edges > S.RST_RELEASE])
+
+
+def sleep_order(w, vdd):
+    """Time from the hold-limit read's wordline falling below 10% of VDD to the first of FOOT
+    leaving VDD (below 90%) and the precharge hold rising (above 10%); negative if either comes
+    first."""
+    t = w["time"]
+    after = S.edge(SLEEP_EDGE)
+    wl = measure.crossings(t, w["v(xm.wl14)"], 0.1 * vdd, -1)
+    foot = measure.crossings(t, w["v(xm.foot)"], 0.9 * vdd, -1)
+    hold = measure.crossings(t, w["v(xm.xctrl.pre_hold)"], 0.1 * vdd, +1)
+    wl, foot, hold = wl[wl > after], foot[foot > after], hold[hold > after]
+    if not (len(wl) and len(foot) and len(hold)):
+        raise RuntimeError("the sleep entry after the hold-limit read has no wordline, FOOT or hold edge")
+    return min(foot[0], hold[0]) - wl[0]
 
 
 def main():
@@ -24,6 +56,11 @@ def main():
     vsl0 = float(w["v(xm.vsl)"][0])
     if w["v(xm.foot)"][0] > 0.05:
         why.append(f"FOOT is {w['v(xm.foot)'][0]:.3f} V at the start, not low")
+    # the sequencer in its reset state, asleep, before RST_N is released
+    for name, level in (("foot_s", 0), ("ready_s", 0), ("pre_hold", 1)):
+        v = float(np.interp(S.RST_RELEASE - 0.5e-9, t, w[f"v(xm.xctrl.{name})"]))
+        if abs(v - level * vdd) > 0.1 * vdd:
+            why.append(f"sequencer output {name} is {v:.3f} V in reset, not {level}")
     q0 = S.q_word(w, 0.0)
     if q0 != ~S.W15 & S.MASK:
         why.append(f"Q starts at {q0:#06x}, not the complement of row 15's word")
@@ -88,6 +125,10 @@ def main():
     if outside is not None:
         print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"sae_count = {len(sae_up)}")
+    unknowns, checked = sequencer_unknowns(w, vdd)
+    print(f"seq_unknowns = {unknowns}")
+    print(f"seq_outputs_checked = {checked}")
+    print(f"sleep_order_ns = {sleep_order(w, vdd) * 1e9:.3f}")
     return 0
 
 

@@ -145,14 +145,19 @@ Review of the revision after the first cut
      - high
      - An asynchronous active-low reset RST_N whose state is asleep; FOOT follows the registered
        sleep.
-     - Open: the wake sequencer is not built yet (``wake_sequencer`` in signoff/pending).
+     - rtl/wake_seq.sv resets asynchronously to asleep; the macro bench holds RST_N low through the
+       operating point and counts the sequencer's outputs in their reset state before release
+       (row ``macro_start``) and at a known level before every clock edge (row ``seq_known``);
+       the Icarus reset test (locked row ``seq_unknowns``) and fault ``seq_sync_reset``.
    * - R13
      - Two registers decide one sleep edge: the sequencer sampling the raw pin drops FOOT under
        an accepted read.
      - high
      - One register decides the sleep edge for the access decision and the sequencer.
-     - Open with the sequencer. Today one register (the control's sleep register) drives both
-       the access decision and FOOT.
+     - The sequencer samples no pin: its input is the control's sleep register, sampled at the
+       falling edge. Row ``sleep_order`` (macro bench: FOOT and the precharge hold against the
+       hold-limit read's wordline) at every corner; the testbench's cases with SLEEP 0.5 ns after
+       either clock edge (locked row ``seq_failures``).
    * - R14
      - A slip patched into a drawn leaf's schematic alone leaves the extracted core unchanged, so
        only LVS fails.
@@ -229,3 +234,22 @@ Reading the first cut
        amplifier and no self-biased block that could fail to start.
      - Rows ``lub_distance``, ``lub_violations`` and ``wide_space_violations`` on the drawn core;
        tests/test_rules.py.
+   * - F7
+     - The sequencer's testbench found that, with the access decision made from SLEEP alone, a
+       reset released between a falling and a rising edge leaves READY low while the control
+       accepts the access at the next edge, and its wordline rises with FOOT low.
+     - high
+     - The sequencer's precharge hold also holds the control's access register in reset, so no
+       access starts while the sequencer is asleep or in reset.
+     - tb/wake_seq_tb.sv (seven resets, locked row ``seq_failures``), which models that gate;
+       the ctrl bench's ``ctrl_errors``.
+   * - F8
+     - Icarus sees an asynchronous reset only on an event. In the co-simulation RST_N is already
+       low when Icarus starts, so the sequencer stayed unknown, and d_cosim held its outputs at
+       the operating point's 0 (precharge hold off) until the first falling clock edge.
+     - medium
+     - The benches start the clock one period ahead of edge 1, so the sequencer takes its reset
+       state at the falling edge at 10 ns, and release RST_N at 15 ns. In silicon the reset acts
+       on its level.
+     - The macro bench's start check (row ``macro_start``) reads the three outputs in their reset
+       state before RST_N is released.

@@ -10,6 +10,7 @@ T_EDGE1 = 20e-9         # edge 1: the bench starts asleep with the clock low unt
 HOLD = 0.5e-9           # inputs change at the hold limit after the edge that samples them
 SETUP = 1.0e-9          # SLEEP falls at the setup limit before the wake edge
 SLEW = 0.1e-9           # input edges
+RST_RELEASE = 15e-9     # RST_N low through the operating point and the falling edge at 10 ns
 
 
 def edge(k):
@@ -99,8 +100,9 @@ def expected_words(ops, start_sleep=1):
 
 def power_ops(cycles=10, seed=20261225):
     """Alternating writes and reads at 50 MHz, a new address and new data each cycle (seed named
-    for the day the bench was written). The first edge only wakes nothing: the bench starts awake,
-    SLEEP low at the operating point and at every edge."""
+    for the day the bench was written). The bench starts awake, SLEEP low at the operating point
+    and at every edge; an idle clock edge at 0 ns and its falling edge wake the sequencer out of
+    reset before edge 1."""
     rng = random.Random(seed)
     ops, prev = [], None
     for k in range(cycles):

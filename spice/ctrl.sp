@@ -1,7 +1,7 @@
 * Rhivel control block
 * Output names aq, dq and wen differ from the inputs A, D and WE because ngspice folds case.
 
-.subckt ctrl CLK CE WE SLEEP A0 A1 A2 A3
+.subckt ctrl CLK CE WE SLEEP RST_N A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
@@ -26,7 +26,8 @@ XTIE rstb VDD VSS sg13g2_tiehi
 XSLN sleep_n SLEEP VDD VSS sg13g2_inv_1
 XACD acc_d CE sleep_n slp_qn VDD VSS sg13g2_and3_1
 * dfrbp_1 where the inverted output is used
-XRAC acc_q acc_qn clkb acc_d rstb VDD VSS sg13g2_dfrbp_1
+* the sequencer's precharge hold resets it: no access, precharge on, while asleep or in reset
+XRAC acc_q acc_qn clkb acc_d pre_en VDD VSS sg13g2_dfrbp_1
 XRWE we_q we_qn clkb WE rstb VDD VSS sg13g2_dfrbp_1
 XRS1 slp_q slp_qn clkb SLEEP rstb VDD VSS sg13g2_dfrbp_1
 * address and data: dfrbpq_1 (Q only) drives a predecoder line (~10 fF) or one column (~3 fF)
@@ -99,11 +100,19 @@ XBSB bs_b pre_n acc_q we_qn iso_n VDD VSS sg13g2_nand4_1
 XBS1 bs_1 bs_b VDD VSS sg13g2_inv_2
 XBS2 blsel_n bs_1 VDD VSS sg13g2_inv_8
 
-* --- READY and FOOT from the registered SLEEP only ----------------------------------------
-* both from slp_q through inverters (slp_qn feeds only the acc_d gate)
-XRDY READY slp_q VDD VSS sg13g2_inv_2
-* FOOT driver: inv_2 then buf_8 into the footer gate (~80 fF, NMOS ~40 um x 0.13 um)
-XFT1 foot_b slp_q VDD VSS sg13g2_inv_2
-XFOOT foot foot_b VDD VSS sg13g2_buf_8
+* --- wake sequencer: rtl/wake_seq.sv in Icarus, between kit cells -------------------------------
+* Its only view of SLEEP is the sleep register slp_q, the one register that decides the sleep edge.
+* XSPICE bridges and gates default to 1 ns: thresholds, delays and edges are set here.
+Abin [clkb RST_N slp_q] [seq_clk seq_rst_n seq_sleep_q] seq_in
+Aseq [seq_clk seq_rst_n seq_sleep_q] [seq_foot seq_pre_hold seq_ready] wake_seq
+About [seq_foot seq_pre_hold seq_ready] [foot_s pre_hold ready_s] seq_out
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model wake_seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"] delay=10p)
+* an unknown output sits at half the supply, where the macro bench counts it
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+XPHI pre_en pre_hold VDD VSS sg13g2_inv_1
+XRDY READY ready_s VDD VSS sg13g2_buf_2
+* FOOT driver: buf_8 into the footer gate (~80 fF, NMOS 12 um x 0.13 um)
+XFOOT foot foot_s VDD VSS sg13g2_buf_8
 
 .ends ctrl

@@ -2,11 +2,11 @@
 * Inner nets are lower case and never share a name with a pin: ngspice folds case.
 .include spice/ctrl.sp
 .include spice/core.sp
-.subckt rhivel CLK CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
+.subckt rhivel CLK CE WE SLEEP RST_N A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + READY VDD VSS
-* control: registers, phases, WLEN/SAE delays, FOOT and READY
-Xctrl CLK CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
+* control: registers, phases, WLEN/SAE delays, the wake sequencer (FOOT, READY)
+Xctrl CLK CE WE SLEEP RST_N A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11
 + dq12 dq13 dq14 dq15 wlen pre_n wen blsel_n sae foot READY VDD VSS ctrl
 * row decoder: registered address and WLEN to the 16 wordlines

@@ -1,0 +1,195 @@
+"""Rhivel datasheet curves."""
+import glob
+import os
+import subprocess
+import sys
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from rhivel import model, raw  # noqa: E402
+from rhivel import sequence as S  # noqa: E402
+import model_run  # noqa: E402
+
+OUT = os.path.join(ROOT, "build", "plots")
+DOC = os.path.join(ROOT, "doc")
+SIGNED_MACRO = os.path.join(ROOT, "build", "signoff", "rhivel", "spec", "macro", "tt", "macro.raw")
+KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), model_run.KIT_MODELS, "cornerMOSlv.lib")
+
+# process, supply, temperature of each standby curve
+STANDBY = [("tt", 1.2, 0), ("tt", 1.2, 27), ("tt", 1.2, 70), ("ff", 1.32, 70)]
+# retention curves: typical, and the thinnest hold margin (fs, 1.08 V, 70 C)
+RETENTION = [("tt", 1.2, 27), ("fs", 1.08, 70)]
+BANK_BITS = 8192
+
+
+def say(text):
+    print(f"curves: {text}", file=sys.stderr, flush=True)
+
+
+def signoff_sim(bench, corner, *extra):
+    """One bench at one corner in build/plots; the folder of its run."""
+    out = os.path.join(OUT, f"{bench}_{corner}")
+    say(f"signoff sim {bench} --corner {corner} {' '.join(extra)}")
+    subprocess.run(["signoff", "sim", "signoff/rhivel.toml", bench, "--corner", corner, "--out", out, *extra],
+                   check=True, stdout=subprocess.DEVNULL)
+    return out
+
+
+def find(folder, name):
+    hits = sorted(glob.glob(os.path.join(folder, "**", name), recursive=True))
+    if not hits:
+        raise SystemExit(f"curves: no {name} under {folder}")
+    return hits[0]
+
+
+# ---- read and wake ------------------------------------------------------------------------------
+def waveforms():
+    if os.path.isfile(SIGNED_MACRO):
+        path, source = SIGNED_MACRO, "the last sign-off run (build/signoff/rhivel)"
+    else:
+        path = find(signoff_sim("macro", "tt"), "macro.raw")
+        source = "signoff sim macro --corner tt"
+    say(f"macro waveforms from {source}")
+    w = raw.read(path)[0]
+    t = w["time"] * 1e9
+    fig, (wake, read) = plt.subplots(2, 1, figsize=(7, 6))
+
+    # wake: SLEEP falls before edge 1, FOOT at the falling edge, first read at edge 2
+    span = (t >= 10) & (t <= 65)
+    for name, label in (("v(clk)", "CLK"), ("v(sleep)", "SLEEP"), ("v(xm.foot)", "FOOT"),
+                        ("v(xm.vsl)", "VSL"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0")):
+        wake.plot(t[span], w[name][span], label=label)
+    wake.set_title("Wake at tt, 1.2 V, 27 C: SLEEP low at edge 1 (20 ns), first read at edge 2")
+    wake.set_xlabel("time (ns)")
+    wake.set_ylabel("V")
+    wake.legend(loc="upper right", fontsize=7, ncol=3)
+
+    # read of row 15 at edge 6: wordline, bitlines of column 15, sense enable, output
+    t6 = S.edge(6) * 1e9
+    span = (t >= t6 - 1) & (t <= t6 + 8)
+    for name, label in (("v(clk)", "CLK"), ("v(xm.wl15)", "WL15"), ("v(xm.bl15)", "BL15"),
+                        ("v(xm.blb15)", "BLB15"), ("v(xm.sae)", "SAE"), ("v(q15)", "Q15")):
+        read.plot(t[span], w[name][span], label=label)
+    read.set_title(f"Read of row 15 at edge 6 ({t6:g} ns)")
+    read.set_xlabel("time (ns)")
+    read.set_ylabel("V")
+    read.legend(loc="upper right", fontsize=7, ncol=3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, "waveforms.png"), dpi=90)
+    plt.close(fig)
+
+
+# ---- butterflies ---------------------------------------------------------------------------------
+def butterflies():
+    run = os.path.dirname(find(signoff_sim("snm", "tt", "--samples", "0"), "snm_hold_a.raw"))
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.6))
+    for ax, kind in zip(axes, ("hold", "read")):
+        a = raw.read(os.path.join(run, f"snm_{kind}_a.raw"))[0]
+        b = raw.read(os.path.join(run, f"snm_{kind}_b.raw"))[0]
+        vsl = float(np.mean(a["v(dsl)"]))
+        ax.plot(a["v(xdut.q)"], a["v(xdut.qb)"], label="Q forced")
+        ax.plot(b["v(xdut.q)"], b["v(xdut.qb)"], label="QB forced")
+        ax.set_title(f"{kind} at VSL {vsl * 1e3:.0f} mV", fontsize=9)
+        ax.set_xlabel("Q (V)")
+        ax.set_ylabel("QB (V)")
+        ax.set_aspect("equal")
+        ax.legend(fontsize=7)
+    fig.suptitle("Bitcell butterflies at tt, 1.2 V, 27 C (nominal, schematic)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, "butterflies.png"), dpi=90)
+    plt.close(fig)
+
+
+# ---- standby current and ratio ---------------------------------------------------------------------
+def fit_at(process, vdd, temp):
+    """The model's cell and generator fits at one process, supply and temperature, with the cell
+    run's transistor points and the generator's swept sink current."""
+    run = os.path.join(OUT, f"standby_{process}_{vdd:g}_{temp:g}")
+    os.makedirs(run, exist_ok=True)
+    header = os.path.join(run, "header.spice")
+    with open(header, "w") as f:
+        f.write(f"* {process} {vdd:g} V {temp:g} C\n.lib {KIT_LIB} mos_{process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    netlist = os.path.join(run, "cells.spice")
+    with open(netlist, "w") as f:
+        for cell in ("bitcell", "sbgen"):
+            f.write(open(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")).read() + "\n")
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = header, netlist
+    model_run.ngspice.spiceinit(run, ROOT)
+    say(f"standby fits at {process}, {vdd:g} V, {temp:g} C")
+    cell, lo, hi = model_run.cell_terms(run, vdd)
+    clamp, footer_off, footer_on = model_run.generator(run, netlist, temp)
+    log = open(os.path.join(run, "model_cell.log")).read()
+    tags = (0, 110, 220, 330, 440, 550)
+    found = model.figures(log, [f"{n}_{t}" for t in tags for n in ("vsl", "itot")])
+    points = np.array([found[f"vsl_{t}"] for t in tags]), np.array([found[f"itot_{t}"] for t in tags])
+    state = model.standby(cell, clamp, footer_off, footer_on, lo, hi)
+    return cell, clamp, footer_off, points, state
+
+
+def standby():
+    fig, (current, ratio) = plt.subplots(1, 2, figsize=(8, 3.8))
+    v = np.linspace(0.0, 0.55, 56)
+    for process, vdd, temp in STANDBY:
+        cell, clamp, footer_off, (pv, pi), state = fit_at(process, vdd, temp)
+        label = f"{process} {vdd:g} V {temp:g} C"
+        line, = current.semilogy(v * 1e3, model.CELLS * cell(v) * 1e9, label=label)
+        current.semilogy(pv * 1e3, model.CELLS * pi * 1e9, "o", color=line.get_color(), ms=4)
+        current.semilogy(v[1:] * 1e3, (clamp(v[1:]) + footer_off(v[1:])) * 1e9, "--", color=line.get_color(), lw=0.8)
+        current.plot(state["vsl_on"] * 1e3, state["i_on"] * 1e9, "s", color=line.get_color(), mfc="none", ms=7)
+        ratio.plot(v * 1e3, cell(0.0) / cell(v), color=line.get_color(), label=label)
+        ratio.plot(pv * 1e3, pi[0] / pi, "o", color=line.get_color(), ms=4)
+        ratio.plot(state["vsl_on"] * 1e3, state["ratio"], "s", color=line.get_color(), mfc="none", ms=7)
+    current.set_title("Array current (lines model, dots transistors;\ndashed clamp and footer, square VSL asleep)", fontsize=8)
+    current.set_xlabel("VSL (mV)")
+    current.set_ylabel("256 cells (nA)")
+    current.legend(fontsize=7)
+    ratio.axhline(4, color="grey", lw=0.8)
+    ratio.axhline(8, color="grey", lw=0.8, ls=":")
+    ratio.set_title("Standby ratio, bias off over bias on\n(limit 4, stretch 8)", fontsize=8)
+    ratio.set_xlabel("VSL (mV)")
+    ratio.set_ylabel("ratio")
+    ratio.set_yscale("log")
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, "standby.png"), dpi=90)
+    plt.close(fig)
+
+
+# ---- retention ---------------------------------------------------------------------------------------
+def retention():
+    fig, ax = plt.subplots(figsize=(5.5, 3.6))
+    netlist = os.path.join(ROOT, "build", "xschem", "bitcell.spice")
+    v = np.linspace(min(model.SNM_VSL_POINTS), max(model.SNM_VSL_POINTS), 61)
+    for process, vdd, temp in RETENTION:
+        run = os.path.join(OUT, f"retention_{process}_{vdd:g}_{temp:g}")
+        os.makedirs(run, exist_ok=True)
+        model_run.ngspice.spiceinit(run, ROOT)
+        say(f"hold-SNM fit at {process}, {vdd:g} V, {temp:g} C")
+        hold = model_run.retention(run, model_run.own_header(process, vdd, temp), netlist, vdd)
+        expected = [model.bank_log10(model.p_fail_log10(hold.mean(x), hold.sigma(x)), BANK_BITS)[0] for x in v]
+        ax.plot(v * 1e3, expected, label=f"{process} {vdd:g} V {temp:g} C")
+    ax.set_title(f"Expected failing bits of {BANK_BITS} (model, {model.SNM_CELLS} mismatch draws)", fontsize=9)
+    ax.set_xlabel("VSL (mV)")
+    ax.set_ylabel("log10 of expected failing bits")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, "retention.png"), dpi=90)
+    plt.close(fig)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for step in (standby, retention, butterflies, waveforms):
+        step()
+    say("wrote doc/waveforms.png, butterflies.png, standby.png, retention.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -756,6 +756,152 @@ sloped part of B the bound grows with b up to b = x_b, the same point. So the SN
 x_a = (V/2)(1 - 1/g): V/2 for ideal inverters, 0 at g = 1. The test checks g = 2, 4, 10 and 50,
 and a halved margin fails it (fault `halved_margin`).
 
+## The wake sequencer
+
+rtl/wake_seq.sv is one state flip-flop on the falling clock edge with an asynchronous active-low
+reset (RST_N). Its input is the control's sleep register slp_q, the one register that decides the
+sleep edge; it samples no pin. FOOT and READY follow the state and the precharge hold is its
+inverse. A sleep edge N therefore drops READY and FOOT at the falling edge of cycle N, when every
+wordline has been off since the falling edge of N-1, and a wake edge 1 raises FOOT, READY and
+releases the precharge hold at the falling edge of cycle 1, 10 ns ahead of the first accepted
+access at edge 2. The precharge hold resets the control's access register (sg13g2_dfrbp_1 RESET_B
+through an inverter), so no access starts while the sequencer is asleep or in reset.
+
+In the macro, power, sleep and ctrl decks the sequencer runs in d_cosim under Icarus (spice/ctrl.sp,
+compiled by `make rtl` into build/rtl/wake_seq.vvp): one input vector (clkb, RST_N, slp_q) through
+adc_bridge at VDD/2 with 10 ps delays, d_cosim's own delay 10 ps, one output vector through
+dac_bridge at 0 and VDD with 0.1 ns edges and an unknown at VDD/2. FOOT leaves through a buf_8 and
+READY through a buf_2.
+
+| figure | bench | what it shows |
+|---|---|---|
+| seq_unknowns | macro | outputs of the sequencer at neither level 0.2 ns before every clock edge after RST_N is released (an unknown sits at VDD/2) |
+| sleep_order_ns | macro | from the hold-limit read's wordline (WL14 after edge 12) below 10% of VDD to the first of FOOT below 90% and the precharge hold above 10% |
+| start_errors | macro | includes the three outputs in their reset state 0.5 ns before RST_N is released |
+| state_errors, i_sleep_na | sleep | the macro asleep with the clock stopped: FOOT low, the sequencer asleep, Q and VSL still; the macro's current from VDD over 30 to 60 ns |
+
+The benches start the clock one period ahead of edge 1 (an idle edge at 0 ns), so that the
+sequencer takes its reset state at the falling edge at 10 ns, and release RST_N at 15 ns (the power
+bench, which starts awake, at 5 ns, so that the falling edge at 10 ns wakes it).
+
+### The sequencer's benches (`seq`)
+
+benches/seq_run.py compiles tb/wake_seq_tb.sv and tb/wake_seq_reset_tb.sv with rtl/wake_seq.sv in
+Icarus (iverilog -g2012) and runs them with vvp. The testbench holds the control's sleep register
+(not reset) and its access decision (CE and SLEEP at the edge, SLEEP at the edge before, the access
+register held reset by the precharge hold, as in spice/ctrl.sp).
+
+| bench | what it does | figures |
+|---|---|---|
+| wake_seq_tb | 79 edges: the macro bench's SLEEP timings, SLEEP 0.5 ns after either clock edge, a SLEEP pulse over a falling edge only, SLEEP toggling at the hold and the setup limit, seven resets (asleep, awake, mid-cycle, across edges, released with SLEEP high and low); 413 checks | checks, failures |
+| wake_seq_reset_tb | SLEEP high, no clock, reset held then released; SLEEP low 1 ns before edge 1; awake before edge 2 and at the next four edges | unknown_outputs, reset_failures |
+
+The checks: asleep at once in reset; before each edge, FOOT, READY and the precharge hold against
+the registered sleep; READY against the access decision; FOOT never falls with a wordline on; every
+wordline sees FOOT high and the precharge released; no X or Z after reset. Planted fault
+`seq_sync_reset` (the reset left out of the flip-flop's event list) gave failures 17 and
+unknown_outputs 12 in a copy of the tree; the unpatched tree gives 0 and 0. Other slips tried in a
+scratch copy, none kept: state sampled on the rising edge (33 failures), `pre_hold = awake` (146),
+`ready = !sleep_q` (29).
+
+### The sequencer through the OpenROAD flow (`flow`)
+
+flow/flow.py takes rtl/wake_seq.sv through the kit's stock ORFS flow (ihp-sg13g2, work in
+build/flow/) and judges the final layout in its own OpenROAD session at each corner (flow/judge.tcl):
+the kit's nominal extraction rules with capacitance x1.12 (slow) and x0.88 (fast), the SDC
+(flow/wake_seq.sdc), 5% derates, one corner's Liberty loaded at a time (slow 1.08 V 125 C, fast
+1.32 V -40 C). RST_N and sleep_q have the pins' 1 ns setup and 0.5 ns hold as input delays at the
+falling edge that samples them.
+
+| figure (`SIGNOFF_DIR=build/w-flow/run python3 flow/flow.py`) | value |
+|---|---|
+| DRC, antenna, unrouted | 0, 0, 0 |
+| setup slack slow / fast | 8.479 / 8.788 ns |
+| hold slack slow / fast | 0.715 / 0.588 ns |
+| cells, area | 9, 107 um2 |
+| run time | 56 s wall, 1.0 CPU-minute |
+
+What the flow needed: both corners repaired (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1), the SDC
+read again after the tree (SKIP_CTS_REPAIR_TIMING with flow/post_cts.tcl), tracks of 0.48 x 0.42
+and a routing layer adjustment of 0.3, fill with no decaps, clusters of 8. The tree builder skips
+the clock (one sink): the inverter that Yosys puts ahead of the falling-edge register is the whole
+tree, 0.044 ns of mean arrival, which the SDC adds to its port budgets. The worst slack, 0.588 ns
+hold at the fast corner, is against the SDC's 0.5 ns hold budget; sleep_q really changes a
+clock-to-Q after the rising edge, about 10 ns ahead of the falling edge.
+
+### Design failures met with the sequencer (cause; fix)
+
+- PDN-0185 on the first floorplan: a 39 um core is too narrow for the platform's TopMetal1 straps
+  (75.6 um pitch, 13.6 um offset). Fix: a 60.5 x 60.5 um core (16 rows); the cells fill 3% of it.
+- Access decision from SLEEP alone. With a sleep register that reset does not touch, a reset
+  released between a falling and a rising edge with SLEEP low left READY low while the access was
+  accepted, and the wordline rose with FOOT low (4 failed checks of the testbench). Fix: the
+  control holds its access register reset by the sequencer's precharge hold.
+- Icarus sees an asynchronous reset only on an event. RST_N already low when the co-simulation
+  starts was never seen: the sequencer stayed unknown and d_cosim kept its outputs at the
+  operating point's 0, with the precharge hold off (sleep bench, first run: state_errors 1). Fix:
+  the clock starts one period ahead of edge 1, so the sequencer takes its reset state at the
+  falling edge at 10 ns; the macro bench checks that state before RST_N is released.
+- $isunknown in Icarus 12 and 13 returns 1 for a concatenation of known bits. Fix: the testbenches
+  test each output by reduction XOR (^v === 1'bx).
+- fork/join_none inside an automatic task: Icarus 13 ran two consecutive calls with the second
+  call's values. Fix: the cycle task has no fork; timed resets are forked inline.
+
+## The leakage and retention model
+
+rhivel/model.py is fitted at each corner by the `model` bench (benches/model_run.py) on one cell
+(operating points at VSL 0 to 0.55 V in 110 mV steps, benches/model_cell.sp), the sbgen block
+alone (DC sweeps of its VSL pin with the footer off and on, benches/model_sbgen.sp), and 200
+separate bitcells with the kit's mismatch section and the seed SNM_SEED = 101 (hold butterflies at
+VSL 0 to 0.6 V in 150 mV steps). The bench also runs the extracted core asleep with the
+checkerboard (operating point, then 40 ns, benches/model_core.sp) and prints err_pct against it.
+
+| corner (`signoff sim signoff/rhivel.toml model --corner C`) | err_pct | VSL model / core (mV) | i_on model / core (nA) | ratio (model) | hold SNM mean / sigma (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.61 | 194.5 / 193.0 | 2.670 / 2.628 | 7.52 | 399.6 / 7.96 | 37.6 |
+| ss_cold | 3.41 | 188.8 / 189.5 | 0.2716 / 0.2812 | 3.85 | 391.5 / 5.27 | 46.2 |
+| ff_hot | 1.05 | 337.3 / 336.4 | 38.37 / 37.97 | 27.27 | 348.4 / 9.34 | 43.9 |
+| sf_hot | 1.12 | 232.6 / 232.0 | 4.927 / 4.872 | 7.46 | 342.5 / 5.98 | 39.5 |
+| fs_hot | 0.84 | 242.0 / 241.9 | 13.39 / 13.28 | 23.89 | 315.4 / 8.58 | 38.9 |
+
+Planted circuit fault `clamp_short` (the clamp 0.15/5 in place of 0.15/50, in the schematic and
+the layout, LVS clean): the model's VSL at ff_hot falls to 187.6 mV, 112 mV under the window's
+0.30 V (own row model_vsl_window), while err_pct stays 0.88%. The pytest faults
+`model_halved_term` and `model_swapped_sign` fail 3 and 9 of the 47 tests of tests/test_model.py.
+
+`make yield VSL=0.30 BITS=8192` (tt, 1.2 V, 27 C, 200 draws, seed SNM_SEED): hold SNM 372.1 /
+6.72 mV (55.4 sigma), expected failing bits 5.14e-665, about 32 s. Margins of 50 sigma and more are
+far beyond 200 draws: read them as no failing bit, not as a rate (the command says so).
+
+### Design failures met while building the model (cause; fix)
+
+1. A DC sweep of the cell's VSL gave 0.383 pA at 0.33 V, ss_cold, against 0.508 pA from an
+   operating point: each sweep point starts from its neighbour and stops within reltol of QB, and
+   the on pull-down turns that into picoamperes. Tighter tolerances sent the point at 0.44 V
+   through gmin stepping to the metastable state. Fix: an operating point at each VSL, as
+   cell_leak does.
+2. The subthreshold diode form did not fit the clamp: at ff_hot the 0.15/50 device's threshold is
+   about 40 mV and its current is square-law across the window (1.0 nA at 60 mV, 24.9 nA at
+   300 mV). Fix: the EKV form, Is, Vt and n fitted on a refined grid; worst point 2.7% on the
+   clamp and 6.9% on the footer's off current.
+3. The first retention check of the cell run used VDD/2; at ss, 1.08 V and VSL 0.55 V a held cell
+   has only 0.53 V across it, so a good cell was refused. Fix: (VDD - VSL)/2.
+4. The model's bias-off current at ss_cold is 18% over the leak bench's (1.045 against 0.884 nA):
+   gate tunnelling, 83% of the cell there, is not one exponential in VSL. The bias-on current,
+   which the row judges, is 3.4% low. Left as it is.
+
+The hold-SNM sigma from 200 draws runs 10 to 20% above the snm bench's 50 samples (tt 7.96 against
+7.13 mV, ff_hot 9.34 against 7.76), one to two standard errors; no row uses it.
+
+## Datasheet curves (`make plots`)
+
+doc/curves.py writes doc/standby.png, retention.png, butterflies.png and waveforms.png into doc/
+(build/plots holds its runs): the model fitted at tt 1.2 V 0, 27 and 70 C and ff 1.32 V 70 C
+beside the cell run's transistor points; the hold-SNM fit at tt and fs 1.08 V 70 C; the snm bench
+at tt with no mismatch; and the macro bench at tt, from the last sign-off run's folder when it is
+there (build/signoff/rhivel), else from its own `signoff sim`. doc/tables.py prints the datasheet's
+per-corner tables from a sign-off run's folders.
+
 ## CI budget, measured
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
