@@ -20,7 +20,7 @@ def main():
     if np.count_nonzero(late) < 3:
         raise SystemExit("sleep_post: too few points in the averaging window")
     # the sequencer takes its reset state at the clock's one falling edge
-    after_reset = t > S.PERIOD / 2 + 0.5e-9
+    after_reset = t > S.PERIOD / 2 + 1e-9
     why = []
 
     # check the sleeping state

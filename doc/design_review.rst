@@ -167,7 +167,9 @@ Review of the revision after the first cut
      - Fault ``clamp_gate`` (the clamp's gate on VSS in the schematic and the layout together, LVS
        clean in the faulted copy). The clamp off raises VSL and the ratio, so the locked row
        ``retained`` catches it (512 bits lost at sf_hot), one short leak run a corner; its CPU time
-       in doc/notes.md.
+       in doc/notes.md. Fault ``clamp_short`` (the clamp 5 um long in place of 50, schematic and
+       layout together) moves the model's own figure: the model's VSL at ff_hot falls under the
+       design window (row ``model_vsl_window``) while err_pct stays under 1%.
    * - R15
      - A longer load alone cannot reach the stretch ratio of 8.
      - medium

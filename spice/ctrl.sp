@@ -102,12 +102,14 @@ XBS2 blsel_n bs_1 VDD VSS sg13g2_inv_8
 
 * --- wake sequencer: rtl/wake_seq.sv in Icarus, between kit cells -------------------------------
 * Its only view of SLEEP is the sleep register slp_q, the one register that decides the sleep edge.
-* XSPICE bridges and gates default to 1 ns: thresholds, delays and edges are set here.
+* XSPICE bridges and gates default to 1 ns: thresholds, delays and edges are set here. d_cosim's
+* 0.2 ns stands for the hardened register's clock-to-Q; it must also exceed the time steps around
+* an edge, or d_cosim cuts the step after Icarus has run ahead and Icarus reports a time reversal.
 Abin [clkb RST_N slp_q] [seq_clk seq_rst_n seq_sleep_q] seq_in
 Aseq [seq_clk seq_rst_n seq_sleep_q] [seq_foot seq_pre_hold seq_ready] wake_seq
 About [seq_foot seq_pre_hold seq_ready] [foot_s pre_hold ready_s] seq_out
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model wake_seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"] delay=10p)
+.model wake_seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"] delay=0.2n)
 * an unknown output sits at half the supply, where the macro bench counts it
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 XPHI pre_en pre_hold VDD VSS sg13g2_inv_1

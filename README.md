@@ -11,11 +11,12 @@ benches, and a sign-off by `signoff`.
 ## Block diagram
 
 ```
- CLK CE WE A[3:0] D[15:0] SLEEP                 READY  Q[15:0]
-   |  |  |    |      |      |                     ^      ^
- +-v--v--v----v------v------v---------------------+-+    |
+ CLK CE WE A[3:0] D[15:0] SLEEP RST_N           READY  Q[15:0]
+   |  |  |    |      |      |     |               ^      ^
+ +-v--v--v----v------v------v-----v---------------+-+    |
  | ctrl (spice/ctrl.sp, kit cells): registers,        |    |
- |   access decision, WLEN/SAE delays, FOOT, READY    |    |
+ |   access decision, WLEN/SAE delays; wake_seq.sv    |    |
+ |   in d_cosim: FOOT, READY, precharge hold          |    |
  +--+--------+---------+---------+---------+---------+    |
    aq,wlen  pre_n     wen,dq   blsel_n,sae  foot           |
  +--v------+ +------------------------------------+       |
@@ -46,14 +47,18 @@ bench that holds the core simulates its extraction.
 | Q[15:0] | out | read data, held until the next read (writes leave it); 10 fF each |
 | SLEEP | in | 1: source-biased sleep. An access is accepted only if SLEEP is low at its edge and at the edge before; an access presented together with SLEEP high is discarded and must be repeated after wake |
 | READY | out | 1: an access presented at the next edge is accepted if SLEEP is low at that edge |
+| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is asleep while it is low |
 | VDD, VSS | supply | one supply for array and periphery |
 
 Clock high is the access: the wordline rises about 1 ns after the edge, a write drives one bitline
 of each column low, a read fires the sense amplifiers and Q changes within the high phase. Clock
 low: wordlines off, then precharge. Asleep, every wordline is low, the precharge holds the
-bitlines at VDD and the footer is off, so VSL rises over milliseconds to the clamp's level. Wake:
-SLEEP low at edge 1 releases the footer (VSL below 30 mV within a nanosecond) and raises READY; the
-first access is launched at edge 2.
+bitlines at VDD and the footer is off, so VSL rises over milliseconds to the clamp's level. The
+wake sequencer (rtl/wake_seq.sv, co-simulated in every macro bench) moves FOOT, READY and the
+precharge hold at the falling clock edge after the control's sleep register changes. Wake: SLEEP
+low at edge 1 releases the footer at the falling edge of cycle 1 (VSL below 30 mV within a few
+nanoseconds) and raises READY; the first access is launched at edge 2. doc/datasheet.md is the
+user's guide to the pins, the cycle and the modes.
 
 ## Devices
 
@@ -206,14 +211,20 @@ gate on VSS in the schematic and the layout: 512 bits lost at sf_hot, row `retai
 make sim                                  # the macro bench at typical: writes and reads across sleep and wake
 make sim CORNER=ss VDD=1.08 TEMP=0        # the same at the ss process, 1.08 V, 0 C
 make leak CORNER=ff VDD=1.32 TEMP=70      # array standby current with bias on and off, and the ratio
+make yield VSL=0.30 BITS=8192             # expected failing bits of a bank from the model (CORNER, TEMP optional)
+make flow                                 # the wake sequencer through the kit's OpenROAD flow, build/flow
 make layout                               # the core's GDS, build/layout/core.gds
+make plots                                # doc/*.png: layout plots and the datasheet's curves (needs matplotlib)
 make test                                 # known-answer tests, the sign-off of every configuration, the pending list
 ```
 
 `make sim` and `make test` are the two commands. The first sets up (netlists the leaf cells with
 xschem, draws the core) and runs the main bench; the second passes the tests on a fresh machine
-(`.ci/run` installs what they use and runs it). `make yield` exists and says that the Python model
-is not built yet. The macro bench names the extracted core's storage nodes in its start state, so
+(`.ci/run` installs what they use and runs it). `make yield` fits the hold margin of 200 mismatch
+draws of the cell at the corner and prints the bank's expected failing bits and the chance of any;
+a VSL outside the fitted 0 to 0.6 V, a BITS that is not a whole number of one or more, or an
+unknown CORNER stops it with an error. `make plots` imports matplotlib, which CI does not install
+(`python3 -m pip install matplotlib`). The macro bench names the extracted core's storage nodes in its start state, so
 it runs on the drawn core, not with `--schematic`.
 
 ## Sign-off
@@ -235,7 +246,10 @@ of the specification not built yet.
 | spice/ | the levels above the leaves |
 | layout/ | core.tcl (Magic), rules.py (the two kit rules), plot.py |
 | benches/ | decks, post scripts and command benches; inc/ holds generated stimuli and start states (`make generated`) |
-| rhivel/ | Python: measurements, raw reader, ngspice runner, sequences, start-state writer |
+| rhivel/ | Python: measurements, the leakage and retention model, raw reader, ngspice runner, sequences, start-state writer |
+| rtl/ | the wake sequencer (SystemVerilog) |
+| tb/ | the wake sequencer's testbench and reset test (bench `seq`, benches/seq_run.py) |
+| flow/ | the wake sequencer through the kit's OpenROAD flow (bench `flow`, flow/flow.py) |
 | tests/ | known-answer tests, planted faults (faults/), cases the tests write (cases/) |
 | signoff/ | configurations and the pending list |
-| doc/ | design notes, the design review, layout plots |
+| doc/ | the datasheet, design notes, the design review, plots and their generators (curves.py, tables.py) |

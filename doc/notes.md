@@ -769,9 +769,9 @@ through an inverter), so no access starts while the sequencer is asleep or in re
 
 In the macro, power, sleep and ctrl decks the sequencer runs in d_cosim under Icarus (spice/ctrl.sp,
 compiled by `make rtl` into build/rtl/wake_seq.vvp): one input vector (clkb, RST_N, slp_q) through
-adc_bridge at VDD/2 with 10 ps delays, d_cosim's own delay 10 ps, one output vector through
-dac_bridge at 0 and VDD with 0.1 ns edges and an unknown at VDD/2. FOOT leaves through a buf_8 and
-READY through a buf_2.
+adc_bridge at VDD/2 with 10 ps delays, d_cosim's own delay 0.2 ns (about the hardened register's
+clock-to-Q), one output vector through dac_bridge at 0 and VDD with 0.1 ns edges and an unknown at
+VDD/2. FOOT leaves through a buf_8 and READY through a buf_2.
 
 | figure | bench | what it shows |
 |---|---|---|
@@ -842,6 +842,15 @@ clock-to-Q after the rising edge, about 10 ns ahead of the falling edge.
   operating point's 0, with the precharge hold off (sleep bench, first run: state_errors 1). Fix:
   the clock starts one period ahead of edge 1, so the sequencer takes its reset state at the
   falling edge at 10 ns; the macro bench checks that state before RST_N is released.
+- Time reversal in the co-simulation. With d_cosim's delay at 10 ps, the first clean-clone CI run
+  (commit b2f0c03) voided the macro bench at ss_cold and sf_hot and the sleep bench at ss_cold:
+  "Error: time reversal (3.0306e-08->3.029941388e-08) in Icarus Shim VPI!", 3 to 6 times a run,
+  each at a falling clock edge. d_cosim runs Icarus only over accepted time steps, but when Icarus
+  answers an input with an output more than d_cosim's delay before the end of the step, d_cosim
+  cuts the step back to that output; the solver then retried a shorter step than the cut asked for,
+  ending behind the time Icarus had reached. Fix: d_cosim's delay of 0.2 ns, longer than the steps
+  around an edge, so the output is scheduled forward and no step is cut (sleep bench at ss_cold: no
+  reversal, state_errors 0; macro bench at ss_cold and sf_hot, below).
 - $isunknown in Icarus 12 and 13 returns 1 for a concatenation of known bits. Fix: the testbenches
   test each output by reduction XOR (^v === 1'bx).
 - fork/join_none inside an automatic task: Icarus 13 ran two consecutive calls with the second

@@ -1,0 +1,147 @@
+# Rhivel datasheet
+
+Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 for the always-on memory of a
+battery-powered SoC. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C, at 50 MHz. While
+it sleeps, the array's virtual ground VSL rises to the level that a diode-connected clamp holds,
+which cuts the array's standby current and keeps every bit. A shared footer pulls VSL back down
+before the first access after wake. A small sequencer in synthesisable SystemVerilog orders the
+footer, the precharge and READY.
+
+Every figure below names where it comes from: **extracted** (the drawn core's extraction,
+capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
+**model** (the Python model of leakage and retention, fitted at the same corner). The per-corner
+tables are from RUN_NAME.
+
+## Block diagram
+
+```
+ CLK CE WE A[3:0] D[15:0] SLEEP RST_N                 READY  Q[15:0]
+   |  |  |    |      |      |     |                     ^      ^
+ +-v--v--v----v------v------v-----v---------------------+-+    |
+ | control (kit cells): registers, access decision,        |    |
+ |   WLEN/SAE delays; wake sequencer (rtl/wake_seq.sv):    |    |
+ |   FOOT, READY, precharge hold                           |    |
+ +--+--------+---------+---------+---------+--------------+    |
+   aq,wlen  pre_n     wen,dq   blsel_n,sae  foot               |
+ +--v------+ +------------------------------------+           |
+ | row     | | core (drawn): 16 x 16 bitcells,    |           |
+ | decoder |=| VSL -> footer and clamp            |           |
+ +---------+ +---------+--------------------------+           |
+               +-------v-------------------------------+      |
+               | 16 x column periphery: precharge,     |      |
+               |   equalise, write drivers             |      |
+               | 16 x sense amplifier and output latch |------+
+               +---------------------------------------+
+```
+
+One word is one row; there is no column mux.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, 50 MHz; every input is sampled on the rising edge |
+| CE | in | 1: access at this edge |
+| WE | in | 1: write, 0: read |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read (a write leaves it); rated into 10 fF |
+| SLEEP | in | 1: sleep with the source bias on |
+| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is asleep while it is low |
+| READY | out | 1: an access presented at the next edge is accepted if SLEEP is low at that edge |
+| VDD, VSS | supply | one supply for array and periphery; VSS is also the NMOS body |
+
+## The cycle
+
+Present CE, WE, A and D 1 ns before a rising edge and hold them 0.5 ns after it. The clock's high
+phase is the access: the wordline rises about 1 ns after the edge, a write drives one bitline of
+each column low, and a read fires the sense amplifiers, so Q changes within the high phase. In the
+low phase the wordline is off and the bitlines are precharged. Q keeps the last word read.
+
+| parameter | value | note |
+|---|---|---|
+| clock | 50 MHz (20 ns) | duty cycle 50% |
+| input setup / hold | 1 ns / 0.5 ns | CE, WE, A, D, SLEEP; the benches change inputs at these limits |
+| read access, clock to Q | ACCESS_RANGE | extracted, into 10 fF, see Timing |
+| wake, SLEEP low at edge 1 to the first accepted access | edge 2 | extracted, every corner |
+| RST_N release | at least 1 ns before a falling clock edge | the sequencer follows the registered SLEEP from that edge |
+
+## Modes
+
+**Active.** SLEEP low at this edge and at the edge before: the access presented with CE high is
+accepted. READY is high.
+
+**Sleep.** Raise SLEEP before an edge (edge N). The access presented at edge N is refused, READY
+falls and the precharge is held at the falling edge of cycle N, and the footer turns off at that
+same falling edge, when every wordline has been off for a full half cycle. VSL then rises over
+milliseconds to the clamp's level, set by the array's own leakage. The clock may stop.
+
+**Wake.** Lower SLEEP before an edge (edge 1). The footer turns on at the falling edge of cycle 1
+and pulls VSL below 30 mV within a few nanoseconds; READY rises and the precharge hold is released
+with it. The first accepted access is the one presented at edge 2.
+
+**An access presented together with SLEEP high is discarded and must be repeated after wake.** So
+is an access at the wake edge itself (edge 1), because SLEEP was high at the edge before it. READY
+tells you in advance: an access at the next edge is accepted when READY is high and SLEEP is low
+at that edge.
+
+**Reset.** While RST_N is low the macro is asleep (footer off, precharge held, READY low), whatever
+SLEEP and the clock do. Release RST_N with the clock running or stopped; the sequencer follows the
+registered SLEEP at the next falling clock edge.
+
+## Supply current
+
+CURRENT_TEXT
+
+## Timing
+
+TIMING_TABLE
+
+## Standby
+
+STANDBY_TABLE
+
+## Margins
+
+MARGIN_TABLE
+
+## Area
+
+The core (array, footer and clamp) is drawn: 59.6 um x 57.6 um, 3,434.7 um2, with the bitcell at
+3.39 um x 3.50 um. The periphery is not drawn. The wake sequencer, through the kit's OpenROAD flow,
+takes 9 cells and 107 um2 of cell area.
+
+## Curves
+
+The curves are written by doc/curves.py (`make plots`), from runs it makes at the conditions named
+on each plot, and from the macro bench's run at tt of RUN_NAME.
+
+Read and wake at tt (extracted core). SLEEP falls 1 ns before edge 1, FOOT rises at the falling
+edge, and the read of row 15 presented at edge 2 reaches Q0; below, a read of row 15 at edge 6.
+
+![read and wake](waveforms.png)
+
+Butterflies of one cell (schematic, no mismatch) at tt: holding at the sleeping array's VSL, and
+reading at the VSL of a whole row reading.
+
+![butterflies](butterflies.png)
+
+Array standby current and standby ratio against VSL at tt (0, 27 and 70 C) and ff, 1.32 V, 70 C.
+Lines are the model, dots the one-cell transistor runs x 256, dashed lines the clamp and footer,
+squares the sleeping VSL that the model solves.
+
+![standby](standby.png)
+
+Expected failing bits of an 8,192-bit bank against VSL, from the model's hold-SNM fit (200
+mismatch draws of the cell at each of five VSL points), at tt and at fs, 1.08 V, 70 C, where the
+hold margin is thinnest. Margins of 40 sigma and more lie far beyond 200 draws: read the curve as
+no failing bit over the whole range, not as a rate. `make yield VSL=0.30 BITS=8192` prints the
+same prediction for one VSL.
+
+![retention](retention.png)
+
+The drawn core and one bitcell:
+
+![core](core_layout.png)
+
+![bitcell](bitcell_layout.png)
