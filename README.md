@@ -96,23 +96,24 @@ build/layout/core.gds (`make plots`).
 
 ## Results
 
-From `bash .ci/run` (which runs `make test`) in a clean clone of commit 9c80e26 with an empty HOME
-and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN,
-exit 0, 19.7 minutes and 120.1 CPU-minutes on 8 cores. The same run on commits 1532264 and 666bb8f
-gave the same table. The only open rows
-are the model's and the wake sequencer's, which are not built yet (signoff/pending).
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit c5f4739 with an empty HOME
+and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS,
+exit 0, 25.7 minutes and 160.8 CPU-minutes on 8 cores. Every row of the specification is built
+and met at its corners; signoff/pending holds only the canary cell (later work of the
+specification) and the row decoder bench's listed miss.
 
 Each row says where its figure comes from. "Extracted" rows run the drawn core's extraction
 (capacitance only) with the periphery (row decoder, column periphery, sense amplifiers, control) as
 schematics, which is why signoff prints "met on the schematic" for the macro's rows; the leak rows
 hold the extracted core alone, and signoff prints "met". The SNM rows run schematics with mismatch,
-as the specification asks. The table is signoff's own (build/signoff/rhivel/spec/table.md of that
-run; "Worst" is the worst corner's figure):
+as the specification asks. The model row compares the model, fitted on the schematic cell and
+source-bias generator, with the extracted core. The table is signoff's own
+(build/signoff/rhivel/spec/table.md of that run; "Worst" is the worst corner's figure):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and its inverse written and read at 50 MHz after sleep and wake, critical row and column (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 2.8152 | ns | ss_cold | 1.4574 | 2.8152 | met on the schematic |
+| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 2.8055 | ns | ss_cold | 1.4296 | 2.8055 | met on the schematic |
 | Array standby current with bias off over bias on, ff, 1.32 V, 70 C (extracted) | at least 4 | 27.658 |  | ff_hot | 27.658 | 27.658 | met |
 | Bits lost while the array sleeps at its clamp level | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Sleep hold SNM at the clamp level, mean of 50 mismatch samples, tt (schematic) | at least 60 | 396.3 | mV | tt, mean of 50 samples | 396.3 | 396.3 | met on the schematic |
@@ -129,66 +130,83 @@ run; "Worst" is the worst corner's figure):
 | Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.057 | mV | ff_hot | 0 | 0.057 | met on the schematic |
 | Wrong bits in the first read after wake (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Rising clock edges from the release of SLEEP to the one that launches that first correct read (extracted) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
-| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 120.68 | uA | tt | 120.68 | 120.68 | met on the schematic |
-| Python model against transistors on array standby current, same corner | at most 25 |  | % |  |  |  | not measured |
+| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 120.41 | uA | tt | 120.41 | 120.41 | met on the schematic |
+| Python model against transistors on array standby current, same corner | at most 25 | 3.405 | % | ss_cold | 0.839 | 3.405 | met on the schematic |
 | Checkerboard and its inverse written and read through sleep and wake at typical (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Self-checking bench of the wake sequencer: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Wake sequencer through the kit's OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Wake sequencer through the kit's OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the wake sequencer: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Wake sequencer through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Wake sequencer through the kit's OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.5883 | ns | tt | 0.5883 | 0.5883 | met |
 | Array standby current with bias off over bias on, ff, 1.32 V, 70 C, stretch | at least 8 | 27.658 |  | ff_hot | 27.658 | 27.658 | met (stretch) |
 | Array standby current with bias on, ff, 1.32 V, 70 C, stretch | at most 60 | 37.965 | nA | ff_hot | 37.965 | 37.965 | met (stretch) |
 | The macro bench starts from the sleeping state: FOOT low, Q at the complement of row 15's word | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Each standby state is what the figures need: FOOT as intended and VSL steady | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The cell under test sits within 5 mV of the VSL solved on the whole core through every butterfly sweep | at most 5 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
+| The co-simulated wake sequencer's outputs at a known level before every clock edge after RST_N is released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| FOOT stays high and the precharge hold off until the hold-limit read's wordline is below 10% of VDD | at least 0 | 18.934 | ns | ss_cold | 18.934 | 19.572 | met on the schematic |
+| The macro asleep with the clock stopped stays asleep: FOOT low, the sequencer asleep, Q and VSL still | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Q holds through every write and every edge with no access | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | A write presented together with SLEEP high is discarded: the row reads its old word after wake | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the supply-current bench returns its word, so the current is a working macro's | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Largest distance from any part of an N+ area outside NWell to a contacted substrate tie (the kit's LU.b), drawn core | at most 20 | 12.843 | um | tt | 12.843 | 12.843 | met |
 | N+ areas of the drawn core with a part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces of the drawn core beside wide Metal1 to Metal5 and TopMetal2 lines below the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR | at most 0 | 0 |  | tt | 0 | 0 | met |
+| The model's sleeping VSL lies in the ff_hot design window, 0.30 to 0.55 V (mV outside it) | at most 0 | 0 | mV | ff_hot | 0 | 0 | met on the schematic |
 
-Per corner, from the same run's bench output (post.log and command.log of each run; the SNM
-statistics over the 50 mismatch samples of each corner):
+Per corner, from the same run's bench output (post.log and command.log of each run, printed by
+doc/tables.py; the SNM statistics over the 50 mismatch samples of each corner).
 
-| corner | pattern errors | t_access (ns) | wake cycles | wake errors | VSL at wake edge (mV) | smallest split at SAE (mV) | Q-hold errors | discarded-write errors | VSL asleep (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.897 | 2 | 0 | 0.001 | 397 | 0 | 0 | 193.0 |
-| ss_cold | 0 | 2.815 | 2 | 0 | 0.000 | 378 | 0 | 0 | 189.5 |
-| ff_hot | 0 | 1.457 | 2 | 0 | 0.057 | 398 | 0 | 0 | 336.4 |
-| sf_hot | 0 | 2.410 | 2 | 0 | 0.003 | 320 | 0 | 0 | 232.0 |
-| fs_hot | 0 | 2.390 | 2 | 0 | 0.022 | 383 | 0 | 0 | 241.9 |
+Timing:
 
-Array standby current, extracted core (the ratio row binds at ff_hot only):
-
-| corner | i_on (nA) | i_off (nA) | ratio | VSL asleep (mV) | bits lost, both patterns | footer share of i_on |
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| tt | 2.63 | 19.52 | 7.43 | 193.0 | 0 | 4.1% |
-| ss_cold | 0.28 | 0.88 | 3.14 | 189.5 | 0 | 0.3% |
-| ff_hot | 37.97 | 1050.0 | 27.66 | 336.4 | 0 | 15.0% |
-| sf_hot | 4.87 | 36.44 | 7.48 | 232.0 | 0 | 5.5% |
-| fs_hot | 13.28 | 320.9 | 24.16 | 241.9 | 0 | 16.1% |
+| Read access, clock to Q (ns) | extracted | 1.873 | 2.805 | 1.43 | 2.398 | 2.378 |
+| Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
+| VSL at the first read's edge (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| Smallest bitline split at SAE (mV) | extracted | 390.8 | 376 | 387.8 | 318.1 | 379.9 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.38 | 18.93 | 19.57 | 19.13 | 19.15 |
+| Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
 
-Read the ratio with care. Against the first cut (i_on 56.65 nA, i_off 267.6 nA at ff_hot), the
-sleeping current fell 1.5 times, and the rest of the rise comes from a larger bias-off current:
-the 1.2 um access devices leak more with the bias off, and the array draws about 0.78 uA more at
-ff_hot when it is awake and idle. At the first cut's bias-off current the new i_on would give a
-ratio near 7 (doc/notes.md, The sizing round). The ratio is also low when cold (3.14 at ss_cold,
-where gate tunnelling is most of a cell's bias-off current), so the fourfold cut holds where the
-row binds it, at ff, 1.32 V, 70 C, and not at every corner.
+Standby current (the ratio row binds at ff_hot only):
+
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| Whole macro asleep, clock stopped (nA) | extracted | 29.25 | 2.28 | 913 | 193 | 138.1 |
+| Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
+| Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
+| Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
+| VSL asleep (mV) | extracted | 193 | 189.5 | 336.4 | 232 | 241.9 |
+| Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
+| Array, bias on (nA) | model | 2.67 | 0.2716 | 38.36 | 4.927 | 13.39 |
+| Ratio, bias off over bias on | model | 7.522 | 3.845 | 27.27 | 7.459 | 23.89 |
+| VSL asleep (mV) | model | 194.5 | 188.8 | 337.3 | 232.6 | 242 |
+| Model against the extracted core, bias on (%) | model | 1.61 | 3.405 | 1.053 | 1.118 | 0.839 |
 
 Static noise margins, schematic cell with mismatch, 50 samples a corner:
 
-| corner | hold SNM mean (mV) | sigma | mean - 4 sigma | read SNM mean (mV) | sigma | mean - 3 sigma | VSL asleep (mV) | VSL, row reading (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 396.3 | 7.13 | 367.8 | 313.6 | 7.78 | 290.2 | 196.1 | 14.3 |
-| ss_cold | 392.1 | 5.15 | 371.5 | 298.8 | 8.73 | 272.6 | 190.8 | 11.7 |
-| ff_hot | 345.1 | 7.75 | 314.1 | 287.5 | 8.54 | 261.9 | 344.4 | 17.5 |
-| sf_hot | 342.6 | 5.93 | 318.9 | 289.2 | 7.75 | 265.9 | 235.2 | 11.8 |
-| fs_hot | 310.5 | 7.13 | 282.0 | 251.4 | 7.62 | 228.6 | 248.7 | 13.8 |
+| figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
+| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
 
-Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.7 uA on alternating reads and
+Read the ratio with care. Against the first cut (i_on 56.65 nA, i_off 267.6 nA at ff_hot), the
+sleeping current fell 1.5 times, and the rest of the rise comes from a larger bias-off current:
+the 1.2 um access devices leak more with the bias off. At the first cut's bias-off current the new
+i_on would give a ratio near 7 (doc/notes.md, The sizing round). The ratio is also low when cold
+(3.14 at ss_cold, where gate tunnelling is most of a cell's bias-off current), so the fourfold cut
+holds where the row binds it, at ff, 1.32 V, 70 C, and not at every corner. The whole macro asleep
+draws far more than its array at the hot corners (913 nA against 38 nA at ff_hot): the periphery
+is not source-biased, so the source bias cuts the whole macro's sleep current about twofold at
+ff_hot.
+
+Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.4 uA on alternating reads and
 writes at 50 MHz (limit 160 uA).
+
+The wake sequencer: its testbench and reset test give 0 failures and 0 unknown outputs (413 checks
+over 79 edges); through the kit's OpenROAD flow it is routed with 0 DRC, antenna or unrouted
+violations, 9 cells and 107 um2, with worst slack +0.588 ns (hold at the fast corner; setup
++8.479 ns slow, +8.788 ns fast; 5% derates). In every macro run its outputs were at a known level
+before every clock edge and FOOT fell 18.9 ns or more after the hold-limit read's wordline.
 
 The drawn core alone (signoff/core.toml): DRC 0 errors in the kit's KLayout deck, LVS match,
 extraction, area 3,434.7 um2 (budget 3,500), no bit lost asleep at tt, ss_cold and ff_hot, VSL
@@ -199,11 +217,14 @@ violation.
 Each block's shortest bench was also run once at the crossings that the ranges allow (ss 1.08 V at
 0 and 70 C, ff at 1.08 V and 70 C and at 1.32 V and 0 C, and the passives against the transistors):
 no block stopped working and no row was missed. The slowest read is 2.919 ns at ss, 1.08 V, 70 C
-(doc/notes.md, Crossings).
+(doc/notes.md, Crossings). Those runs predate the wake sequencer and were not repeated with it.
 
-Planted faults in rhivel.toml, all caught: halved_margin and swapped_edge (known-answer tests),
-ic_pattern (the leak bench refuses a pattern set by .ic on every node), clamp_gate (the clamp's
-gate on VSS in the schematic and the layout: 512 bits lost at sf_hot, row `retained`).
+Planted faults in rhivel.toml, all caught in the run: halved_margin and swapped_edge (known-answer
+tests), model_halved_term and model_swapped_sign (the model's tests), ic_pattern (the leak bench
+refuses a pattern set by .ic on every node), clamp_gate (the clamp's gate on VSS in the schematic
+and the layout: bits lost, row `retained`), clamp_short (the clamp 5 um long in the schematic and
+the layout: the model's VSL at ff_hot under its window, row `model_vsl_window`), seq_sync_reset (the
+sequencer's reset left out of its flip-flop's event list: row `seq_unknowns`).
 
 ## Use
 

@@ -10,7 +10,7 @@ footer, the precharge and READY.
 Every figure below names where it comes from: **extracted** (the drawn core's extraction,
 capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
 **model** (the Python model of leakage and retention, fitted at the same corner). The per-corner
-tables are from RUN_NAME.
+tables are from the clean-clone CI run of commit c5f4739 (`bash .ci/run`, 2026-12-25; both configurations SIGNOFF PASS), printed by doc/tables.py from its run folders.
 
 ## Block diagram
 
@@ -62,7 +62,7 @@ low phase the wordline is off and the bitlines are precharged. Q keeps the last 
 |---|---|---|
 | clock | 50 MHz (20 ns) | duty cycle 50% |
 | input setup / hold | 1 ns / 0.5 ns | CE, WE, A, D, SLEEP; the benches change inputs at these limits |
-| read access, clock to Q | ACCESS_RANGE | extracted, into 10 fF, see Timing |
+| read access, clock to Q | 1.43 ns (ff_hot) to 2.81 ns (ss_cold); at most 5 ns | extracted, into 10 fF, see Timing |
 | wake, SLEEP low at edge 1 to the first accepted access | edge 2 | extracted, every corner |
 | RST_N release | at least 1 ns before a falling clock edge | the sequencer follows the registered SLEEP from that edge |
 
@@ -91,19 +91,59 @@ registered SLEEP at the next falling clock edge.
 
 ## Supply current
 
-CURRENT_TEXT
+| state | current | from |
+|---|---|---|
+| Active, alternating reads and writes at 50 MHz, new address and data each cycle, tt | 120.4 uA (2.9 pJ a cycle); at most 160 uA | extracted core, power bench |
+| Asleep, clock stopped, whole macro | 2.3 nA (ss_cold) to 913 nA (ff_hot), see Standby | extracted core, sleep bench |
+| Asleep, array alone (bias on) | 0.28 nA (ss_cold) to 38 nA (ff_hot) | extracted core, leak bench |
+
+The source bias acts on the array only. At the hot corners the periphery's leakage (registers,
+decoder, column circuits and drivers, all at full supply) is most of the macro's sleep current:
+at ff_hot the array draws 38 nA of the macro's 913 nA, and with the bias off it would draw
+1,050 nA, so the source bias cuts the whole macro's sleep current about twofold there and the
+array's 27.7-fold.
 
 ## Timing
 
-TIMING_TABLE
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| Read access, clock to Q (ns) | extracted | 1.873 | 2.805 | 1.43 | 2.398 | 2.378 |
+| Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
+| VSL at the first read's edge (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| Smallest bitline split at SAE (mV) | extracted | 390.8 | 376 | 387.8 | 318.1 | 379.9 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.38 | 18.93 | 19.57 | 19.13 | 19.15 |
+| Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
 
 ## Standby
 
-STANDBY_TABLE
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| Whole macro asleep, clock stopped (nA) | extracted | 29.25 | 2.28 | 913 | 193 | 138.1 |
+| Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
+| Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
+| Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
+| VSL asleep (mV) | extracted | 193 | 189.5 | 336.4 | 232 | 241.9 |
+| Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
+| Array, bias on (nA) | model | 2.67 | 0.2716 | 38.36 | 4.927 | 13.39 |
+| Ratio, bias off over bias on | model | 7.522 | 3.845 | 27.27 | 7.459 | 23.89 |
+| VSL asleep (mV) | model | 194.5 | 188.8 | 337.3 | 232.6 | 242 |
+| Model against the extracted core, bias on (%) | model | 1.61 | 3.405 | 1.053 | 1.118 | 0.839 |
+
+The ratio is lowest when cold (3.1 at ss_cold), where gate tunnelling, which the bias cuts least,
+is most of a cell's current; the specification binds it at ff, 1.32 V, 70 C. The model's bias-off
+current at ss_cold is 18% high for the same reason (gate tunnelling is not one exponential in VSL),
+so its ratio there reads 3.8.
 
 ## Margins
 
-MARGIN_TABLE
+| figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
+| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
+
+The hold margin is taken at the sleeping array's VSL, the read margin at the VSL of a whole row
+reading with the footer on. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
+(read, mean - 3 sigma).
 
 ## Area
 
@@ -114,7 +154,7 @@ takes 9 cells and 107 um2 of cell area.
 ## Curves
 
 The curves are written by doc/curves.py (`make plots`), from runs it makes at the conditions named
-on each plot, and from the macro bench's run at tt of RUN_NAME.
+on each plot, and from the macro bench's run at tt of that CI run.
 
 Read and wake at tt (extracted core). SLEEP falls 1 ns before edge 1, FOOT rises at the falling
 edge, and the read of row 15 presented at edge 2 reaches Q0; below, a read of row 15 at edge 6.

@@ -15,7 +15,11 @@ benches/gen_stim.py).
 
 | bench | holds | what it does | figures |
 |---|---|---|---|
-| macro | macro | 17 edges (below), starting asleep at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors |
+| macro | macro | 17 edges (below), starting asleep at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors, seq_unknowns, sleep_order_ns |
+| sleep | macro | asleep with the clock stopped after one pulse, RST_N released at 15 ns, 60 ns | state_errors, i_sleep_na, vsl_mv |
+| model | cell, sbgen, core | the model's fits at the corner and the extracted core asleep (The leakage and retention model) | err_pct, vsl_mv, ratio, i_on_na, i_off_na, i_on_core_na, hold-SNM fit, vsl_outside_window_mv |
+| seq | wake sequencer RTL | testbench and reset test in Icarus | failures, unknown_outputs |
+| flow | wake sequencer RTL | the kit's OpenROAD flow and STA at its slow and fast corners | violations, worst_slack_ns and their parts |
 | power | macro | starts awake with the checkerboard stored; 10 edges of alternating reads and writes, a new address and new data each cycle; mean current from VDD over edges 2 to 10 | i_vdd_ua, power_errors |
 | leak | two cores | checkerboard in one core and its inverse in the other, every wordline low, bitlines at VDD; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct |
 | snm | core, then one cell | VSL solved on the whole core asleep and with row 15 reading; the butterflies of a separate cell swept on a source at each value, two DC sweeps a butterfly | hold_snm_mv, read_snm_mv, vsl_mv, vsl_read_mv, vsl_moved_mv |
@@ -29,7 +33,9 @@ benches/gen_stim.py).
 
 The bench starts asleep: the checkerboard is set by `.ic` on the 1-nodes only, so the 0-nodes
 and VSL settle where the pull-downs and the clamp put them; the registers and output latches are
-set by `.ic`, and Q starts at the complement of row 15's word. Each read flips all 16 outputs.
+set by `.ic` (benches/inc/asleep_state.inc), and Q starts at the complement of row 15's word. An
+idle edge at 0 ns (SLEEP high) gives the sequencer its falling edge in reset; RST_N is released at
+15 ns. Each read flips all 16 outputs.
 
 | edges | operation |
 |---|---|
@@ -914,38 +920,34 @@ per-corner tables from a sign-off run's folders.
 ## CI budget, measured
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
-(commit 1532264, with a copy of the lock beside it). The CPU time of a line is the sum over its
-runs of each run's span (ngspice runs one thread a run), read from the run folders' file times;
-the whole run's is `time`'s user time.
+(commit c5f4739, with a copy of the lock beside it): exit 0, core.toml and rhivel.toml both SIGNOFF
+PASS, 25.7 minutes of wall time and 160.8 CPU-minutes (`time`'s user time). A line's figure is the
+sum over its runs of each run's span, read from the run folders' file times; with more runs than
+cores at once a span holds waiting too, so the spans add up to more than the user time.
 
-| line | runs | CPU-minutes | plan |
+| line | runs | span, minutes | plan (CPU-minutes) |
 |---|---|---|---|
-| pytest (65 tests), netlists, layout | 1 | under 1 | 2 |
+| pytest (112 tests), netlists, rtl, layout | 1 | under 1 | 2 |
 | core.toml: DRC, LVS, extraction, leak bench at 3 corners, 2 faults | 1 | about 2.5 | 10 |
-| macro, extracted core | 5 corners | 93.8 (18.1 to 19.3 each) | 25 |
-| power, extracted core | 1 | 11.7 | 3 |
-| leak, two extracted cores | 5 corners | 2.9 | 10 |
-| snm: VSL on the core, then one cell | 250 samples | 20.0 (4.8 s a sample) | 42 |
-| rules | 1 | under 0.1 | |
-| faults: ic_pattern, clamp_gate (5 leak runs each), two pytest | 4 | about 6 | 15 |
-| model, flow | not built | 0 | 25 |
-| whole run | | 134.8 (user time) | about 140 |
+| macro, extracted core, sequencer in d_cosim | 5 corners | 111.9 (about 22 each) | 25 |
+| sleep, extracted core, sequencer in d_cosim | 5 corners | 64.7 (about 13 each) | |
+| power, extracted core | 1 | 22.6 | 3 |
+| leak, two extracted cores | 5 corners | 2.7 | 10 |
+| snm: VSL on the core, then one cell | 250 samples | 18.8 | 42 |
+| model: cell, sbgen, 200 draws, extracted core | 5 corners | 3.7 | 15 |
+| flow: ORFS and two corners of STA | 1 | 0.9 | 10 |
+| seq, rules | 1 each | under 0.1 | |
+| faults: clamp_gate 2.6, ic_pattern 2.2, clamp_short 0.6, five pytest and Icarus faults | 8 | about 5.4 | 15 |
+| whole run | | 160.8 (user time) | about 140 |
 
-The whole run took 21.9 minutes of wall time. The macro bench sets it: five 19-minute runs side by
-side, each a 355 ns transient of about 2,700 PSP devices with the extracted core's 6,800
-capacitors (the schematic core took 14.8 minutes a corner). On a 2-core machine the same
-CPU time would take about 75 minutes, inside CI's 120. Solving VSL once and sweeping the cell
-alone cut the snm bench from 14.6 to 4.8 CPU-seconds a sample (61 to 20 CPU-minutes).
+The macro bench sets the wall time: five runs of about 20 minutes side by side. The sleep bench is
+the next largest: a 60 ns transient of the whole macro whose operating point holds every register
+and output latch by .ic; it was added for the datasheet's sleep current and is the first place to
+save time (a shorter window). On a 2-core machine the same CPU time would take about 85 minutes,
+inside CI's 120. Solving VSL once and sweeping the cell alone keeps the snm bench at about 4.5
+seconds a sample (14.6 in the first cut).
 
-Each planted fault's CPU time, from the same run: ic_pattern about 2.9 CPU-minutes (the leak bench
-at five corners, 1.6 minutes of wall time), clamp_gate about 3.2 (the netlists and the layout
-again, then the leak bench at five corners, 1.6 minutes), halved_margin and swapped_edge under a
-second each, layout_footer_finger and layout_poly_space 10 seconds together (core.toml).
-
-The same run on 666bb8f (text changes only) took 20.5 minutes and 125.5 CPU-minutes, and on the
-final code commit 9c80e26 (core.toml's own rows from the leak bench) 19.7 minutes and 120.1
-CPU-minutes, with the same figures.
-
-The first cut's budget, for comparison: its last sign-off took 26.7 minutes and 144.4 CPU-minutes,
-with the macro at 14.8 CPU-minutes a corner on the schematic core and snm at 14.6 CPU-seconds a
-sample.
+The first run of the sequencer and the model (commit b2f0c03) took 25.3 minutes and 155.7
+CPU-minutes and failed on the co-simulation's time reversal (The wake sequencer, Design failures).
+The previous table, before the sequencer, the model and the sleep bench: 19.7 minutes and 120.1
+CPU-minutes (commit 9c80e26).
