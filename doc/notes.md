@@ -526,7 +526,7 @@ five seeds.
 
 The rows are pattern, t_access, wake_vsl, wake_read, wake_cycles, function_tt, macro_start, q_hold
 and sleep_discard. Crossing 1 is the ss_cold run `signoff sim signoff/rhivel.toml macro --corner
-ss_cold --out build/w-lead/m_ss_cold`.
+ss_cold --out DIR` (a run folder of its own).
 
 | crossing | start_errors | pattern_errors | t_access_ns | wake_cycles | wake_errors | wake_vsl_mv | split_mv | q_hold_errors | discard_errors | vsl_sleep_mv | vsl_outside_window_mv | sae_count |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
