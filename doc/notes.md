@@ -947,6 +947,9 @@ save time (a shorter window). On a 2-core machine the same CPU time would take a
 inside CI's 120. Solving VSL once and sweeping the cell alone keeps the snm bench at about 4.5
 seconds a sample (14.6 in the first cut).
 
+The same run on 70cc9fe (documents only on top of c5f4739) gave the same table in 27.0 minutes and
+168.0 CPU-minutes.
+
 The first run of the sequencer and the model (commit b2f0c03) took 25.3 minutes and 155.7
 CPU-minutes and failed on the co-simulation's time reversal (The wake sequencer, Design failures).
 The previous table, before the sequencer, the model and the sleep bench: 19.7 minutes and 120.1
