@@ -75,11 +75,7 @@ def main():
     ngspice.spiceinit(run, ROOT)
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     # the footer (gate FOOT) and the clamp: every device from VSL to VSS
-    sinks = ngspice.find_nmos(netlist_path, "core", ends=("VSL", "VSS"))
-    footer = [d for d, gate in sinks if gate == "FOOT"]
-    clamp = [d for d, gate in sinks if gate != "FOOT"]
-    if not footer or not clamp:
-        raise RuntimeError(f"the core has no footer or no clamp between VSL and VSS: {sinks}")
+    footer, clamp = ngspice.footer_and_clamp(netlist_path, "core")
     netlist = {"footer": footer, "clamp": clamp, "flat": "." not in footer[0]}
     print(f"leak: footer {' '.join(footer)}; clamp {' '.join(clamp)}", file=sys.stderr)
 

@@ -9,7 +9,6 @@ from rhivel import measure, raw  # noqa: E402
 from rhivel import sequence as S  # noqa: E402
 
 WAKE_LIMIT = 3  # edges presented with the wake read
-SEQ_OUTPUTS = ("foot_s", "pre_hold", "ready_s")  # the co-simulated sequencer's bridged outputs
 SLEEP_EDGE = 12  # the read whose SLEEP rises at its hold limit
 
 
@@ -19,13 +18,14 @@ def sequencer_unknowns(w, vdd):
     t = w["time"]
     edges = np.concatenate([measure.crossings(t, w["v(clk)"], vdd / 2, +1),
                             measure.crossings(t, w["v(clk)"], vdd / 2, -1)])
+    edges = edges[edges > S.RST_RELEASE]
     count = 0
-    for te in edges[edges > S.RST_RELEASE]:
-        for name in SEQ_OUTPUTS:
+    for te in edges:
+        for name in S.SEQ_ASLEEP:
             v = float(np.interp(te - 0.2e-9, t, w[f"v(xm.xctrl.{name})"]))
             if 0.25 * vdd < v < 0.75 * vdd:
                 count += 1
-    return count, 3 * len(edges[edges > S.RST_RELEASE])
+    return count, len(S.SEQ_ASLEEP) * len(edges)
 
 
 def sleep_order(w, vdd):
@@ -57,7 +57,7 @@ def main():
     if w["v(xm.foot)"][0] > 0.05:
         why.append(f"FOOT is {w['v(xm.foot)'][0]:.3f} V at the start, not low")
     # the sequencer in its reset state, asleep, before RST_N is released
-    for name, level in (("foot_s", 0), ("ready_s", 0), ("pre_hold", 1)):
+    for name, level in S.SEQ_ASLEEP.items():
         v = float(np.interp(S.RST_RELEASE - 0.5e-9, t, w[f"v(xm.xctrl.{name})"]))
         if abs(v - level * vdd) > 0.1 * vdd:
             why.append(f"sequencer output {name} is {v:.3f} V in reset, not {level}")

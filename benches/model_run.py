@@ -3,7 +3,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -21,20 +20,6 @@ PREFIX = ["model"]
 
 def say(text):
     print(f"{PREFIX[0]}: {text}", file=sys.stderr, flush=True)
-
-
-def simulate(run, name, lines):
-    """Runs the deck `lines` as run/name.sp; returns the log. Any ngspice error fails the run."""
-    deck = os.path.join(run, f"{name}.sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines + [".end", ""]))
-    log = os.path.join(run, f"{name}.log")
-    say(f"running ngspice on {name}.sp")
-    done = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=run, stdout=subprocess.DEVNULL)
-    text = open(log).read() if os.path.exists(log) else ""
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise RuntimeError(f"ngspice failed on {name}.sp (see {log})")
-    return text
 
 
 def vector(plot, name, path):
@@ -70,11 +55,7 @@ def cell_terms(run, vdd):
 # ---- source-bias generator ----------------------------------------------------------------------
 def generator(run, netlist, temp):
     """The clamp and the footer (off and on) fitted on the sbgen block's DC sweeps."""
-    sinks = ngspice.find_nmos(netlist, "sbgen", ends=("VSL", "VSS"))
-    footer = [d for d, gate in sinks if gate == "FOOT"]
-    clamp = [d for d, gate in sinks if gate != "FOOT"]
-    if not footer or not clamp:
-        raise model.ModelError(f"sbgen has no footer or no clamp between VSL and VSS: {sinks}")
+    footer, clamp = ngspice.footer_and_clamp(netlist, "sbgen")
     say(f"sbgen: footer {' '.join(footer)}; clamp {' '.join(clamp)}")
     probe = lambda d: f"@n.xsb.{d}.nsg13_lv_nmos[ids]"  # noqa: E731
     ngspice.run_deck(run, "model_sbgen", "model: the source-bias generator alone",
@@ -102,12 +83,10 @@ def generator(run, netlist, temp):
 # ---- the extracted core, bias on ------------------------------------------------------------------
 def core_standby(run, netlist):
     """The checkerboard asleep in the extracted core: current through footer and clamp, and VSL."""
-    sinks = ngspice.find_nmos(netlist, "core", ends=("VSL", "VSS"))
-    if not any(gate == "FOOT" for _, gate in sinks) or all(gate == "FOOT" for _, gate in sinks):
-        raise model.ModelError(f"the core has no footer or no clamp between VSL and VSS: {sinks}")
-    flat = "." not in sinks[0][0]
-    probes = [f"@n.xcore.{d}.nsg13_lv_nmos[ids]" for d, _ in sinks]
-    say(f"core: {len(sinks)} devices from VSL to VSS ({'extracted' if flat else 'schematic'})")
+    footer, clamp = ngspice.footer_and_clamp(netlist, "core")
+    flat = "." not in footer[0]
+    probes = [f"@n.xcore.{d}.nsg13_lv_nmos[ids]" for d in footer + clamp]
+    say(f"core: {len(probes)} devices from VSL to VSS ({'extracted' if flat else 'schematic'})")
     lines = gen_array.nodeset("xcore.xarr", flat).splitlines() + gen_array.saves("xcore.xarr", flat).splitlines()
     lines += [".save v(vsl) v(foot) " + " ".join(probes), f".include {ROOT}/benches/model_core.sp"]
     ngspice.run_deck(run, "model_core", "model: the extracted core asleep", lines)
@@ -182,7 +161,7 @@ def snm_deck(vdd, cells=model.SNM_CELLS, points=model.SNM_VSL_POINTS):
 
 def retention(run, header, netlist, vdd, cells=model.SNM_CELLS, points=model.SNM_VSL_POINTS):
     """Hold-SNM mean and sigma of the draws at each VSL point, fitted against VSL."""
-    simulate(run, "model_snm", ["* model: hold SNM of mismatch draws of the cell"] + header
+    ngspice.run(run, "model_snm", ["* model: hold SNM of mismatch draws of the cell"] + header
              + [f".include {netlist}"] + snm_deck(vdd, cells, points))
     means, sigmas = [], []
     for v in points:

@@ -26,7 +26,7 @@ def main():
     # check the sleeping state
     if np.max(w["v(xm.foot)"]) > 0.05:
         why.append(f"FOOT reaches {np.max(w['v(xm.foot)']):.3f} V")
-    for name, level in (("foot_s", 0), ("ready_s", 0), ("pre_hold", 1)):
+    for name, level in S.SEQ_ASLEEP.items():
         v = w[f"v(xm.xctrl.{name})"][after_reset]
         if not np.all(np.abs(v - level * vdd) < 0.1 * vdd):
             why.append(f"sequencer output {name} is not {level} from the falling edge on")

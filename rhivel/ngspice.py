@@ -16,19 +16,25 @@ def spiceinit(run, root):
         f.write("\n".join(lines) + "\n")
 
 
-def run_deck(run, name, title, lines):
-    """Runs a deck of the sign-off's header, its netlist and `lines` in the run folder; returns the log."""
-    deck = os.path.join(run, f"{name}.sp")
+def run(run_dir, name, lines):
+    """Runs the deck `lines` (title line first) as run_dir/name.sp; returns the log. Any ngspice
+    error fails the run."""
+    deck = os.path.join(run_dir, f"{name}.sp")
     with open(deck, "w") as f:
-        f.write("\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
-                           f".include {os.environ['SIGNOFF_NETLIST']}"] + lines + [".end", ""]))
-    log = os.path.join(run, f"{name}.log")
+        f.write("\n".join(lines + [".end", ""]))
+    log = os.path.join(run_dir, f"{name}.log")
     print(f"{name}: running ngspice", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=run)
+    done = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=run_dir, stdout=subprocess.DEVNULL)
     text = open(log).read() if os.path.exists(log) else ""
     if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
         raise RuntimeError(f"ngspice failed on {name}.sp (see {log})")
     return text
+
+
+def run_deck(run_dir, name, title, lines):
+    """Runs a deck of the sign-off's header, its netlist and `lines` in the run folder; returns the log."""
+    return run(run_dir, name, [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
+                               f".include {os.environ['SIGNOFF_NETLIST']}"] + lines)
 
 
 def subckts(text):
@@ -65,3 +71,14 @@ def find_nmos(netlist_path, top, ends):
     if not found:
         raise RuntimeError(f"no NMOS joins {ends[0]} and {ends[1]} in {top}")
     return found
+
+
+def footer_and_clamp(netlist_path, top):
+    """The footer's devices (gate FOOT) and the clamp's (any other gate) among the NMOS from VSL to
+    VSS of `top`; both must be there."""
+    sinks = find_nmos(netlist_path, top, ends=("VSL", "VSS"))
+    footer = [d for d, gate in sinks if gate == "FOOT"]
+    clamp = [d for d, gate in sinks if gate != "FOOT"]
+    if not footer or not clamp:
+        raise RuntimeError(f"{top} has no footer or no clamp between VSL and VSS: {sinks}")
+    return footer, clamp

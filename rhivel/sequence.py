@@ -11,6 +11,8 @@ HOLD = 0.5e-9           # inputs change at the hold limit after the edge that sa
 SETUP = 1.0e-9          # SLEEP falls at the setup limit before the wake edge
 SLEW = 0.1e-9           # input edges
 RST_RELEASE = 15e-9     # RST_N low through the operating point and the falling edge at 10 ns
+# the co-simulated wake sequencer's bridged outputs (nets of the control) and their level asleep
+SEQ_ASLEEP = {"foot_s": 0, "ready_s": 0, "pre_hold": 1}
 
 
 def edge(k):
