@@ -99,7 +99,9 @@ build/layout/core.gds (`make plots`).
 From `bash .ci/run` (which runs `make test`) in a clean clone of commit c5f4739 with an empty HOME
 and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS,
 exit 0, 25.7 minutes and 160.8 CPU-minutes on 8 cores. The same run on 70cc9fe (documents only
-on top) gave the same table in 27.0 minutes and 168.0 CPU-minutes. Every row of the specification is built
+on top) gave the same table in 27.0 minutes and 168.0 CPU-minutes, and on 0afe700 (the bench
+scripts share one ngspice runner) the same table and per-corner figures in 26.4 minutes and 165.8
+CPU-minutes. Every row of the specification is built
 and met at its corners; signoff/pending holds only the canary cell (later work of the
 specification) and the row decoder bench's listed miss.
 

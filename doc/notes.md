@@ -948,7 +948,8 @@ inside CI's 120. Solving VSL once and sweeping the cell alone keeps the snm benc
 seconds a sample (14.6 in the first cut).
 
 The same run on 70cc9fe (documents only on top of c5f4739) gave the same table in 27.0 minutes and
-168.0 CPU-minutes.
+168.0 CPU-minutes, and on 0afe700 (the bench scripts share one ngspice runner) the same table and
+per-corner figures in 26.4 minutes and 165.8 CPU-minutes.
 
 The first run of the sequencer and the model (commit b2f0c03) took 25.3 minutes and 155.7
 CPU-minutes and failed on the co-simulation's time reversal (The wake sequencer, Design failures).
