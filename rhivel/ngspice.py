@@ -82,3 +82,28 @@ def footer_and_clamp(netlist_path, top):
     if not footer or not clamp:
         raise RuntimeError(f"{top} has no footer or no clamp between VSL and VSS: {sinks}")
     return footer, clamp
+
+
+def inline(path, root, drop=()):
+    """The lines of a deck file with its .include lines expanded (paths from the project's root),
+    $ROOT set to the project's root, and the subcircuits named in `drop` left out: the sign-off's
+    netlist holds those, as it does for a plain deck."""
+    drop = {name.lower() for name in drop}
+    out, skip = [], False
+    with open(path if os.path.isabs(path) else os.path.join(root, path)) as f:
+        for line in f:
+            line = line.rstrip("\n")
+            words = line.split()
+            if skip:
+                skip = not (words and words[0].lower() == ".ends")
+                continue
+            if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in drop:
+                skip = True
+                continue
+            if words and words[0].lower() == ".include":
+                out += inline(words[1].strip("'\""), root, drop)
+                continue
+            out.append(line.replace("$ROOT", root))
+    if skip:
+        raise RuntimeError(f"{path}: a dropped subcircuit has no .ends")
+    return out
