@@ -1,5 +1,6 @@
 * ctrl: control block through sleep, wake, reads and writes at the timing limits
 
+.include spice/aon.sp
 .include spice/ctrl.sp
 
 * gear: trapezoidal stops with 'timestep too small' on the kit cells' clock edges
@@ -10,8 +11,10 @@ VDD VDD 0 {vdd}
 * CLK: 50% rising at 10 ns + 20 k ns, 50 ps edges
 VCLK clk_pwl 0 PULSE(0 {vdd} 9.975n 50p 50p 9.95n 20n)
 * inputs (table above); each step is 0.1 ns long and centred on the time named
-* RST_N low through the operating point, released before the first edge
-VRST_N rst_n_pwl 0 PWL(0n 0 4.95n 0 5.05n {vdd})
+* RST_N low through the operating point and the first falling edge (Icarus sees a reset only at an
+* event), released before e1; the sequencer leaves deep sleep at the falling edge after e1. DSLP low.
+VRST_N rst_n_pwl 0 PWL(0n 0 24.95n 0 25.05n {vdd})
+VDSLP dslp_pwl 0 0
 VCE ce_pwl 0 PWL(0n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
 VWE we_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 70.45n 0 70.55n {vdd} 90.45n {vdd} 90.55n 0 110.45n 0 110.55n {vdd} 130.45n {vdd} 130.55n 0 190.45n 0 190.55n {vdd})
 VSLEEP sleep_pwl 0 PWL(0n {vdd} 48.95n {vdd} 49.05n 0 110.45n 0 110.55n {vdd} 168.95n {vdd} 169.05n 0)
@@ -36,15 +39,18 @@ VD13 d13_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.
 VD14 d14_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 30.45n {vdd} 30.55n 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 190.45n {vdd} 190.55n 0 210.45n 0 210.55n {vdd})
 VD15 d15_pwl 0 PWL(0n 0 10.45n 0 10.55n {vdd} 50.45n {vdd} 50.55n 0 90.45n 0 90.55n {vdd} 110.45n {vdd} 110.55n 0 130.45n 0 130.55n {vdd} 150.45n {vdd} 150.55n 0 170.45n 0 170.55n {vdd} 210.45n {vdd} 210.55n 0)
 
-XDUT CLK CE WE SLEEP RST_N A0 A1 A2 A3
+* the always-on control and the control, both on VDD here (no header)
+XAON CLK SLEEP DSLP RST_N slp_q dslp_q foot pre_en hdrw_n hdrs_n clamp clamp_q READY VDD 0 aon
+XDUT CLK CE WE SLEEP DSLP slp_q dslp_q pre_en A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen pre_n wen blsel_n sae foot READY VDD 0 ctrl
++ wlen pre_n wen blsel_n sae VDD 0 ctrl
 
 * loads: a into 4 predecoder gates each with wire; d into one column each; wlen into 16 NAND3
 * inputs; pre_n into 16 columns x 3 PMOS gates; wen into 16 write drivers; blsel_n into 32
-* isolation PMOS; sae into 16 latch tails; foot the footer NMOS (~40 um x 0.13 um); READY a pin
+* isolation PMOS; sae into 16 latch tails; foot the footer NMOS (~40 um x 0.13 um); READY a pin;
+* hdrw_n and hdrs_n the header's gates; clamp and clamp_q 16 clamp gates each
 CA0 aq0 0 10f
 CA1 aq1 0 10f
 CA2 aq2 0 10f
@@ -72,6 +78,10 @@ CBS blsel_n 0 40f
 CSA sae 0 40f
 CFT foot 0 80f
 CRY READY 0 10f
+CHW hdrw_n 0 8f
+CHD hdrs_n 0 70f
+CCL clamp 0 15f
+CCQ clamp_q 0 10f
 
 .control
 save clk wlen pre_n wen blsel_n sae foot ready aq0 aq1 aq2 aq3

@@ -11,8 +11,9 @@ from rhivel import measure, ngspice, raw  # noqa: E402
 from rhivel import gen_array  # noqa: E402
 from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
 
-# the two cores of the deck and the pattern each holds: 0 the checkerboard, 1 its inverse
-CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
+# the cores of the deck and the pattern each holds: 0 the checkerboard, 1 its inverse; the last two
+# with their bitlines floating
+CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1), "xflt": ("vslf", 0), "xflti": ("vslfi", 1)}
 
 
 def node(netlist, core, r, c, side):
@@ -99,6 +100,10 @@ def main():
     print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")
     print(f"vsl_mv = {vsl * 1e3:.2f}")
     print(f"vsl_inverse_mv = {on['xinv']['vsl'] * 1e3:.2f}")
+    # bitlines floating, as in deep sleep: the access devices leak no more than the bitlines allow
+    print(f"i_float_na = {on['xflt']['i'] * 1e9:.4f}")
+    print(f"i_float_inverse_na = {on['xflti']['i'] * 1e9:.4f}")
+    print(f"vsl_float_mv = {on['xflt']['vsl'] * 1e3:.2f}")
     if outside is not None:
         print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"bits_lost = {sum(s[core]['lost'] for s in (on, off) for core in CORES)}")

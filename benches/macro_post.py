@@ -21,26 +21,31 @@ def sequencer_unknowns(w, vdd):
     edges = edges[edges > S.RST_RELEASE]
     count = 0
     for te in edges:
-        for name in S.SEQ_ASLEEP:
-            v = float(np.interp(te - 0.2e-9, t, w[f"v(xm.xctrl.{name})"]))
+        for name in S.SEQ_OUTPUTS:
+            v = float(np.interp(te - 0.2e-9, t, w[f"v(xm.xaon.{name})"]))
             if 0.25 * vdd < v < 0.75 * vdd:
                 count += 1
-    return count, len(S.SEQ_ASLEEP) * len(edges)
+    return count, len(S.SEQ_OUTPUTS) * len(edges)
 
 
 def sleep_order(w, vdd):
     """Time from the hold-limit read's wordline falling below 10% of VDD to the first of FOOT
-    leaving VDD (below 90%) and the precharge hold rising (above 10%); negative if either comes
-    first."""
+    leaving VDD (below 90%), the precharge hold and the wordline clamps coming on (their releases
+    below 90%); negative if any comes first."""
     t = w["time"]
     after = S.edge(SLEEP_EDGE)
     wl = measure.crossings(t, w["v(xm.wl14)"], 0.1 * vdd, -1)
-    foot = measure.crossings(t, w["v(xm.foot)"], 0.9 * vdd, -1)
-    hold = measure.crossings(t, w["v(xm.xctrl.pre_hold)"], 0.1 * vdd, +1)
-    wl, foot, hold = wl[wl > after], foot[foot > after], hold[hold > after]
-    if not (len(wl) and len(foot) and len(hold)):
-        raise RuntimeError("the sleep entry after the hold-limit read has no wordline, FOOT or hold edge")
-    return min(foot[0], hold[0]) - wl[0]
+    wl = wl[wl > after]
+    first = []
+    for net in ("v(xm.foot)", "v(xm.xaon.pre_free)", "v(xm.xaon.wl_free)"):
+        down = measure.crossings(t, w[net], 0.9 * vdd, -1)
+        down = down[down > after]
+        if not len(down):
+            raise RuntimeError(f"the sleep entry after the hold-limit read has no {net} edge")
+        first.append(down[0])
+    if not len(wl):
+        raise RuntimeError("the hold-limit read's wordline never falls")
+    return min(first) - wl[0]
 
 
 def main():
@@ -56,20 +61,28 @@ def main():
     vsl0 = float(w["v(xm.vsl)"][0])
     if w["v(xm.foot)"][0] > 0.05:
         why.append(f"FOOT is {w['v(xm.foot)'][0]:.3f} V at the start, not low")
-    # the sequencer in its reset state, asleep, before RST_N is released
-    for name, level in S.SEQ_ASLEEP.items():
-        v = float(np.interp(S.RST_RELEASE - 0.5e-9, t, w[f"v(xm.xctrl.{name})"]))
-        if abs(v - level * vdd) > 0.1 * vdd:
-            why.append(f"sequencer output {name} is {v:.3f} V in reset, not {level}")
+    # the sequencer in its reset state, deep sleep, before RST_N is released
+    for name in S.SEQ_OUTPUTS:
+        v = float(np.interp(S.RST_RELEASE - 0.5e-9, t, w[f"v(xm.xaon.{name})"]))
+        if v > 0.1 * vdd:
+            why.append(f"sequencer output {name} is {v:.3f} V in reset, not 0")
+    # Q clamped low from reset, and the macro in sleep with VDDP up before edge 1
     q0 = S.q_word(w, 0.0)
-    if q0 != ~S.W15 & S.MASK:
-        why.append(f"Q starts at {q0:#06x}, not the complement of row 15's word")
+    if q0 != 0:
+        why.append(f"Q starts at {q0:#06x}, not 0")
+    for name, level in S.SEQ_SLEEP.items():
+        v = float(np.interp(S.edge(1) - 1.5e-9, t, w[f"v(xm.xaon.{name})"]))
+        if abs(v - level * vdd) > 0.1 * vdd:
+            why.append(f"sequencer output {name} is {v:.3f} V before edge 1, not {level}: not in sleep")
+    vddp1 = float(np.interp(S.edge(1), t, w["v(xm.vddp)"]))
+    if vddp1 < 0.9 * vdd:
+        why.append(f"VDDP is {vddp1:.3f} V at edge 1, under 90% of VDD")
     for x in why:
         print(f"macro_post: refused: {x}", file=sys.stderr)
     print(f"start_errors = {len(why)}")
     if why:
         return 0
-    # --- wake: the first edge whose read of row 15 appears on Q
+    # --- wake: the first edge whose read of row 15 appears on Q (Q starts low: eight bits flip)
     wake_k = None
     for k in range(1, WAKE_LIMIT + 1):
         if S.q_word(w, S.edge(k + 1) - 0.5e-9) != q0:
@@ -85,7 +98,6 @@ def main():
         t0 = t0[t0 >= S.edge(wake_k) - 1e-9][0]
         wake_vsl = float(np.interp(t0, t, w["v(xm.vsl)"]))
         wake_errors = S.bit_errors(S.q_word(w, S.edge(wake_k + 1) - 0.5e-9), S.W15)
-        timed.append(wake_k)
     # --- every read of the pattern: its word at the end of its cycle; each flips all 16 bits
     accepted = S.accepted(ops)
     pattern_errors, q_hold_errors = 0, 0
@@ -98,7 +110,8 @@ def main():
                 timed.append(k)
         elif o["kind"] == "write" or k not in accepted:
             q_hold_errors += S.bit_errors(after, before)   # Q holds through writes and idle edges
-    # edge 3 repeats the wake read (its word is checked, it cannot flip Q, so it is not timed)
+    # the wake read flips only the bits of row 15's word that are 1, so it is timed on those apart;
+    # edge 3 repeats it (its word is checked, it cannot flip Q, so it is not timed)
     discard_errors = S.bit_errors(S.q_word(w, S.edge(17) - 0.5e-9), S.W15)  # write at edge 13 discarded
     # --- access time over the timed reads (each must flip all outputs)
     t_access = 0.0
@@ -112,11 +125,17 @@ def main():
         for c in range(S.COLS):
             d = abs(np.interp(ts, t, w[f"v(xm.bl{c})"]) - np.interp(ts, t, w[f"v(xm.blb{c})"]))
             split = min(split, d)
+    wake_access = float("nan")
+    if wake_k is not None and not wake_errors:
+        ones = [qs[c] for c in range(S.COLS) if (S.W15 >> c) & 1]
+        _, d, _ = measure.read_delays(t, w["v(clk)"], ones, vdd, S.edge(wake_k), 12e-9)
+        wake_access = max(d)
     print(f"pattern_errors = {pattern_errors}")
     print(f"t_access_ns = {t_access * 1e9:.4f}")
     print(f"wake_cycles = {wake_cycles}")
     print(f"wake_errors = {wake_errors}")
     print(f"wake_vsl_mv = {wake_vsl * 1e3:.3f}")
+    print(f"wake_access_ns = {wake_access * 1e9:.4f}")
     print(f"split_mv = {split * 1e3:.2f}")
     print(f"q_hold_errors = {q_hold_errors}")
     print(f"discard_errors = {discard_errors}")

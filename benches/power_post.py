@@ -10,7 +10,7 @@ from rhivel import sequence as S  # noqa: E402
 def main():
     w = raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "power.raw"))[0]
     ops = S.power_ops()
-    expect = S.expected_words(ops, start_sleep=0)
+    expect = S.expected_words(ops, state="awake")
     errors = 0
     for k, o in enumerate(ops, start=1):
         if o["kind"] != "read":

@@ -33,8 +33,10 @@ XBEN WLEN ens VDD 0 sg13g2_buf_2
 * ---- the decoder
 * on its own supply VDDR, so that its leakage can be read apart from the loads and drivers
 VDDR VDDR 0 {vdd}
-XDUT A0 A1 A2 A3 WLEN WLn0 WLn1 WLn2 WLn3 WLn4 WLn5 WLn6 WLn7 WLn8 WLn9 WLn10 WLn11 WLn12
-+ WLn13 WLn14 WLn15 VDDR 0 rowdec
+* wordline clamps off, as awake
+VCLAMP CLAMP 0 0
+XDUT A0 A1 A2 A3 WLEN CLAMP WLn0 WLn1 WLn2 WLn3 WLn4 WLn5 WLn6 WLn7 WLn8 WLn9 WLn10 WLn11 WLn12
++ WLn13 WLn14 WLn15 VDDR VDDR 0 rowdec
 
 * estimated vertical wires of the decoder's inner lines
 CWLE xdut.wle 0 {cvert}

@@ -5,7 +5,9 @@
 .param d0=-0.1
 .param rbl=1k cbl=50f cq=12f
 
-Xsa BL BLB BLSEL_N SAE Q VDD 0 senseamp
+Xsa BL BLB BLSEL_N SAE Q CLAMPQ VDD VDD 0 senseamp
+* output clamp off, as awake
+VCLQ CLAMPQ 0 0
 Vsup VDD 0 {vdd}
 
 * bitline sources: BL falls in cycles 0 (by -d0), 2 (write, to 0.1 V) and 4; BLB in 0 (by d0),

@@ -54,6 +54,55 @@ def snm(x_a, y_a, y_b, x_b):
 
 
 # ---------------------------------------------------------------------------------------------
+# Write margin: where a stored 1 on Q is written to 0 by a DC sweep
+# ---------------------------------------------------------------------------------------------
+def write_flip(x, q, qb, vdd, direction):
+    """Sweep level at which a cell holding 1 on Q is written to 0: where Q falls through QB,
+    linearly interpolated between the two sweep points around it.
+
+    x, q and qb are in sweep order; x must move in `direction` (+1 up, -1 down) all the way, from
+    the held state towards the write. The curve must start from the stored 1 (Q over QB by VDD/2),
+    end with the 0 written (QB over Q by VDD/2) and cross once; a start that is not the stored 1,
+    a cell that never flips, or one that flips back is refused with MeasureError.
+    """
+    try:
+        x, q, qb = (np.asarray(v, dtype=float) for v in (x, q, qb))
+    except (TypeError, ValueError) as err:
+        raise MeasureError(f"unreadable sweep: {err}") from None
+    if not (x.ndim == 1 and x.shape == q.shape == qb.shape and x.size >= 2):
+        raise MeasureError(f"sweep, Q and QB differ in shape or are too short: {x.shape}, {q.shape}, {qb.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q)) and np.all(np.isfinite(qb)) and vdd > 0):
+        raise MeasureError("the sweep holds a value that is not a number, or VDD is not positive")
+    if direction not in (+1, -1):
+        raise ValueError("direction is +1 or -1")
+    if not np.all(np.diff(x) * direction > 0):
+        raise MeasureError(f"the sweep does not run {'up' if direction > 0 else 'down'} at every step")
+    d = q - qb
+    held = vdd / 2.0
+    if d[0] < held:
+        raise MeasureError(f"the sweep starts at Q - QB = {d[0]:.3f} V, not at the stored 1")
+    if d[-1] > -held:
+        raise MeasureError(f"the cell is not written at the sweep's end (Q - QB = {d[-1]:.3f} V)")
+    down = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    if down.size != 1:
+        raise MeasureError(f"Q falls through QB {down.size} times: the cell flips back")
+    k = int(down[0])
+    return float(x[k] + (x[k + 1] - x[k]) * d[k] / (d[k] - d[k + 1]))
+
+
+def bitline_write_level(bl, q, qb, vdd):
+    """Bitline level that writes the stored 1, BL swept down from VDD with WL and BLB at VDD:
+    higher is easier to write."""
+    return write_flip(bl, q, qb, vdd, -1)
+
+
+def wordline_write_margin(wl, q, qb, vdd):
+    """VDD minus the wordline level that writes the stored 1, WL swept up from 0 with BL at 0 and
+    BLB at VDD: higher is easier to write; the cell writes at a wordline this far below VDD."""
+    return vdd - write_flip(wl, q, qb, vdd, +1)
+
+
+# ---------------------------------------------------------------------------------------------
 # Edges and access time
 # ---------------------------------------------------------------------------------------------
 def crossings(t, y, level, direction):

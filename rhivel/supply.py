@@ -8,12 +8,21 @@ KIT_MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 TERMINALS = "dgsb"
 
 
-def devices(netlist_text, top_line):
-    """(device, {terminal: net}) of every kit transistor below the deck's instance `top_line`, named
+def top_line(lines, name):
+    """The deck's instance `name` as one line, its continuation lines joined."""
+    text = re.sub(r"\n\+", " ", "\n".join(lines))
+    found = re.search(rf"^{name}\s.*$", text, re.M | re.I)
+    if not found:
+        raise RuntimeError(f"no instance {name} in the deck")
+    return found.group(0)
+
+
+def devices(netlist_text, instance):
+    """(device, {terminal: net}) of every kit transistor below the deck's `instance` line, named
     as ngspice names them once flat (n.xm.xrow.xmpi0.nsg13_lv_pmos), nets lower case. Ports take the
     net of the level above; inner nets are named by their path, as ngspice does."""
     cells = subckts(netlist_text)
-    words = top_line.split()
+    words = instance.split()
     found = []
 
     def walk(model, nets, path):

@@ -1,35 +1,37 @@
 * Rhivel control block
-* Output names aq, dq and wen differ from the inputs A, D and WE because ngspice folds case.
+* On the gated rail VDDP (its VDD port). Output names aq, dq and wen differ from the inputs A, D and
+* WE because ngspice folds case.
 
-.subckt ctrl CLK CE WE SLEEP RST_N A0 A1 A2 A3
+.subckt ctrl CLK CE WE SLEEP DSLP slp_q dslp_q pre_en A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen pre_n wen blsel_n sae foot READY VDD VSS
++ wlen pre_n wen blsel_n sae VDD VSS
 
 * --- clock buffer and reset tie ------------------------------------------------------------
-* buf_8: drives 23 flip-flop clocks (~2.5 fF each), the chain and 3 gates, 0.12 ns at ss_cold:
+* buf_8: drives 21 flip-flop clocks (~2.5 fF each), the chain and 3 gates, 0.12 ns at ss_cold:
 * small against the 0.5 ns input hold, so the registers keep the hold at the pins.
 XCKB clkb CLK VDD VSS sg13g2_buf_8
 * RESET_B of every register tied high through a tie cell (no direct gate-to-rail connection)
 XTIE rstb VDD VSS sg13g2_tiehi
 
 * --- registers -----------------------------------------------------------------------------
-* SLEEP is registered (slp_q); READY and foot come from it only. The access decision
-*   acc = ce_q & !slp_q & !slp_q2   (CE and SLEEP at this edge, SLEEP at the edge before)
-* is registered directly as acc_q = FF(CE & !SLEEP & !slp_q): before an edge slp_q holds the
-* SLEEP of the edge before, so acc_q equals ce_q & !slp_q & !slp_q2 after every edge, with
-* neither a ce_q nor a slp_q2 register. acc_q is then one flip-flop output with no gate after
-* it, which is what the pre_n race below needs (an and3 after the registers cost 0.2 ns at
-* ss_cold, see the header). The and3 adds ~0.25 ns to CE's and SLEEP's 1 ns setup and delays
-* their hold (safe side).
-XSLN sleep_n SLEEP VDD VSS sg13g2_inv_1
-XACD acc_d CE sleep_n slp_qn VDD VSS sg13g2_and3_1
+* SLEEP and DSLP are registered in the always-on control (slp_q, dslp_q); the sequencer and this
+* access decision share those registers. The access decision
+*   acc = ce_q & !rest_q & !rest_q2   (CE, SLEEP and DSLP at this edge, SLEEP and DSLP at the edge before)
+* is registered directly as acc_q = FF(CE & !(SLEEP | DSLP) & !(slp_q | dslp_q)): before an edge
+* the always-on registers hold the edge before, so acc_q is the decision after every edge. acc_q
+* is then one flip-flop output with no gate after it, which is what the pre_n race below needs
+* (an and3 after the registers cost 0.2 ns at ss_cold). The nor2 and the and3 add ~0.3 ns to CE's,
+* SLEEP's and DSLP's 1 ns setup and delay their hold (safe side).
+XGO go SLEEP DSLP VDD VSS sg13g2_nor2_1
+XGOQ go_q slp_q dslp_q VDD VSS sg13g2_nor2_1
+XACD acc_d CE go go_q VDD VSS sg13g2_and3_1
 * dfrbp_1 where the inverted output is used
-* the sequencer's precharge hold resets it: no access, precharge on, while asleep or in reset
+* the sequencer's precharge hold resets it: no access, precharge on, unless awake. After deep
+* sleep the other registers power up at random, and this one is held until the wake.
 XRAC acc_q acc_qn clkb acc_d pre_en VDD VSS sg13g2_dfrbp_1
 XRWE we_q we_qn clkb WE rstb VDD VSS sg13g2_dfrbp_1
-XRS1 slp_q slp_qn clkb SLEEP rstb VDD VSS sg13g2_dfrbp_1
 * address and data: dfrbpq_1 (Q only) drives a predecoder line (~10 fF) or one column (~3 fF)
 XRA0 aq0 clkb A0 rstb VDD VSS sg13g2_dfrbpq_1
 XRA1 aq1 clkb A1 rstb VDD VSS sg13g2_dfrbpq_1
@@ -99,22 +101,5 @@ XBSB bs_b pre_n acc_q we_qn iso_n VDD VSS sg13g2_nand4_1
 * taper x2, x8 into 32 isolation PMOS gates (~40 fF)
 XBS1 bs_1 bs_b VDD VSS sg13g2_inv_2
 XBS2 blsel_n bs_1 VDD VSS sg13g2_inv_8
-
-* --- wake sequencer: rtl/wake_seq.sv in Icarus, between kit cells -------------------------------
-* Its only view of SLEEP is the sleep register slp_q, the one register that decides the sleep edge.
-* XSPICE bridges and gates default to 1 ns: thresholds, delays and edges are set here. d_cosim's
-* 0.2 ns stands for the hardened register's clock-to-Q; it must also exceed the time steps around
-* an edge, or d_cosim cuts the step after Icarus has run ahead and Icarus reports a time reversal.
-Abin [clkb RST_N slp_q] [seq_clk seq_rst_n seq_sleep_q] seq_in
-Aseq [seq_clk seq_rst_n seq_sleep_q] [seq_foot seq_pre_hold seq_ready] wake_seq
-About [seq_foot seq_pre_hold seq_ready] [foot_s pre_hold ready_s] seq_out
-.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model wake_seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"] delay=0.2n)
-* an unknown output sits at half the supply, where the macro bench counts it
-.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
-XPHI pre_en pre_hold VDD VSS sg13g2_inv_1
-XRDY READY ready_s VDD VSS sg13g2_buf_2
-* FOOT driver: buf_8 into the footer gate (~80 fF, NMOS 12 um x 0.13 um)
-XFOOT foot foot_s VDD VSS sg13g2_buf_8
 
 .ends ctrl

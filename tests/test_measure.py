@@ -124,3 +124,104 @@ def test_steady_and_bits():
     assert measure.steady(1e-12, 1e-3, 50e-9)          # 1 pA against 50 nA
     assert not measure.steady(1e-12, 1e4, 50e-9)      # 10 nA against 50 nA
     assert measure.bits_wrong([1.2, 0.3, 1.2], [0.3, 1.2, 0.3], [1, 0, 0]) == 1
+
+
+def written(x, flip, slope, vdd=V):
+    """Q and QB of a cell whose stored 1 gives way at sweep level `flip`: Q falls through QB there
+    with Q - QB = slope * (x - flip), clipped to the rails."""
+    q = np.clip(vdd / 2 + slope * (x - flip) / 2, 0.0, vdd)
+    return q, vdd - q
+
+
+def test_bitline_write_level_known():
+    # BL down from VDD; Q falls through QB at 0.4307 V, between two 1 mV steps
+    bl = np.linspace(V, 0.0, 1201)
+    q, qb = written(bl, 0.4307, 40.0)
+    assert measure.bitline_write_level(bl, q, qb, V) == pytest.approx(0.4307, abs=1e-6)
+
+
+def test_bitline_write_level_snap():
+    # the held branch ends between 0.4540 and 0.4530 V and the cell snaps; Q - QB goes from
+    # +0.64 to -1.17 V, so the crossing lies 0.64 / 1.81 of the step below 0.454
+    bl = np.round(np.linspace(V, 0.0, 1201), 6)
+    q = np.where(bl >= 0.454 - 1e-9, 0.75, 0.02)
+    qb = np.where(bl >= 0.454 - 1e-9, 0.11, 1.19)
+    got = measure.bitline_write_level(bl, q, qb, V)
+    assert got == pytest.approx(0.454 - 0.001 * 0.64 / 1.81, abs=1e-9)
+
+
+def test_wordline_write_margin_known():
+    # WL up from 0; the cell writes at 0.9003 V, 0.2997 V below VDD (not 0.9003, not -0.2997)
+    wl = np.linspace(0.0, V, 1201)
+    q, qb = written(wl, 0.9003, -40.0)
+    assert measure.wordline_write_margin(wl, q, qb, V) == pytest.approx(0.2997, abs=1e-6)
+    assert measure.write_flip(wl, q, qb, V, +1) == pytest.approx(0.9003, abs=1e-6)
+
+
+def test_write_that_never_flips_is_refused():
+    # Q sags but stays over QB to the sweep's end: no margin, not the end of the sweep
+    bl = np.linspace(V, 0.0, 601)
+    q, qb = V - 0.3 * (V - bl), 0.1 + 0.1 * (V - bl)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl, q, qb, V)
+    wl = np.linspace(0.0, V, 601)
+    q, qb = written(wl, 1.5, -40.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wordline_write_margin(wl, q, qb, V)
+
+
+def test_write_from_the_wrong_state_is_refused():
+    # starting at 0 (Q and QB swapped: Q rises through QB) or metastable is no write of a 1
+    bl = np.linspace(V, 0.0, 601)
+    q, qb = written(bl, 0.43, 40.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl, qb, q, V)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl, np.full_like(bl, V / 2), np.full_like(bl, V / 2), V)
+
+
+
+def test_write_from_a_weak_state_or_to_one_is_refused():
+    # Q - QB from 0.5 V (under VDD/2: no clean stored 1) to -1.2 V, and from 1.2 V to -0.5 V
+    # (the 0 not written by the end): both cross, both are refused
+    bl = np.linspace(V, 0.0, 601)
+    for d in (np.linspace(0.5, -V, bl.size), np.linspace(V, -0.5, bl.size)):
+        with pytest.raises(measure.MeasureError):
+            measure.bitline_write_level(bl, V / 2 + d / 2, V / 2 - d / 2, V)
+
+def test_write_sweep_in_the_wrong_direction_is_refused():
+    # the arrays reversed (the sweep read back to front) and a wordline swept down
+    bl = np.linspace(V, 0.0, 601)
+    q, qb = written(bl, 0.43, 40.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl[::-1], q[::-1], qb[::-1], V)
+    with pytest.raises(measure.MeasureError):
+        measure.wordline_write_margin(bl, q, qb, V)
+
+
+def test_write_that_flips_back_is_refused():
+    # falls through QB at 0.60 V, comes back at 0.50 V, falls again at 0.40 V
+    bl = np.linspace(V, 0.0, 1201)
+    d = np.where(bl > 0.60, 1.0, np.where(bl > 0.50, -1.0, np.where(bl > 0.40, 1.0, -1.0))) * V
+    q, qb = np.clip(V / 2 + d / 2, 0, V), np.clip(V / 2 - d / 2, 0, V)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl, q, qb, V)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "shape", "empty", "text"])
+def test_write_garbled_sweep_is_refused(bad):
+    bl = np.linspace(V, 0.0, 601)
+    q, qb = written(bl, 0.43, 40.0)
+    if bad == "short":
+        q = q[:-1]
+    elif bad == "nan":
+        q = q.copy()
+        q[300] = np.nan
+    elif bad == "shape":
+        bl, q, qb = bl[:, None], q[:, None], qb[:, None]
+    elif bad == "empty":
+        bl, q, qb = bl[:0], q[:0], qb[:0]
+    else:
+        q = ["high"] * bl.size
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_write_level(bl, q, qb, V)

@@ -10,9 +10,13 @@ C {devices/iopin.sym} -600 -540 0 0 {name=p3 lab=PRE_N}
 C {devices/iopin.sym} -600 -510 0 0 {name=p4 lab=WE}
 C {devices/iopin.sym} -600 -480 0 0 {name=p5 lab=D}
 C {devices/iopin.sym} -600 -450 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -600 -465 0 0 {name=p9 lab=VDDP}
 C {devices/iopin.sym} -600 -420 0 0 {name=p7 lab=VSS}
 T {Rhivel column periphery, one per column: precharge and equalise (PMOS, on while
-PRE_N is low), NMOS write drivers (on while WE is high): D=0 pulls BL low, D=1 pulls BLB.} -600 -800 0 0 0.3 0.3 {}
+PRE_N is low), NMOS write drivers (on while WE is high): D=0 pulls BL low, D=1 pulls BLB.
+Sources on the gated rail VDDP, n-wells on VDD: with VDDP off in deep sleep the bitline junctions
+stay reverse-biased and the PMOS body-biased, so the bitlines float up and the cells' access
+devices, which leak most with a bitline near 0 V, see a negative gate-source voltage.} -600 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPB
 l=0.13u
 w=0.6u
@@ -21,7 +25,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -630 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -280 -630 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 lab=PRE_N}
 C {lab_pin.sym} -280 -570 0 1 {name=l3 lab=BL}
 C {lab_pin.sym} -280 -600 0 1 {name=l4 lab=VDD}
@@ -34,7 +38,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=PRE_N}
 C {lab_pin.sym} 20 -570 0 1 {name=l7 lab=BLB}
 C {lab_pin.sym} 20 -600 0 1 {name=l8 lab=VDD}
@@ -112,7 +116,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -380 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 320 -380 0 1 {name=l29 lab=VDDP}
 C {lab_pin.sym} 280 -350 0 0 {name=l30 lab=D}
 C {lab_pin.sym} 320 -320 0 1 {name=l31 lab=DB}
 C {lab_pin.sym} 320 -350 0 1 {name=l32 lab=VDD}

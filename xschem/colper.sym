@@ -29,6 +29,9 @@ T {D} -55 74 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
 T {VDD} 55 -6 0 1 0.15 0.15 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDDP dir=inout}
+T {VDDP} 55 34 0 1 0.15 0.15 {}
 L 4 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 T {VSS} 55 14 0 1 0.15 0.15 {}

@@ -26,6 +26,9 @@ T {A3} -55 54 0 0 0.15 0.15 {}
 L 4 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=WLEN dir=inout}
 T {WLEN} -55 74 0 0 0.15 0.15 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=CLAMP dir=inout}
+T {CLAMP} -55 94 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=WL0 dir=inout}
 T {WL0} 55 -6 0 1 0.15 0.15 {}
@@ -74,11 +77,14 @@ T {WL14} 55 274 0 1 0.15 0.15 {}
 L 4 60 300 80 300 {}
 B 5 77.5 297.5 82.5 302.5 {name=WL15 dir=inout}
 T {WL15} 55 294 0 1 0.15 0.15 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VDD dir=inout}
-T {VDD} -55 94 0 0 0.15 0.15 {}
 L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=VSS dir=inout}
-T {VSS} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VDD dir=inout}
+T {VDD} -55 114 0 0 0.15 0.15 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=VDDP dir=inout}
+T {VDDP} -55 134 0 0 0.15 0.15 {}
+L 4 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
+T {VSS} -55 154 0 0 0.15 0.15 {}
 T {@symname} -50 -45 0 0 0.25 0.25 {}
 T {@name} -50 345 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {senseamp: latch-type sense amplifier with PMOS bitline isolation, one per column (x16).
-Ports: BL BLB BLSEL_N SAE Q VDD VSS. Read: BLSEL_N low passes the bitline split onto SL/SLB;
+Ports: BL BLB BLSEL_N SAE Q CLAMP_Q VDD VDDP VSS. Sources on the gated rail VDDP, n-wells on VDD. Read: BLSEL_N low passes the bitline split onto SL/SLB;
 SAE rises (BLSEL_N rises with it, isolating the latch), tail MT fires the cross-coupled pair and the
 falling side drives the output SR stage. BLB falling (the cell holds 1 on BL) gives Q = 1.
 SAE low and BLSEL_N high: SL/SLB precharged to VDD, the output stage holds Q (precharge, writes, sleep).
@@ -50,7 +50,9 @@ C {devices/iopin.sym} -1000 -870 0 0 {name=p2 lab=BLB}
 C {devices/iopin.sym} -1000 -840 0 0 {name=p3 lab=BLSEL_N}
 C {devices/iopin.sym} -1000 -810 0 0 {name=p4 lab=SAE}
 C {devices/iopin.sym} -1000 -780 0 0 {name=p5 lab=Q}
+C {devices/iopin.sym} -1000 -690 0 0 {name=p8 lab=CLAMP_Q}
 C {devices/iopin.sym} -1000 -750 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -1000 -765 0 0 {name=p9 lab=VDDP}
 C {devices/iopin.sym} -1000 -720 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -900 0 0 {name=MIL
 l=0.13u
@@ -84,7 +86,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -580 -630 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} -580 -630 0 1 {name=l9 lab=VDDP}
 C {lab_pin.sym} -620 -600 0 0 {name=l10 lab=BLSEL_N}
 C {lab_pin.sym} -580 -570 0 1 {name=l11 lab=BLSEL}
 C {lab_pin.sym} -580 -600 0 1 {name=l12 lab=VDD}
@@ -108,7 +110,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -930 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 120 -930 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 80 -900 0 0 {name=l18 lab=SAE}
 C {lab_pin.sym} 120 -870 0 1 {name=l19 lab=PL}
 C {lab_pin.sym} 120 -900 0 1 {name=l20 lab=VDD}
@@ -132,7 +134,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -930 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 320 -930 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} 280 -900 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 320 -870 0 1 {name=l27 lab=PR}
 C {lab_pin.sym} 320 -900 0 1 {name=l28 lab=VDD}
@@ -156,7 +158,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -480 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 120 -480 0 1 {name=l33 lab=VDDP}
 C {lab_pin.sym} 80 -450 0 0 {name=l34 lab=SLB}
 C {lab_pin.sym} 120 -420 0 1 {name=l35 lab=SL}
 C {lab_pin.sym} 120 -450 0 1 {name=l36 lab=VDD}
@@ -168,7 +170,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -480 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 320 -480 0 1 {name=l37 lab=VDDP}
 C {lab_pin.sym} 280 -450 0 0 {name=l38 lab=SL}
 C {lab_pin.sym} 320 -420 0 1 {name=l39 lab=SLB}
 C {lab_pin.sym} 320 -450 0 1 {name=l40 lab=VDD}
@@ -216,7 +218,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -930 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 920 -930 0 1 {name=l53 lab=VDDP}
 C {lab_pin.sym} 880 -900 0 0 {name=l54 lab=SLB}
 C {lab_pin.sym} 920 -870 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 920 -900 0 1 {name=l56 lab=VDD}
@@ -240,7 +242,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -930 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1120 -930 0 1 {name=l61 lab=VDDP}
 C {lab_pin.sym} 1080 -900 0 0 {name=l62 lab=SL}
 C {lab_pin.sym} 1120 -870 0 1 {name=l63 lab=Y}
 C {lab_pin.sym} 1120 -900 0 1 {name=l64 lab=VDD}
@@ -264,7 +266,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -480 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 920 -480 0 1 {name=l69 lab=VDDP}
 C {lab_pin.sym} 880 -450 0 0 {name=l70 lab=SLB}
 C {lab_pin.sym} 920 -420 0 1 {name=l71 lab=Q}
 C {lab_pin.sym} 920 -450 0 1 {name=l72 lab=VDD}
@@ -288,7 +290,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -480 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1120 -480 0 1 {name=l77 lab=VDDP}
 C {lab_pin.sym} 1080 -450 0 0 {name=l78 lab=SL}
 C {lab_pin.sym} 1120 -420 0 1 {name=l79 lab=QB}
 C {lab_pin.sym} 1120 -450 0 1 {name=l80 lab=VDD}
@@ -312,7 +314,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -480 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1720 -480 0 1 {name=l85 lab=VDDP}
 C {lab_pin.sym} 1680 -450 0 0 {name=l86 lab=Q}
 C {lab_pin.sym} 1720 -420 0 1 {name=l87 lab=QB}
 C {lab_pin.sym} 1720 -450 0 1 {name=l88 lab=VDD}
@@ -336,7 +338,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -480 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1920 -480 0 1 {name=l93 lab=VDDP}
 C {lab_pin.sym} 1880 -450 0 0 {name=l94 lab=QB}
 C {lab_pin.sym} 1920 -420 0 1 {name=l95 lab=Q}
 C {lab_pin.sym} 1920 -450 0 1 {name=l96 lab=VDD}
@@ -352,3 +354,18 @@ C {lab_pin.sym} 1920 -330 0 1 {name=l97 lab=Q}
 C {lab_pin.sym} 1880 -300 0 0 {name=l98 lab=QB}
 C {lab_pin.sym} 1920 -270 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1920 -300 0 1 {name=l100 lab=VSS}
+T {MQC 0.30/0.13 output clamp: holds Q low while CLAMP_Q is high (deep sleep and until the
+wake after it). On VDDP the output stage is unpowered then, so it draws no current; with VDDP
+on it overpowers the keeper (0.15/0.50) and flips it to Q = 0, which the keeper then holds.} 1640 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MQC
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -330 0 1 {name=l101 lab=Q}
+C {lab_pin.sym} 2080 -300 0 0 {name=l102 lab=CLAMP_Q}
+C {lab_pin.sym} 2120 -270 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 2120 -300 0 1 {name=l104 lab=VSS}

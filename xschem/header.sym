@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -20 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+T {VDD} -55 -6 0 0 0.15 0.15 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VDDP dir=inout}
+T {VDDP} 55 -6 0 1 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=HDRW_N dir=inout}
+T {HDRW_N} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=HDRS_N dir=inout}
+T {HDRS_N} -55 34 0 0 0.15 0.15 {}
+T {@symname} -55 -40 0 0 0.25 0.25 {}
+T {@name} -55 65 0 0 0.2 0.2 {}

@@ -917,6 +917,43 @@ at tt with no mismatch; and the macro bench at tt, from the last sign-off run's 
 there (build/signoff/rhivel), else from its own `signoff sim`. doc/tables.py prints the datasheet's
 per-corner tables from a sign-off run's folders.
 
+## Deep sleep
+
+Deep sleep switches the periphery off while the array keeps its data. A PMOS header (xschem/header.sch)
+feeds the periphery from a gated rail VDDP: row decoder, column periphery, sense amplifiers and the
+control's registers, delay chain and gates. On VDD stay the array with its footer and clamp, and the
+always-on control (spice/aon.sp): the SLEEP and DSLP registers with their own clock buffer and reset
+tie, the wake sequencer and its drivers, READY's driver. NMOS clamps hold the wordlines (in the row
+decoder) and Q (in the sense amplifiers) low while VDDP is off or ramping.
+
+### Sleep current by block, measured first
+
+Before any circuit changed, the sleep bench was made a command (benches/sleep_run.py of commit
+05f273a) that prints the current of every transistor terminal on the supply at the run's end, summed
+by block (rhivel/supply.py, tests/test_supply.py); the blocks must add up to the supply pin's
+current within 2%. PSP prints a transistor's terminal currents in its own frame (its drain is the
+higher end of an NMOS, the lower end of a PMOS, and a PMOS's signs are an NMOS's), so the script
+prints each transistor's drain and source voltages too. Runs: `signoff sim signoff/rhivel.toml sleep
+--corner ff_hot` and `--corner tt` on 05f273a, the macro asleep with the clock stopped.
+
+| block | ff_hot (nA) | tt (nA) |
+|---|---|---|
+| array with footer and clamp | 38.3 | 2.65 |
+| row decoder | 57.3 | 2.29 |
+| 16 column peripheries | 39.0 | 1.77 |
+| 16 sense amplifiers | 270.1 | 6.46 |
+| control's kit cells | 471.7 | 14.87 |
+| sequencer's drivers (FOOT buf_8, READY buf_2, hold inverter) | 35.9 | 0.90 |
+| whole macro, supply pin, mean over 30 to 60 ns | 913.0 | 29.25 |
+
+The co-simulated sequencer itself draws nothing from the supply. In the control at ff_hot the 21
+registers take about 280 nA (dfrbpq_1 12.7 nA, dfrbp_1 13 to 19 nA), the clock buffer (buf_8) 26.4,
+the precharge and SAE drivers (inv_8) 22.2 each, the seven delay cells 46, the reset tie 6.0. Of the
+913 nA, 838 nA are in blocks that a header can switch off; the array's 38 nA and an always-on part
+remain. An always-on set of two dfrbpq_1 registers, a buf_1 clock buffer, a tie and small drivers
+comes to about 60 nA at ff_hot before the sequencer's own cells, which left 60 nA for the header's
+off current and a goal of 100 nA for the whole macro in reach, the budgets of the plan.
+
 ## CI budget, measured
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
