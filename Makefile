@@ -24,7 +24,7 @@ venv: $(VENV)/bin/python3
 
 $(VENV)/bin/python3:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy matplotlib klayout
 
 netlist: $(NETLISTS)
 

@@ -13,6 +13,11 @@ from rhivel.gen_array import COLS, ROWS  # noqa: E402
 
 RAILS = ("vdd", "xm.vddp")
 SUM_TOLERANCE = 0.02     # the blocks' currents must add up to the supply's within this share
+# or within this much: the printed terminal currents are static, and below a nanoampere (ss_cold)
+# the cells' 1-nodes, set by .ic, still settle by tens of nanovolts over the window, a few pA each
+# through their junctions to the wells on VDD (0.18 nA in all at ss_cold in deep sleep)
+SUM_FLOOR = 0.25e-9
+Q_SETTLE = 1e-9          # the output clamps pull a high Q low within this (0.5 ns at tt)
 VSL_MOVE_V = 0.002       # the virtual ground may drift no more than this over a current's window
 # blocks of the macro by instance path; the longest prefix wins
 BLOCKS = {
@@ -76,33 +81,38 @@ class Schedule:
         return self.times[k - 1]
 
 
-def deck_lines(sched, body, saves, prints):
-    """The control section: snapshots at their ends (clock stopped), then the whole run."""
-    lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc"] + saves + [".control", "set filetype=ascii"]
+def deck_lines(sched, body):
+    """The whole run, saving only the nets that the figures read."""
+    lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc", ".control", "set filetype=ascii"]
     lines += [f"save {' '.join(SAVES[k:k + 12])}" for k in range(0, len(SAVES), 12)]
-    order = sorted(sched.snapshots.items(), key=lambda kv: kv[1][1])
-    lines += [f"stop when time = {end:.6g}" for _, (_, end) in order]
-    lines.append(f"tran 20p {sched.stop:.6g} 0 0.2n")
-    for name, _ in order:
-        lines += [f"echo snapshot {name}"] + prints + ["resume"]
-    lines += [f"write {sched.mode}.raw", ".endc"]
+    # a 0.5 ns largest step (the macro bench's 0.2 ns times its reads): these figures are levels
+    lines += [f"tran 20p {sched.stop:.6g} 0 0.5n", f"write {sched.mode}.raw", ".endc"]
     return lines
 
 
-# the sequencer's registers in a plain sleep (header on, footer off, clamps on, Q released): the
-# replica's falling-edge registers and the SLEEP and DSLP registers, each a kit dfrbpq_1 whose Q is
-# its node net5 (net2, net1 and the master's net6 its complements, net4 equal)
-SLEEP_STATE = {"xm.xaon.xseq.xawake": 0, "xm.xaon.xseq.xpowered": 1, "xm.xaon.xseq.xq_open": 1,
-               "xm.xaon.xrs1": 1, "xm.xaon.xrds": 0}
-SLEEP_WINDOW = (10e-9, 30e-9)
+# the sequencer's registers in a plain sleep (header on, footer off, clamps on, Q released) and
+# awake (footer on, clamps off): the replica's falling-edge registers and the SLEEP and DSLP
+# registers, each a kit dfrbpq_1 whose Q is its node net5 (net2, net1 and the master's net6 its
+# complements, net4 equal)
+STATES = {
+    "sleep": {"xm.xaon.xseq.xawake": 0, "xm.xaon.xseq.xpowered": 1, "xm.xaon.xseq.xq_open": 1,
+              "xm.xaon.xrs1": 1, "xm.xaon.xrds": 0},
+    "awake": {"xm.xaon.xseq.xawake": 1, "xm.xaon.xseq.xpowered": 1, "xm.xaon.xseq.xq_open": 1,
+              "xm.xaon.xrs1": 0, "xm.xaon.xrds": 0},
+}
+# the levels that show each state: FOOT, the wordline clamps' enable, the output clamps' enable
+STATE_LEVELS = {"sleep": (("v(xm.foot)", False), ("v(xm.clamp)", True), ("v(xm.clamp_q)", False)),
+                "awake": (("v(xm.foot)", True), ("v(xm.clamp)", False), ("v(xm.clamp_q)", False))}
+STATE_WINDOW = (10e-9, 30e-9)
 # the co-simulated sequencer in the always-on control: its instances, models and its cells' outputs
 COSIM = re.compile(r"^(abin|aseq|about)\b|^\.model\s+(seq_in|wake_seq|seq_out)\b", re.I)
 
 
-def sleep_deck(body):
-    """The deck of a plain sleep at its operating point. d_cosim holds the sequencer's outputs at 0,
-    which is deep sleep, through any operating point, so here the sequencer's own cells drive its
-    nets instead, their registers set by .ic (the always-on domain; VDDP's nodes are left free)."""
+def state_deck(body, state):
+    """The deck of a plain sleep, or of the awake macro, at its operating point with the clock
+    stopped. d_cosim holds the sequencer's outputs at 0, which is deep sleep, through any operating
+    point, so here the sequencer's own cells drive its nets instead, their registers set by .ic (the
+    always-on domain; VDDP's nodes are left free)."""
     out, skip = [], False
     for line in body:
         if skip and line.startswith("+"):
@@ -116,21 +126,16 @@ def sleep_deck(body):
             line = line.replace("seqc_hdr_full", "hdr_full")
         out.append(line)
     ic = []
-    for inst, q in SLEEP_STATE.items():
+    for inst, q in STATES[state].items():
         hi, lo = "{vdd}", "0"
         one, zero = (hi, lo) if q else (lo, hi)
         ic.append(f".ic v({inst}.net5)={one} v({inst}.net4)={one} v({inst}.net2)={zero} "
                   f"v({inst}.net1)={zero} v({inst}.net6)={zero}")
-    stim = ["VCLK clk_pwl 0 0", "VCE ce_pwl 0 0", "VWE we_pwl 0 0", "VSLEEP sleep_pwl 0 {vdd}",
+    sleep_pin = "{vdd}" if state == "sleep" else "0"
+    stim = ["VCLK clk_pwl 0 0", "VCE ce_pwl 0 0", "VWE we_pwl 0 0", f"VSLEEP sleep_pwl 0 {sleep_pin}",
             "VDSLP dslp_pwl 0 0", "VRST_N rst_n_pwl 0 {vdd}"]
     stim += [f"VA{b} a{b}_pwl 0 0" for b in range(4)] + [f"VD{b} d{b}_pwl 0 0" for b in range(COLS)]
     return out + stim + ic
-
-
-def snapshots(log):
-    """The printed values of each snapshot, by its name."""
-    parts = re.split(r"^snapshot (\w+)\s*$", log, flags=re.M)
-    return {parts[k]: supply.read_values(parts[k + 1]) for k in range(1, len(parts) - 1, 2)}
 
 
 # ---- currents ---------------------------------------------------------------------------------------
@@ -142,25 +147,30 @@ def by_label(blocks):
     return {label: sum(v for (lab, _), v in blocks.items() if lab == label) for label in {l for l, _ in blocks}}
 
 
-def window_mean(sched, w, name):
+def deep_current(run, sched, body, devs, probe_list, saves, prints, why, reuse):
+    """Deep sleep at the operating point, clock stopped, in a short transient of its own (the run's
+    deck up to the snapshot's end, every supply terminal saved): the supply's mean current and its
+    breakdown, which must add up to the supply's current."""
+    a, b = sched.snapshots["deep"]
+    if reuse:
+        log = open(os.path.join(run, "deepstate.log")).read()
+    else:
+        lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc"] + saves
+        lines += [".control", "set filetype=ascii", "save v(vdd) i(vdd) v(xm.vsl) v(xm.vddp)",
+                  f"tran 20p {b:.6g} 0 0.5n"] + prints + ["write deepstate.raw", ".endc"]
+        log = ngspice.run_deck(run, "deepstate", "deepstate: the macro in deep sleep from its operating point, clock stopped", lines)
+    w = raw.read(os.path.join(run, "deepstate.raw"))[0]
     t = w["time"]
-    a, b = sched.snapshots[name]
     win = (t >= a) & (t <= b)
     if np.count_nonzero(win) < 3:
-        raise RuntimeError(f"too few points in the {name} window")
-    return -np.trapezoid(w["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0]), win
-
-
-def deep_current(sched, w, devs, probe_list, values, why):
-    """Deep sleep at the operating point, clock stopped: the supply's mean current and its
-    breakdown, which must add up to the supply's current."""
-    mean, win = window_mean(sched, w, "deep")
+        raise RuntimeError("too few points in the deep window")
+    mean = -np.trapezoid(w["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0])
     if np.ptp(w["v(xm.vsl)"][win]) > VSL_MOVE_V:
         why.append(f"VSL moved {np.ptp(w['v(xm.vsl)'][win]) * 1e3:.2f} mV over the deep window")
-    blocks = blocks_at(devs, probe_list, values)
-    end = -at(w, "i(vdd)", sched.snapshots["deep"][1])
+    blocks = blocks_at(devs, probe_list, supply.read_values(log))
+    end = -float(w["i(vdd)"][-1])
     total = sum(blocks.values())
-    if abs(total - end) > SUM_TOLERANCE * abs(end):
+    if abs(total - end) > max(SUM_TOLERANCE * abs(end), SUM_FLOOR):
         raise RuntimeError(f"deep: the blocks add up to {total * 1e9:.3f} nA, the supply gives {end * 1e9:.3f} nA")
     print(f"i_deep_na = {mean * 1e9:.3f}")
     for label, value in sorted(by_label(blocks).items()):
@@ -169,43 +179,50 @@ def deep_current(sched, w, devs, probe_list, values, why):
     return mean
 
 
-def sleep_current(run, netlist, body, why):
-    """A plain sleep with the clock stopped, from its operating point: the supply's mean current,
-    its breakdown, which must add up to the supply's current, and the sleeping state checked."""
-    deck = sleep_deck(body)
+def state_current(run, netlist, body, state, why):
+    """A plain sleep, or the awake macro, with the clock stopped, from its operating point: the
+    supply's mean current, its breakdown, which must add up to the supply's current, and the
+    state's levels checked."""
+    deck = state_deck(body, state)
     devs = supply.devices(netlist + "\n" + "\n".join(deck), supply.top_line(deck, "Xm"))
     probe_list = supply.probes(devs, set(RAILS))
     saves, prints = supply.print_lines(devs, probe_list)
     lines = deck + saves + [".control", "set filetype=ascii",
-                                        f"save v(vdd) i(vdd) v(xm.vddp) v(xm.vsl) v(xm.foot) v(xm.clamp) v(xm.clamp_q)",
-                                        f"tran 20p {SLEEP_WINDOW[1]:.6g} 0 0.5n"] + prints + ["write sleep.raw", ".endc"]
-    log = ngspice.run_deck(run, "sleep", "sleep: the macro asleep from its operating point, clock stopped", lines)
-    w = raw.read(os.path.join(run, "sleep.raw"))[0]
+                            "save v(vdd) i(vdd) v(xm.vddp) v(xm.vsl) v(xm.foot) v(xm.clamp) v(xm.clamp_q)",
+                            f"tran 20p {STATE_WINDOW[1]:.6g} 0 0.5n"] + prints + [f"write {state}.raw", ".endc"]
+    log = ngspice.run_deck(run, state, f"{state}: the macro from its operating point, clock stopped", lines)
+    w = raw.read(os.path.join(run, f"{state}.raw"))[0]
     t = w["time"]
     vdd = float(w["v(vdd)"][0])
-    win = (t >= SLEEP_WINDOW[0]) & (t <= SLEEP_WINDOW[1])
+    win = (t >= STATE_WINDOW[0]) & (t <= STATE_WINDOW[1])
     if np.count_nonzero(win) < 3:
-        raise RuntimeError("too few points in the sleep window")
+        raise RuntimeError(f"too few points in the {state} window")
     mean = -np.trapezoid(w["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0])
     if np.ptp(w["v(xm.vsl)"][win]) > VSL_MOVE_V:
-        why.append(f"VSL moved {np.ptp(w['v(xm.vsl)'][win]) * 1e3:.2f} mV over the sleep window")
-    # the sleeping state: footer off, wordline clamps on, Q released, VDDP up
-    for net, high in (("v(xm.foot)", False), ("v(xm.clamp)", True), ("v(xm.clamp_q)", False)):
+        why.append(f"VSL moved {np.ptp(w['v(xm.vsl)'][win]) * 1e3:.2f} mV over the {state} window")
+    for net, high in STATE_LEVELS[state]:
         if (w[net][win] > vdd / 2).any() != high or (w[net][win] > vdd / 2).all() != high:
-            why.append(f"{net} is not {'high' if high else 'low'} in sleep")
+            why.append(f"{net} is not {'high' if high else 'low'} ({state})")
     if np.min(w["v(xm.vddp)"][win]) < 0.9 * vdd:
-        why.append("VDDP is under 90% of VDD in sleep")
+        why.append(f"VDDP is under 90% of VDD ({state})")
     blocks = blocks_at(devs, probe_list, supply.read_values(log))
     end = -float(w["i(vdd)"][-1])
     total = sum(blocks.values())
-    if abs(total - end) > SUM_TOLERANCE * abs(end):
-        raise RuntimeError(f"sleep: the blocks add up to {total * 1e9:.3f} nA, the supply gives {end * 1e9:.3f} nA")
-    print(f"i_sleep_na = {mean * 1e9:.3f}")
+    if abs(total - end) > max(SUM_TOLERANCE * abs(end), SUM_FLOOR):
+        raise RuntimeError(f"{state}: the blocks add up to {total * 1e9:.3f} nA, the supply gives {end * 1e9:.3f} nA")
+    print(f"i_{state}_na = {mean * 1e9:.3f}")
     for label, value in sorted(by_label(blocks).items()):
-        print(f"i_sleep_{label}_na = {value * 1e9:.3f}")
-    print(f"i_sleep_vddp_na = {-blocks.get(('header', 'xm.vddp'), 0.0) * 1e9:.3f}")
-    print(f"vsl_sleep_mv = {np.mean(w['v(xm.vsl)'][win]) * 1e3:.2f}")
+        print(f"i_{state}_{label}_na = {value * 1e9:.3f}")
+    print(f"i_{state}_vddp_na = {-blocks.get(('header', 'xm.vddp'), 0.0) * 1e9:.3f}")
+    print(f"vsl_{state}_mv = {np.mean(w['v(xm.vsl)'][win]) * 1e3:.2f}")
     return mean
+
+
+def energy(w, a, b):
+    """Energy drawn from VDD between times a and b."""
+    t = w["time"]
+    win = (t >= a) & (t <= b)
+    return float(np.trapezoid(-w["i(vdd)"][win] * w["v(vdd)"][win], t[win]))
 
 
 # ---- levels ------------------------------------------------------------------------------------------
@@ -220,14 +237,18 @@ def level_when(w, net, mask):
 
 def clamped_masks(sched, w, vdd):
     """Where the wordline clamps are on, to the first rising clock edge after each release, and
-    where the output clamps are on; both from 1 ns after the start (the operating point's state)."""
+    where the output clamps have held Q; both from 1 ns after the start (the operating point's
+    state)."""
     t = w["time"]
     rises = measure.crossings(t, w["v(clk)"], vdd / 2, +1)
     wl_on = w["v(xm.xaon.wl_free)"] < vdd / 2
     for rel in measure.crossings(t, w["v(xm.xaon.wl_free)"], vdd / 2, +1):
         nxt = rises[rises > rel]
         wl_on |= (t >= rel) & (t <= (nxt[0] if len(nxt) else t[-1]))
+    # Q is clamped from 1 ns after each clamping edge: a Q that was high takes about 0.5 ns to fall
     q_on = w["v(xm.xaon.q_free)"] < vdd / 2
+    for fall in measure.crossings(t, w["v(xm.xaon.q_free)"], vdd / 2, -1):
+        q_on &= ~((t >= fall) & (t <= fall + Q_SETTLE))
     return wl_on & (t > 1e-9), q_on & (t > 1e-9)
 
 
@@ -293,12 +314,8 @@ def main(mode, reuse=False):
     probe_list = supply.probes(devs, set(RAILS))
     saves, prints = supply.print_lines(devs, probe_list)
     say(f"{mode}: {len(probe_list)} transistor terminals on VDD and VDDP")
-    if reuse:
-        log = open(os.path.join(run, f"{mode}.log")).read()
-    else:
-        log = ngspice.run_deck(run, mode, f"{mode}: the macro from the deep-sleeping operating point",
-                               deck_lines(sched, body, saves if sched.snapshots else [], prints))
-    snaps = snapshots(log)
+    if not reuse:
+        ngspice.run_deck(run, mode, f"{mode}: the macro from the deep-sleeping operating point", deck_lines(sched, body))
     w = raw.read(os.path.join(run, f"{mode}.raw"))[0]
     t = w["time"]
     vdd = float(w["v(vdd)"][0])
@@ -318,17 +335,18 @@ def main(mode, reuse=False):
 
     # currents by block, clock stopped
     if sched.snapshots:
-        missing = set(sched.snapshots) - set(snaps)
-        if missing:
-            raise RuntimeError(f"no snapshot {', '.join(sorted(missing))} in the log")
-        i_deep = deep_current(sched, w, devs, probe_list, snaps["deep"], why)
-        i_sleep = sleep_current(run, netlist, body, why) if not reuse else float("nan")
+        i_deep = deep_current(run, sched, body, devs, probe_list, saves, prints, why, reuse)
+        i_sleep = state_current(run, netlist, body, "sleep", why) if not reuse else float("nan")
+        if not reuse:
+            state_current(run, netlist, body, "awake", why)
         print(f"deep_over_sleep_pct = {100 * i_deep / i_sleep:.2f}")
         print(f"vsl_deep_mv = {at(w, 'v(xm.vsl)', 0.0) * 1e3:.2f}")
         # the reset while VDDP ramps turns the header off at once
-        r0, r1 = (sched.edge(1) + x for x in sched.ops[0]["reset"])
-        if max(at(w, f"v(xm.xaon.{n})", (r0 + r1) / 2) for n in ("hdr_on", "hdr_full")) > 0.1 * vdd:
-            why.append("the header stayed on under RST_N")
+        for k, o in enumerate(sched.ops, start=1):
+            if o["reset"] and o["dslp_at"] == "setup":
+                r0, r1 = (sched.edge(k) + x for x in o["reset"])
+                if max(at(w, f"v(xm.xaon.{n})", (r0 + r1) / 2) for n in ("hdr_on", "hdr_full")) > 0.1 * vdd:
+                    why.append(f"the header stayed on under RST_N after edge {k}")
 
     # words read, levels held while clamped, VDDP where the periphery is used
     print(f"bits_lost = {read_words(sched, w)}")
@@ -340,25 +358,34 @@ def main(mode, reuse=False):
     print(f"vddp_at_use_pct = {100 * vddp_at_use(sched, w, vdd):.2f}")
     print(f"seq_unknowns = {sequencer_unknowns(sched, w, vdd)}")
 
-    if mode == "deepwake":
-        # the first edge whose read of row 15 appears on Q
-        wake_k = next((k for k in range(1, S.DEEP_WAKE_LIMIT + 1)
-                       if S.q_word(w, sched.edge(k) + S.PERIOD - 0.5e-9) != 0), None)
-        if wake_k is None:
-            print(f"wake_cycles = {S.DEEP_WAKE_LIMIT + 1}")
-            print(f"wake_errors = {COLS}")
-        else:
-            print(f"wake_cycles = {wake_k}")
-            print(f"wake_errors = {S.bit_errors(S.q_word(w, sched.edge(wake_k) + S.PERIOD - 0.5e-9), S.W15)}")
-            print(f"wake_vsl_mv = {at(w, 'v(xm.vsl)', sched.edge(wake_k)) * 1e3:.3f}")
-            print(f"wake_vddp_pct = {100 * at(w, 'v(xm.vddp)', sched.edge(wake_k)) / vdd:.2f}")
+    # the wake from deep sleep at edge 1: the first edge whose read of row 15 appears on Q
+    wake_k = next((k for k in range(1, S.DEEP_WAKE_LIMIT + 1)
+                   if S.q_word(w, sched.edge(k) + S.PERIOD - 0.5e-9) != 0), None)
+    if wake_k is None:
+        print(f"wake_cycles = {S.DEEP_WAKE_LIMIT + 1}")
+        print(f"wake_errors = {COLS}")
     else:
+        print(f"wake_cycles = {wake_k}")
+        print(f"wake_errors = {S.bit_errors(S.q_word(w, sched.edge(wake_k) + S.PERIOD - 0.5e-9), S.W15)}")
+        print(f"wake_vsl_mv = {at(w, 'v(xm.vsl)', sched.edge(wake_k)) * 1e3:.3f}")
+        print(f"wake_vddp_pct = {100 * at(w, 'v(xm.vddp)', sched.edge(wake_k)) / vdd:.2f}")
+    if mode == "deep":
         # VDDP's drop under each accepted access, averaged over its high phase
         drops = []
         for k in S.accepted(sched.ops, "deep"):
             hi = (t >= sched.edge(k)) & (t <= sched.edge(k) + S.HIGH)
             drops.append(vdd - np.trapezoid(w["v(xm.vddp)"][hi], t[hi]) / (t[hi][-1] - t[hi][0]))
         print(f"vddp_drop_mv = {max(drops) * 1e3:.3f}")
+        # energy from VDD of a deep entry (from the edge that registers DSLP high to 2 ns after the
+        # header turns off) and of the wake at edge 1 (to the edge of the first accepted access)
+        entry = next(k for k, o in enumerate(sched.ops, start=1) if o["dslp"] and o["kind"] != "idle")
+        e_entry = energy(w, sched.edge(entry), sched.edge(entry + 1) + S.HIGH + 2e-9)
+        e_wake = energy(w, sched.edge(1), sched.edge(wake_k if wake_k else S.DEEP_WAKE_LIMIT))
+        print(f"e_deep_entry_pj = {e_entry * 1e12:.3f}")
+        print(f"e_deep_wake_pj = {e_wake * 1e12:.3f}")
+        if sched.snapshots and i_sleep > i_deep:
+            # deep sleep pays back its entry and wake after this long, against staying in sleep
+            print(f"breakeven_us = {(e_entry + e_wake) / (vdd * (i_sleep - i_deep)) * 1e6:.3f}")
 
     for x in why:
         say(f"refused: {x}")

@@ -25,7 +25,7 @@ IPROBE 0 VSL dc 0 ac 1
 IPROBEI 0 VSLI dc 0 ac 1
 IPROBEF 0 VSLF dc 0 ac 1
 IPROBEFI 0 VSLFI dc 0 ac 1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set filetype=ascii
 * bias on: footer off

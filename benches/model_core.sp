@@ -9,7 +9,7 @@ VDD VDD 0 {vdd}
 VFOOT FOOT 0 0
 * AC probe of VSL's capacitance, for C dVSL/dt; zero at DC
 IPROBE 0 VSL dc 0 ac 1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set filetype=ascii
 ac lin 1 100meg 100meg

@@ -20,6 +20,7 @@ import model_run  # noqa: E402
 OUT = os.path.join(ROOT, "build", "plots")
 DOC = os.path.join(ROOT, "doc")
 SIGNED_MACRO = os.path.join(ROOT, "build", "signoff", "rhivel", "spec", "macro", "tt", "macro.raw")
+SIGNED_DEEP = os.path.join(ROOT, "build", "signoff", "rhivel", "spec", "deep", "tt", "deep.raw")
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), model_run.KIT_MODELS, "cornerMOSlv.lib")
 
 # process, supply, temperature of each standby curve
@@ -62,11 +63,12 @@ def waveforms():
     fig, (wake, read) = plt.subplots(2, 1, figsize=(7, 6))
 
     # wake: SLEEP falls before edge 1, FOOT at the falling edge, first read at edge 2
-    span = (t >= 10) & (t <= 65)
+    t1 = S.edge(1) * 1e9
+    span = (t >= t1 - 10) & (t <= t1 + 45)
     for name, label in (("v(clk)", "CLK"), ("v(sleep)", "SLEEP"), ("v(xm.foot)", "FOOT"),
                         ("v(xm.vsl)", "VSL"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0")):
         wake.plot(t[span], w[name][span], label=label)
-    wake.set_title("Wake at tt, 1.2 V, 27 C: SLEEP low at edge 1 (20 ns), first read at edge 2")
+    wake.set_title(f"Wake at tt, 1.2 V, 27 C: SLEEP low at edge 1 ({t1:g} ns), first read at edge 2")
     wake.set_xlabel("time (ns)")
     wake.set_ylabel("V")
     wake.legend(loc="upper right", fontsize=7, ncol=3)
@@ -83,6 +85,41 @@ def waveforms():
     read.legend(loc="upper right", fontsize=7, ncol=3)
     fig.tight_layout()
     fig.savefig(os.path.join(DOC, "waveforms.png"), dpi=90)
+    plt.close(fig)
+
+
+# ---- deep sleep: entry and wake ------------------------------------------------------------------
+def deep_waveforms():
+    if os.path.isfile(SIGNED_DEEP):
+        path, source = SIGNED_DEEP, "the last sign-off run (build/signoff/rhivel)"
+    else:
+        path = find(signoff_sim("deep", "tt"), "deep.raw")
+        source = "signoff sim deep --corner tt"
+    say(f"deep-sleep waveforms from {source}")
+    w = raw.read(path)[0]
+    t = w["time"] * 1e9
+    times = [x * 1e9 for x in S.edge_times(S.deep_ops(), S.DEEP_T1)]
+    fig, (wake, entry) = plt.subplots(2, 1, figsize=(7, 6))
+    nets = (("v(clk)", "CLK"), ("v(dslp)", "DSLP"), ("v(xm.vddp)", "VDDP"), ("v(xm.bl0)", "BL0"),
+            ("v(xm.foot)", "FOOT"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0"))
+    # wake: DSLP and SLEEP low before edge 1, the header on at its falling edge, first read at edge 3
+    span = (t >= times[0] - 5) & (t <= times[3] + 10)
+    for name, label in nets:
+        wake.plot(t[span], w[name][span], label=label)
+    wake.set_title(f"Wake from deep sleep at tt: DSLP low at edge 1 ({times[0]:g} ns), first read at edge 3")
+    wake.set_xlabel("time (ns)")
+    wake.set_ylabel("V")
+    wake.legend(loc="upper right", fontsize=7, ncol=4)
+    # entry: DSLP high at edge 10, clamps at its falling edge, the header off at edge 11's
+    span = (t >= times[8] - 2) & (t <= times[12] - 2)
+    for name, label in nets:
+        entry.plot(t[span], w[name][span], label=label)
+    entry.set_title(f"Deep entry at tt: DSLP registered at edge 10 ({times[9]:g} ns), header off at edge 11's falling edge")
+    entry.set_xlabel("time (ns)")
+    entry.set_ylabel("V")
+    entry.legend(loc="upper right", fontsize=7, ncol=4)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, "deep_sleep.png"), dpi=90)
     plt.close(fig)
 
 
@@ -185,9 +222,9 @@ def retention():
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for step in (standby, retention, butterflies, waveforms):
+    for step in (standby, retention, butterflies, waveforms, deep_waveforms):
         step()
-    say("wrote doc/waveforms.png, butterflies.png, standby.png, retention.png")
+    say("wrote doc/waveforms.png, deep_sleep.png, butterflies.png, standby.png, retention.png")
     return 0
 
 

@@ -255,3 +255,53 @@ Reading the first cut
        on its level.
      - The macro bench's start check (row ``macro_start``) reads the three outputs in their reset
        state before RST_N is released.
+
+Review of the deep-sleep plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The always-on registers were fed from the gated rail: the sleep register and the sequencer
+       clocked by the control's clock buffer, reset through its tie, READY leaving through its
+       driver, all on VDDP. With the header off the clock dies and DSLP low is never registered;
+       as VDDP decays the reset net falls and clears the registers to awake; half-powered nets
+       draw crowbar current in always-on gates; READY floats.
+     - high
+     - spice/aon.sp on VDD: the SLEEP and DSLP registers with their own clock buffer (buf_1) and
+       reset tie, the sequencer, its drivers and READY's driver. Every input of an always-on gate
+       is a pin or a net of that block.
+     - The deep bench wakes from the deep-sleeping operating point at every corner (rows
+       ``deep_wake_cycles``, ``deep_wake_read``, ``deep_bits``) and prints each always-on part's
+       current (``i_deep_aonreg_na``, ``i_deep_aonclk_na``, ``i_deep_seqcells_na``,
+       ``i_deep_seqdrv_na``).
+   * - R17
+     - A reset in deep sleep released the clamps while VDDP ramped: with a reset state of sleep,
+       RST_N low turned the header on and released the wordline and output clamps at once, a
+       wordline could pulse with both bitlines near 0 V, and Q came up at random.
+     - high
+     - The reset state is deep sleep (every sequencer register and output 0). The wordline clamps
+       are on in every state but awake and only the clocked wake releases them, a cycle after the
+       header is on; no reset path lowers the clamp enable.
+     - The deep bench asserts RST_N in deep sleep and during a wake's VDDP ramp, then wakes
+       through sleep and reads both rows back (rows ``deep_bits``, ``deep_wordlines``,
+       ``deep_state``); tb/wake_seq_tb.sv checks the clamp enable under every reset (row
+       ``seq_failures``).
+   * - R18
+     - The deep-sleep bench could not start in deep sleep: the benches hold RST_N low through the
+       operating point, where a reset state of sleep keeps the header on, and .ic of VDD on
+       nodes of the gated rail would hold VDDP up through the PMOS junctions.
+     - high
+     - The reset state is deep sleep, so the operating point with RST_N low and DSLP high is the
+       deep-sleeping state; nodes of the gated rail get only a .nodeset (benches/deep.sp); the
+       locked benches pass from it into sleep, clocked, before edge 1.
+     - The deep bench prints VDDP and the bitlines' levels at its operating point
+       (``vddp_deep_mv``, ``bl_deep_min_mv``, ``bl_deep_max_mv``) and wakes from them; the macro
+       bench's start check (row ``macro_start``) and the sequencer's levels before edge 1.

@@ -17,9 +17,34 @@ TIMING = [
     ("macro", "split_mv", "Smallest bitline split at SAE (mV)", "extracted"),
     ("macro", "sleep_order_ns", "Hold-limit read's wordline off to FOOT falling (ns)", "extracted"),
     ("macro", "pattern_errors", "Pattern errors (bits)", "extracted"),
+    ("deep", "wake_cycles", "Wake from deep sleep, DSLP and SLEEP low to first accepted read (cycles)", "extracted"),
+    ("deep", "wake_vsl_mv", "VSL at the first read's edge after deep sleep (mV)", "extracted"),
+    ("deep", "wake_vddp_pct", "VDDP at that edge (% of VDD)", "extracted"),
 ]
+DEEP = [
+    ("deep", "vddp_deep_mv", "VDDP in deep sleep (mV)", "extracted"),
+    ("deep", "bl_deep_min_mv", "Bitlines in deep sleep, lowest (mV)", "extracted"),
+    ("deep", "bl_deep_max_mv", "Bitlines in deep sleep, highest (mV)", "extracted"),
+    ("deep", "vsl_deep_mv", "VSL in deep sleep (mV)", "extracted"),
+    ("deep", "vsl_bump_mv", "VSL's rise at the wake's precharge, before FOOT rises (mV)", "extracted"),
+    ("deep", "wl_clamped_pct", "Highest wordline while clamped (% of VDD)", "extracted"),
+    ("deep", "q_clamped_pct", "Highest Q while clamped (% of VDD)", "extracted"),
+    ("deep", "vddp_at_use_pct", "Lowest VDDP at a clamp release or an accepted edge (% of VDD)", "extracted"),
+    ("deep", "vddp_drop_mv", "VDDP's drop under an access, high-phase mean (mV)", "extracted"),
+    ("deep", "bits_lost", "Wrong bits in the deep bench's reads", "extracted"),
+    ("deep", "e_deep_entry_pj", "Energy of a deep entry, 2 cycles (pJ)", "extracted"),
+    ("deep", "e_deep_wake_pj", "Energy of a deep wake to the first accepted edge (pJ)", "extracted"),
+    ("deep", "breakeven_us", "Break-even time of deep sleep against sleep (us)", "extracted"),
+]
+# the supply current of each state, clock stopped, and its breakdown by block (deep bench)
+STATES = (("awake", "Awake, clock stopped"), ("sleep", "Sleep, clock stopped"), ("deep", "Deep sleep, clock stopped"))
+BLOCKS = (("array", "array with footer and clamp"), ("rowdec", "row decoder"), ("colper", "16 column peripheries"),
+          ("senseamp", "16 sense amplifiers"), ("control", "control, gated part"),
+          ("header", "header (its gates' leakage)"), ("aonreg", "SLEEP and DSLP registers"),
+          ("aonclk", "always-on clock buffer and tie"), ("seqcells", "sequencer's cells"),
+          ("seqdrv", "sequencer's and READY's drivers"))
 STANDBY = [
-    ("sleep", "i_sleep_na", "Whole macro asleep, clock stopped (nA)", "extracted"),
+    ("deep", "i_sleep_na", "Whole macro asleep, clock stopped (nA)", "extracted"),
     ("leak", "i_on_na", "Array, bias on (nA)", "extracted"),
     ("leak", "i_off_na", "Array, bias off (nA)", "extracted"),
     ("leak", "ratio", "Ratio, bias off over bias on", "extracted"),
@@ -57,6 +82,54 @@ def table(rows, spec):
     return "\n".join(lines)
 
 
+def supply(spec):
+    """Whole macro per state, then each state's breakdown, from the deep bench's figures."""
+    out = []
+    head = "| state, whole macro (nA) | " + " | ".join(f"{c} ({CONDITIONS[c]})" for c in CORNERS) + " |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 1)]
+    figs = {c: figures(os.path.join(spec, "deep", c)) for c in CORNERS}
+    for state, label in STATES:
+        cells = []
+        for c in CORNERS:
+            if f"i_{state}_na" not in figs[c]:
+                raise SystemExit(f"tables: no deep.i_{state}_na at {c} under {spec}")
+            cells.append(f"{float(figs[c][f'i_{state}_na']):.4g}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    out.append("\n".join(lines))
+    for state, label in STATES:
+        lines = [f"**{label}, by block (nA)**", "", "| block | " + " | ".join(CORNERS) + " |",
+                 "|" + "---|" * (len(CORNERS) + 1)]
+        for block, name in BLOCKS + (("vddp", "of which through the header, into VDDP"),):
+            cells = []
+            for c in CORNERS:
+                value = figs[c].get(f"i_{state}_{block}_na")
+                if value is None:
+                    raise SystemExit(f"tables: no deep.i_{state}_{block}_na at {c} under {spec}")
+                cells.append(f"{float(value):.3g}")
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        out.append("\n".join(lines))
+    return "\n\n".join(out)
+
+
+def write_margins(spec):
+    """The write margins per corner: mean, sigma and mean - 3 sigma of the wm bench's samples."""
+    import statistics
+    lines = []
+    for name, label in (("wm_bl_mv", "Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV)"),
+                        ("wm_wl_mv", "Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV)")):
+        cells = []
+        for c in CORNERS:
+            folder = os.path.join(spec, "wm")
+            runs = [d for d in os.listdir(folder) if d.startswith(f"{c}_sample_")] if os.path.isdir(folder) else []
+            vals = [float(figures(os.path.join(folder, d))[name]) for d in runs]
+            if len(vals) < 2:
+                raise SystemExit(f"tables: no wm.{name} samples at {c} under {spec}")
+            mean, sigma = statistics.mean(vals), statistics.stdev(vals)
+            cells.append(f"{mean:.1f} / {sigma:.2f} / {mean - 3 * sigma:.1f}")
+        lines.append(f"| {label} | schematic | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def margins(spec):
     """The SNM rows per corner from the run's values.csv (schematic, 50 mismatch samples)."""
     values = {}
@@ -73,6 +146,7 @@ def margins(spec):
     # the read row holds mean - 3 sigma and mean + 3 sigma: the lower is the margin
     read = [f"{min(values[('read_snm', corner)]):.1f}" for corner in CORNERS]
     lines.append("| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | " + " | ".join(read) + " |")
+    lines.append(write_margins(spec))
     return "\n".join(lines)
 
 
@@ -82,6 +156,10 @@ def main():
     print(table(TIMING, spec))
     print("\n### Standby\n")
     print(table(STANDBY, spec))
+    print("\n### Deep sleep\n")
+    print(table(DEEP, spec))
+    print("\n### Supply current by state\n")
+    print(supply(spec))
     print("\n### Margins\n")
     print(margins(spec))
     return 0

@@ -163,32 +163,28 @@ def deepwake_ops():
 
 
 def deep_ops():
-    """The deep-sleep bench after its operating point (edge 1 at DEEP_T1): a wake into sleep with
-    RST_N asserted while VDDP ramps, a wake, reads and writes, deep sleep entered with DSLP rising
-    at a read's hold limit, RST_N in deep sleep, and a wake through sleep (DSLP falling first) that
-    reads both rows back."""
+    """The deep-sleep bench after its operating point (edge 1 at DEEP_T1): a wake from deep sleep
+    (SLEEP and DSLP low at edge 1, the read of row 15 presented until it appears on Q), reads and
+    writes, deep sleep entered with DSLP rising at a read's hold limit, RST_N in deep sleep, a wake
+    into sleep with RST_N asserted while VDDP ramps, and a wake through sleep (DSLP falling first)
+    that reads both rows back."""
     ramp = HIGH + 2e-9   # 2 ns after the falling edge that turns the header on
-    s = [
-        op("idle", sleep=1, dslp_at="setup", note="DSLP low: the header turns on at this cycle's falling edge"),
-        op("idle", sleep=1, note="RST_N held low while VDDP ramps, released before this edge"),
-        op("idle", sleep=1, note="the header on again at this cycle's falling edge"),
-        op("read", 15, sleep_at="setup", note="wake: SLEEP low at this edge"),
-        op("read", 15, note="read 15 (the checkerboard's word)"),
-        op("read", 14, note="read 14"),
+    s = [op("read", 15, sleep_at="setup", dslp_at="setup", note="deep wake: SLEEP and DSLP low at edge 1")]
+    s += [op("read", 15, note="deep wake read 15 presented again") for _ in range(DEEP_WAKE_LIMIT - 1)]
+    s += [
+        op("read", 14, note="read 14 (the checkerboard's word)"),
         op("write", 15, ~W15 & MASK, note="write row 15 inverted"),
         op("write", 14, ~W14 & MASK, note="write row 14 inverted"),
         op("read", 14, note="read 14 (inverted word)"),
         op("read", 15, note="read 15 (inverted word); DSLP rises at its hold limit"),
         op("write", 15, W15, dslp=1, note="write presented with DSLP high: discarded; clamps on at this falling edge"),
-        op("idle", dslp=1, note="header off at this cycle's falling edge"),
-        op("idle", dslp=1, reset=(HIGH + 2e-9, PERIOD + 5e-9), note="RST_N low in deep sleep, over this falling edge and the next rising one"),
-        op("idle", dslp=1, note="deep sleep"),
-        op("idle", sleep=1, dslp_at="setup", note="DSLP low with SLEEP high: the header turns on"),
-        op("idle", sleep=1, note="sleep after deep sleep"),
+        op("idle", dslp=1, reset=(HIGH + 2e-9, PERIOD + 5e-9),
+           note="header off at this falling edge; RST_N low in deep sleep from 2 ns after it to 5 ns after the next edge"),
+        op("idle", sleep=1, dslp_at="setup", reset=(ramp, PERIOD - 4e-9),
+           note="DSLP low with SLEEP high: the header turns on at this falling edge; RST_N low while VDDP ramps"),
+        op("idle", sleep=1, note="the header on again at this falling edge: sleep after deep sleep"),
         op("read", 15, sleep_at="setup", note="wake through sleep: SLEEP low at this edge"),
         op("read", 15, note="read 15 back (inverted word)"),
         op("read", 14, note="read 14 back (inverted word)"),
     ]
-    # the reset while VDDP ramps: from 2 ns after edge 1's falling edge until 4 ns before edge 2
-    s[0]["reset"] = (ramp, PERIOD - 4e-9)
     return s

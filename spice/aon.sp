@@ -44,8 +44,8 @@ XFOOT foot foot_s VDD VSS sg13g2_buf_1
 XRDY READY ready_s VDD VSS sg13g2_buf_1
 * access register's reset in the control: low holds it, and the precharge on
 XPEN pre_en pre_free VDD VSS sg13g2_buf_1
-* the header's legs, high in deep sleep: weak (10 um x 0.15 um, ~20 fF) and strong (34 um, ~60 fF,
-* about 0.5 ns, which no access waits for)
+* the header's legs, high in deep sleep: weak (14 um x 0.20 um, ~30 fF) and strong (48 um x 0.30 um,
+* ~140 fF, about 1 ns, which no access waits for: it turns on half a cycle ahead of one)
 XHDW hdrw_n hdr_on VDD VSS sg13g2_inv_1
 XHDS hdrs_n hdr_full VDD VSS sg13g2_inv_1
 * wordline clamps (16 gates, ~15 fF) and output clamps (16 gates, ~10 fF): high clamps

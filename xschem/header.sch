@@ -13,8 +13,8 @@ turns on (HDRW_N low) a cycle ahead of the strong one (HDRS_N low) and charges V
 bitlines, so the wake's rush stays under an access's peak. The array, the footer and clamp and the
 always-on control stay on VDD.} -600 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -450 0 0 {name=MHW
-l=0.15u
-w=10u
+l=0.20u
+w=14u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -24,12 +24,13 @@ C {lab_pin.sym} -280 -480 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -320 -450 0 0 {name=l2 lab=HDRW_N}
 C {lab_pin.sym} -280 -420 0 1 {name=l3 lab=VDDP}
 C {lab_pin.sym} -280 -450 0 1 {name=l4 lab=VDD}
-T {weak leg 10/0.15 in 2 fingers: about 1.2 mA into the wake's 1.8 pC (VDDP and the bitlines, tt),
+T {weak leg 14/0.20 in 2 fingers: about 1.2 mA into the wake's 1.8 pC (VDDP and the bitlines, tt),
 under the 2.4 mA peak of an access; alone through the cycle after deep sleep, it must also feed the
-clock's edges in the gated control (4 um let VDDP dip to 85% at ff_hot)} -210 -480 0 0 0.2 0.2 {}
+clock's edges in the gated control (4/0.15 let VDDP dip to 85% at ff_hot). L 0.20 leaks 0.56 nA/um
+at ff_hot against 1.27 at 0.15 for 20% less drive} -210 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -250 0 0 {name=MHS
-l=0.15u
-w=34u
+l=0.30u
+w=48u
 ng=8
 m=1
 model=sg13_lv_pmos
@@ -39,5 +40,6 @@ C {lab_pin.sym} -280 -280 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} -320 -250 0 0 {name=l6 lab=HDRS_N}
 C {lab_pin.sym} -280 -220 0 1 {name=l7 lab=VDDP}
 C {lab_pin.sym} -280 -250 0 1 {name=l8 lab=VDD}
-T {strong leg 34/0.15 in 8 fingers, 44 um with the weak leg: VDDP's drop on an access at ss_cold
-(30 mV over the high phase); L 0.15, not 0.13, halves the off current at ff_hot for 15% of drive} -210 -280 0 0 0.2 0.2 {}
+T {strong leg 48/0.30 in 8 fingers: VDDP's drop on an access at ss_cold (at most 30 mV over the
+high phase) with 40 um of L 0.15's drive in all; L 0.30 leaks 0.29 nA/um at ff_hot, a quarter of
+L 0.15, for 40% less drive: the header's off current is most of deep sleep's gated part} -210 -280 0 0 0.2 0.2 {}

@@ -4,37 +4,44 @@ Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 (sg13_lv devic
 1.32 V, 0 to 70 C) for the always-on data memory of a battery-powered SoC. In sleep its array's
 virtual ground VSL rises to the level that a diode-connected NMOS clamp holds, cutting the array's
 standby current with every bit retained; a shared NMOS footer pulls VSL down before the first
-access after wake. It is transistor-level IP: xschem leaf cells, SPICE levels above them, a core
-(array, footer and clamp) drawn in Magic under the kit's ordinary logic rules, plain ngspice
-benches, and a sign-off by `signoff`.
+access after wake. In deep sleep a PMOS header also switches off the periphery's rail VDDP, and
+clamps hold every wordline and Q low, so only the array and a small always-on control draw
+current. It is transistor-level IP: xschem leaf cells, SPICE levels above them, a core (array,
+footer and clamp) drawn in Magic under the kit's ordinary logic rules, plain ngspice benches, and a
+sign-off by `signoff`.
 
 ## Block diagram
 
 ```
- CLK CE WE A[3:0] D[15:0] SLEEP RST_N           READY  Q[15:0]
-   |  |  |    |      |      |     |               ^      ^
- +-v--v--v----v------v------v-----v---------------+-+    |
- | ctrl (spice/ctrl.sp, kit cells): registers,        |    |
- |   access decision, WLEN/SAE delays; wake_seq.sv    |    |
- |   in d_cosim: FOOT, READY, precharge hold          |    |
- +--+--------+---------+---------+---------+---------+    |
-   aq,wlen  pre_n     wen,dq   blsel_n,sae  foot           |
- +--v------+ +------------------------------------+       |
- | rowdec  | | core (spice/core.sp), drawn        |       |
- | NAND2+  |=| array 16x16 bitcells  VSL -> sbgen |       |
- | INV pre,| |  (spice/array.sp)     footer, clamp|       |
- | NAND3,  | +---------+--------------------------+       |
- | INV drv |   +-------v-------------------------------+  |
- +---------+   | colper x16: precharge, equalise, write |  |
-               | senseamp x16: PMOS isolation, latch,   |--+
-               |   output stage with keeper             |
+ CLK CE WE A[3:0] D[15:0] SLEEP DSLP RST_N           READY  Q[15:0]
+   |  |  |    |      |      |     |    |               ^      ^
+ +-v--v--v----v------v------v-----v----v---------------+-+    |
+ | aon (spice/aon.sp, on VDD): SLEEP and DSLP registers,  |    |
+ |   clock buffer, reset tie; wake_seq.sv in d_cosim:    -+--> FOOT, header legs,
+ |   drivers of FOOT, READY, header, clamps               |    wordline and Q clamps
+ +------+-------------------------------------------------+    |
+ +------v----------------- VDDP (xschem/header.sch) ------+    |
+ | ctrl (spice/ctrl.sp, kit cells): registers,            |    |
+ |   access decision, WLEN/SAE delays                     |    |
+ +--+--------+---------+---------+---------+-------------+    |
+   aq,wlen  pre_n     wen,dq   blsel_n,sae                     |
+ +--v------+ +------------------------------------+           |
+ | rowdec  | | core (spice/core.sp), drawn, VDD   |           |
+ | NAND2+  |=| array 16x16 bitcells  VSL -> sbgen |           |
+ | INV pre,| |  (spice/array.sp)     footer, clamp|           |
+ | NAND3,  | +---------+--------------------------+           |
+ | INV drv,|   +-------v-------------------------------+      |
+ | clamps  |   | colper x16: precharge, equalise, write |      |
+ +---------+   | senseamp x16: PMOS isolation, latch,   |------+
+               |   output stage with keeper, Q clamp    |
                +----------------------------------------+
 ```
 
 One word a row, no column mux. Row 15 (far end of the bitlines) and column 15 (far end of the
 wordlines) are the critical row and column. The leaf cells are xschem schematics (xschem/bitcell,
-rowdec, colper, senseamp, sbgen). Above them are spice/array.sp (a row of 16 cells and an array of
-16 rows), core.sp, ctrl.sp and rhivel.sp (the macro). layout/core.tcl draws the core, and every
+rowdec, colper, senseamp, sbgen, header). Above them are spice/array.sp (a row of 16 cells and an
+array of 16 rows), core.sp, ctrl.sp, aon.sp and rhivel.sp (the macro). The row decoder, column
+periphery, sense amplifiers and ctrl run from VDDP; their PMOS wells stay on VDD. layout/core.tcl draws the core, and every
 bench that holds the core simulates its extraction.
 
 ## Pins and cycle
@@ -44,11 +51,12 @@ bench that holds the core simulates its extraction.
 | CLK | in | 50 MHz; every input sampled on the rising edge (setup 1 ns, hold 0.5 ns) |
 | CE, WE | in | access enable; write (1) or read (0) |
 | A[3:0], D[15:0] | in | word address, write data |
-| Q[15:0] | out | read data, held until the next read (writes leave it); 10 fF each |
-| SLEEP | in | 1: source-biased sleep. An access is accepted only if SLEEP is low at its edge and at the edge before; an access presented together with SLEEP high is discarded and must be repeated after wake |
-| READY | out | 1: an access presented at the next edge is accepted if SLEEP is low at that edge |
-| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is asleep while it is low |
-| VDD, VSS | supply | one supply for array and periphery |
+| Q[15:0] | out | read data, held until the next read (writes leave it); low in deep sleep and until the first read after it; 10 fF each |
+| SLEEP | in | 1: source-biased sleep, periphery powered. An access is accepted only if SLEEP and DSLP are low at its edge and at the edge before; an access presented with either high is discarded and must be repeated after wake |
+| DSLP | in | 1: deep sleep, periphery's rail VDDP off, array biased as in sleep; same setup and hold as SLEEP |
+| READY | out | 1: an access presented at the next edge is accepted if SLEEP and DSLP are low at that edge |
+| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is in deep sleep while it is low |
+| VDD, VSS | supply | one supply; VDDP is internal |
 
 Clock high is the access: the wordline rises about 1 ns after the edge, a write drives one bitline
 of each column low, a read fires the sense amplifiers and Q changes within the high phase. Clock
@@ -57,8 +65,12 @@ bitlines at VDD and the footer is off, so VSL rises over milliseconds to the cla
 wake sequencer (rtl/wake_seq.sv, co-simulated in every macro bench) moves FOOT, READY and the
 precharge hold at the falling clock edge after the control's sleep register changes. Wake: SLEEP
 low at edge 1 releases the footer at the falling edge of cycle 1 (VSL below 30 mV within a few
-nanoseconds) and raises READY; the first access is launched at edge 2. doc/datasheet.md is the
-user's guide to the pins, the cycle and the modes.
+nanoseconds) and raises READY; the first access is launched at edge 2. Deep sleep: DSLP high at
+edge N enters sleep at the falling edge of cycle N and turns the header off one falling edge later;
+DSLP and SLEEP low at edge 1 turn the header's weak leg on at the falling edge of cycle 1 and
+release the clamps, FOOT and READY (with the strong leg) at the falling edge of cycle 2, so the
+first access is launched at edge 3. RST_N low is deep sleep. doc/datasheet.md is the user's guide
+to the pins, the cycle and the modes.
 
 ## Devices
 
@@ -69,6 +81,10 @@ user's guide to the pins, the cycle and the modes.
 | bitcell | access NMOS | 0.15/1.2 |
 | sbgen | footer NMOS | 12/0.13 in 8 fingers of 1.5 |
 | sbgen | clamp NMOS, diode-connected | 0.15/50 |
+| header | weak leg PMOS (on first at a deep wake) | 10/0.15 in 2 fingers |
+| header | strong leg PMOS | 34/0.15 in 8 fingers |
+| rowdec | wordline clamp NMOS, one a row | 0.50/0.13 |
+| senseamp | output clamp NMOS | 0.30/0.13 |
 
 The access device is long and weak on purpose: it keeps read margin high and cuts a row's read
 current four times, so a narrow footer meets both its off-current and its drop budgets. Because an
@@ -80,7 +96,9 @@ which inflates the standby ratio (doc/notes.md, The sizing round).
 The design holds no feedback amplifier and no self-biased block that could fail to start. The
 sense amplifier is a latch, reset in every low phase. The clamp is a diode-connected transistor
 whose operating point is the single crossing of its current with the array's leakage, and the
-leak and macro benches start each sleep phase from that operating point.
+leak and macro benches start each sleep phase from that operating point. The header is a switch
+driven from the always-on control; at power-up RST_N holds the macro in deep sleep, and every
+bench starts from that operating point and wakes by the clocked sequence.
 
 ## Layout
 
@@ -238,7 +256,7 @@ make leak CORNER=ff VDD=1.32 TEMP=70      # array standby current with bias on a
 make yield VSL=0.30 BITS=8192             # expected failing bits of a bank from the model (CORNER, TEMP optional)
 make flow                                 # the wake sequencer through the kit's OpenROAD flow, build/flow
 make layout                               # the core's GDS, build/layout/core.gds
-make plots                                # doc/*.png: layout plots and the datasheet's curves (needs matplotlib)
+make plots                                # doc/*.png: layout plots and the datasheet's curves
 make test                                 # known-answer tests, the sign-off of every configuration, the pending list
 ```
 
@@ -247,8 +265,9 @@ xschem, draws the core) and runs the main bench; the second passes the tests on 
 (`.ci/run` installs what they use and runs it). `make yield` fits the hold margin of 200 mismatch
 draws of the cell at the corner and prints the bank's expected failing bits and the chance of any;
 a VSL outside the fitted 0 to 0.6 V, a BITS that is not a whole number of one or more, or an
-unknown CORNER stops it with an error. `make plots` imports matplotlib, which CI does not install
-(`python3 -m pip install matplotlib`). The macro bench names the extracted core's storage nodes in its start state, so
+unknown CORNER stops it with an error. The Makefile makes a virtual environment, build/venv, with
+the Python packages that the project imports (pytest, NumPy, matplotlib, KLayout), and runs the tests, the
+benches and `make plots` from it. The macro bench names the extracted core's storage nodes in its start state, so
 it runs on the drawn core, not with `--schematic`.
 
 ## Sign-off

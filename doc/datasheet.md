@@ -4,8 +4,9 @@ Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 for the always
 battery-powered SoC. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C, at 50 MHz. While
 it sleeps, the array's virtual ground VSL rises to the level that a diode-connected clamp holds,
 which cuts the array's standby current and keeps every bit. A shared footer pulls VSL back down
-before the first access after wake. A small sequencer in synthesisable SystemVerilog orders the
-footer, the precharge and READY.
+before the first access after wake. In deep sleep a header also switches off the periphery's rail
+VDDP, while clamps hold every wordline and Q low. A small sequencer in synthesisable
+SystemVerilog orders the footer, the header, the clamps, the precharge and READY.
 
 Every figure below names where it comes from: **extracted** (the drawn core's extraction,
 capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
@@ -15,24 +16,31 @@ tables are from the clean-clone CI run of commit c5f4739 (`bash .ci/run`, 2026-1
 ## Block diagram
 
 ```
- CLK CE WE A[3:0] D[15:0] SLEEP RST_N                 READY  Q[15:0]
-   |  |  |    |      |      |     |                     ^      ^
- +-v--v--v----v------v------v-----v---------------------+-+    |
+ CLK CE WE A[3:0] D[15:0] SLEEP DSLP RST_N            READY  Q[15:0]
+   |  |  |    |      |      |     |    |                ^      ^
+ +-v--v--v----v------v------v-----v----v----------------+-+    |
+ | always-on control on VDD: SLEEP and DSLP registers,       |    |
+ |   clock buffer, reset tie; wake sequencer               --+--> FOOT, header, clamps
+ +------+--------------------------------------------------+    |
+ +------v---------------------- VDDP (header) -------------+    |
  | control (kit cells): registers, access decision,        |    |
- |   WLEN/SAE delays; wake sequencer (rtl/wake_seq.sv):    |    |
- |   FOOT, READY, precharge hold                           |    |
+ |   WLEN/SAE delays                                       |    |
  +--+--------+---------+---------+---------+--------------+    |
-   aq,wlen  pre_n     wen,dq   blsel_n,sae  foot               |
+   aq,wlen  pre_n     wen,dq   blsel_n,sae                      |
  +--v------+ +------------------------------------+           |
  | row     | | core (drawn): 16 x 16 bitcells,    |           |
- | decoder |=| VSL -> footer and clamp            |           |
- +---------+ +---------+--------------------------+           |
-               +-------v-------------------------------+      |
+ | decoder |=| VSL -> footer and clamp; on VDD    |           |
+ | + clamps| +---------+--------------------------+           |
+ +---------+   +-------v-------------------------------+      |
                | 16 x column periphery: precharge,     |      |
                |   equalise, write drivers             |      |
-               | 16 x sense amplifier and output latch |------+
+               | 16 x sense amplifier, output latch    |------+
+               |   and output clamp                    |
                +---------------------------------------+
 ```
+
+The row decoder, column periphery, sense amplifiers and the gated control run from VDDP; their
+PMOS wells stay on VDD.
 
 One word is one row; there is no column mux.
 
@@ -45,11 +53,12 @@ One word is one row; there is no column mux.
 | WE | in | 1: write, 0: read |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data, held until the next read (a write leaves it); rated into 10 fF |
-| SLEEP | in | 1: sleep with the source bias on |
-| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is asleep while it is low |
-| READY | out | 1: an access presented at the next edge is accepted if SLEEP is low at that edge |
-| VDD, VSS | supply | one supply for array and periphery; VSS is also the NMOS body |
+| Q[15:0] | out | read data, held until the next read (a write leaves it); low in deep sleep and until the first read after it; rated into 10 fF |
+| SLEEP | in | 1: sleep with the source bias on, the periphery powered |
+| DSLP | in | 1: deep sleep, the array source-biased as in sleep and the periphery's rail VDDP off; registered with SLEEP, same setup and hold |
+| RST_N | in | asynchronous reset of the wake sequencer, active low; the macro is in deep sleep while it is low |
+| READY | out | 1: an access presented at the next edge is accepted if SLEEP and DSLP are low at that edge |
+| VDD, VSS | supply | one supply; the periphery's rail VDDP is internal, switched from VDD; VSS is also the NMOS body |
 
 ## The cycle
 
@@ -61,33 +70,65 @@ low phase the wordline is off and the bitlines are precharged. Q keeps the last 
 | parameter | value | note |
 |---|---|---|
 | clock | 50 MHz (20 ns) | duty cycle 50% |
-| input setup / hold | 1 ns / 0.5 ns | CE, WE, A, D, SLEEP; the benches change inputs at these limits |
+| input setup / hold | 1 ns / 0.5 ns | CE, WE, A, D, SLEEP, DSLP; the benches change inputs at these limits |
 | read access, clock to Q | 1.43 ns (ff_hot) to 2.81 ns (ss_cold); at most 5 ns | extracted, into 10 fF, see Timing |
 | wake, SLEEP low at edge 1 to the first accepted access | edge 2 | extracted, every corner |
+| wake from deep sleep, SLEEP and DSLP low at edge 1 to the first accepted access | edge 3; at most edge 4 | extracted, every corner |
+| deep entry, DSLP high at edge N to the header off | falling edge of cycle N + 1 | the clock must run until then |
 | RST_N release | at least 1 ns before a falling clock edge | the sequencer follows the registered SLEEP from that edge |
 
 ## Modes
 
-**Active.** SLEEP low at this edge and at the edge before: the access presented with CE high is
-accepted. READY is high.
+| mode | SLEEP | DSLP | RST_N | array | periphery (VDDP) | wordlines | Q | READY | wake to first access |
+|---|---|---|---|---|---|---|---|---|---|
+| active | 0 | 0 | 1 | VSL at 0 V (footer on) | on | decoded | last word read | 1 | |
+| sleep | 1 | 0 | 1 | VSL at the clamp level | on | clamped low | held (low after deep sleep) | 0 | edge 2 |
+| deep sleep | any | 1 | 1 | VSL at the clamp level | off | clamped low | clamped low | 0 | edge 3 |
+| reset | any | any | 0 | as deep sleep | off | clamped low | clamped low | 0 | as deep sleep, from the first falling edge after RST_N rises |
+
+**Active.** SLEEP and DSLP low at this edge and at the edge before: the access presented with CE
+high is accepted. READY is high.
 
 **Sleep.** Raise SLEEP before an edge (edge N). The access presented at edge N is refused, READY
-falls and the precharge is held at the falling edge of cycle N, and the footer turns off at that
-same falling edge, when every wordline has been off for a full half cycle. VSL then rises over
-milliseconds to the clamp's level, set by the array's own leakage. The clock may stop.
+falls and the precharge is held at the falling edge of cycle N, and the footer turns off and the
+wordline clamps turn on at that same falling edge, when every wordline has been off for a full
+half cycle. VSL then rises over milliseconds to the clamp's level, set by the array's own
+leakage. The clock may stop.
 
-**Wake.** Lower SLEEP before an edge (edge 1). The footer turns on at the falling edge of cycle 1
-and pulls VSL below 30 mV within a few nanoseconds; READY rises and the precharge hold is released
-with it. The first accepted access is the one presented at edge 2.
+**Wake.** Lower SLEEP before an edge (edge 1). The footer turns on and the wordline clamps release
+at the falling edge of cycle 1, and the footer pulls VSL below 30 mV within a few nanoseconds;
+READY rises and the precharge hold is released with it. The first accepted access is the one
+presented at edge 2.
 
-**An access presented together with SLEEP high is discarded and must be repeated after wake.** So
-is an access at the wake edge itself (edge 1), because SLEEP was high at the edge before it. READY
-tells you in advance: an access at the next edge is accepted when READY is high and SLEEP is low
-at that edge.
+**Deep sleep.** Raise DSLP before an edge (edge N), with SLEEP at either level. At the falling edge
+of cycle N the macro enters sleep as above (from sleep it is already there); at the falling edge of
+cycle N + 1 the header turns off and Q is clamped low. The clock may stop after that edge; stopped
+earlier, the macro rests in sleep until the clock runs again. With VDDP off, VDDP and the bitlines
+float down to where leakage holds them (tens of millivolts and about 0.1 V, see Deep sleep); the
+array keeps its data at the clamp level as in sleep.
 
-**Reset.** While RST_N is low the macro is asleep (footer off, precharge held, READY low), whatever
-SLEEP and the clock do. Release RST_N with the clock running or stopped; the sequencer follows the
-registered SLEEP at the next falling clock edge.
+**Wake from deep sleep.** Lower DSLP and SLEEP before an edge (edge 1). The header's weak leg turns
+on at the falling edge of cycle 1 and charges VDDP and the bitlines through cycle 2, so the wake's
+rush stays below an access's peak; at the falling edge of cycle 2 the strong leg turns on, the
+wordline and output clamps release, the footer turns on and READY rises. The first accepted access
+is the one presented at edge 3. Lowering DSLP with SLEEP high wakes the periphery only: the macro
+is in sleep from the falling edge of cycle 1 (header on, clamps on, Q still low), and a later wake
+from sleep takes its usual two edges.
+
+**Q.** Q holds the last word read through sleep. It is clamped low in deep sleep and in reset, and
+stays low after a wake from deep sleep until the first read, which takes about 2 ns after its edge
+as any read.
+
+**An access presented together with SLEEP or DSLP high is discarded and must be repeated after
+wake.** So is an access at a wake's edges before the first accepted one. READY tells you in
+advance: an access at the next edge is accepted when READY is high and SLEEP and DSLP are low at
+that edge. DSLP rising at the hold limit of an accepted access leaves that access to complete.
+
+**Reset.** While RST_N is low the macro is in deep sleep (header off, footer off, clamps on, READY
+low), whatever SLEEP, DSLP and the clock do; RST_N low during a wake sends it back. Release RST_N
+with the clock running or stopped; the sequencer follows the registered SLEEP and DSLP from the
+next falling clock edge. With both low the macro wakes as from deep sleep: the header turns on at
+the first falling edge and READY rises at the second.
 
 ## Supply current
 

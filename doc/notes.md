@@ -15,13 +15,15 @@ benches/gen_stim.py).
 
 | bench | holds | what it does | figures |
 |---|---|---|---|
-| macro | macro | 17 edges (below), starting asleep at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors, seq_unknowns, sleep_order_ns |
-| sleep | macro | asleep with the clock stopped after one pulse, RST_N released at 15 ns, 60 ns | state_errors, i_sleep_na, vsl_mv |
+| macro | macro | 17 edges (below), starting in reset (deep sleep) at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors, seq_unknowns, sleep_order_ns |
+| deep | macro | from the deep-sleeping operating point: deep sleep, sleep and awake with the clock stopped, each a short transient from its own operating point with every supply terminal printed; then 16 edges through a wake from deep sleep, reads, writes, deep entry, resets and a wake through sleep (Deep sleep, below) | i_deep_na, i_sleep_na, i_awake_na and their breakdowns, deep_over_sleep_pct, wake_cycles, wake_vsl_mv, bits_lost, wl_clamped_pct, q_clamped_pct, vddp_at_use_pct, vddp_drop_mv, energies, state_errors, seq_unknowns |
+| deepwake | macro | the short bench of the two deep-sleep faults: from the deep-sleeping operating point, a wake and the first reads | the deep bench's level and wake figures |
+| wm | one cell | the write margins of one cell with mismatch: the bitline level that flips a stored 1 with the wordline high, and the wordline level that flips it with the bitline low | wm_bl_mv, wm_wl_mv |
 | model | cell, sbgen, core | the model's fits at the corner and the extracted core asleep (The leakage and retention model) | err_pct, vsl_mv, ratio, i_on_na, i_off_na, i_on_core_na, hold-SNM fit, vsl_outside_window_mv |
 | seq | wake sequencer RTL | testbench and reset test in Icarus | failures, unknown_outputs |
 | flow | wake sequencer RTL | the kit's OpenROAD flow and STA at its slow and fast corners | violations, worst_slack_ns and their parts |
 | power | macro | starts awake with the checkerboard stored; 10 edges of alternating reads and writes, a new address and new data each cycle; mean current from VDD over edges 2 to 10 | i_vdd_ua, power_errors |
-| leak | two cores | checkerboard in one core and its inverse in the other, every wordline low, bitlines at VDD; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct |
+| leak | four cores | checkerboard in one core and its inverse in another, every wordline low, bitlines at VDD; the same two with floating bitlines, as in deep sleep; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct, i_float_na |
 | snm | core, then one cell | VSL solved on the whole core asleep and with row 15 reading; the butterflies of a separate cell swept on a source at each value, two DC sweeps a butterfly | hold_snm_mv, read_snm_mv, vsl_mv, vsl_read_mv, vsl_moved_mv |
 | cell_leak | one cell | one cell's four sleep-leakage terms and their shares, bias off and at three VSL values | ipd, iax, ipl, ig, k, shares |
 | sbgen | core | sleeping VSL, footer off-current, whole-row drop, wake | vsl_sleep_mv, i_array_na, foot_off_na, vsl_read_mv, t_wake_ns |
@@ -31,11 +33,12 @@ benches/gen_stim.py).
 
 ### The macro bench's sequence
 
-The bench starts asleep: the checkerboard is set by `.ic` on the 1-nodes only, so the 0-nodes
-and VSL settle where the pull-downs and the clamp put them; the registers and output latches are
-set by `.ic` (benches/inc/asleep_state.inc), and Q starts at the complement of row 15's word. An
-idle edge at 0 ns (SLEEP high) gives the sequencer its falling edge in reset; RST_N is released at
-15 ns. Each read flips all 16 outputs.
+The bench starts in reset, which is deep sleep: the checkerboard is set by `.ic` on the 1-nodes
+only, so the 0-nodes and VSL settle where the pull-downs and the clamp put them; the nodes of the
+gated rail are left to the operating point, and Q starts low under its clamps. RST_N is released at
+15 ns; idle edges at 0, 20 and 40 ns with SLEEP high take the macro from deep sleep into sleep (the
+header on at the falling edge at 30 ns), so that edge 1, at 60 ns, is a wake from sleep. Each read
+after the wake read flips all 16 outputs; the wake read flips the eight ones of row 15's word.
 
 | edges | operation |
 |---|---|
@@ -953,6 +956,136 @@ the precharge and SAE drivers (inv_8) 22.2 each, the seven delay cells 46, the r
 remain. An always-on set of two dfrbpq_1 registers, a buf_1 clock buffer, a tie and small drivers
 comes to about 60 nA at ff_hot before the sequencer's own cells, which left 60 nA for the header's
 off current and a goal of 100 nA for the whole macro in reach, the budgets of the plan.
+
+### The circuits
+
+| part | where | devices | why these sizes |
+|---|---|---|---|
+| header, weak leg | xschem/header.sch | PMOS 10/0.15 um, 2 fingers, gate HDRW_N | about 1.2 mA into the wake's 1.8 pC (VDDP and 32 bitlines, tt), under an access's 2.4 mA peak; alone through the cycle after deep sleep it also feeds the gated control's clock edges |
+| header, strong leg | xschem/header.sch | PMOS 34/0.15 um, 8 fingers, gate HDRS_N | VDDP's drop on an access at ss_cold (30 mV over the high phase) with 44 um in all; L 0.15 halves the off current at ff_hot for 15% of drive |
+| wordline clamps | xschem/rowdec.sch (rowdec_gen.py) | 16 NMOS 0.50/0.13 um, WLk to VSS, gate CLAMP | a quarter of the wordline driver's NMOS: wins against a half-powered driver PMOS, adds under 1 fF to a wordline |
+| output clamps | xschem/senseamp.sch | NMOS 0.30/0.13 um, Q to VSS, gate CLAMP_Q | overpowers the keeper (0.15/0.50) so the output latch comes up at 0 when VDDP returns |
+| always-on control | spice/aon.sp | SLEEP and DSLP registers (dfrbpq_1), clock buffer (buf_1), reset tie (tiehi), the sequencer, FOOT, READY and precharge-hold drivers (buf_1), header and clamp drivers (inv_1) | the smallest kit cells that meet their edges: each leaks in every state |
+
+The periphery's PMOS keep their wells on VDD and their sources on VDDP (row decoder, column
+periphery, sense amplifiers; the kit cells of the gated control have their wells on their own
+supply pin, which is VDDP). The gated control's inputs from the always-on part are the SLEEP and
+DSLP registers' outputs and the precharge hold (pre_en), whose drivers sit on VDD. An access needs
+CE, SLEEP and DSLP low at its edge and both registers low (spice/ctrl.sp: acc_d = CE and not
+(SLEEP or DSLP) and not (slp_q or dslp_q)).
+
+### The sequencer
+
+rtl/wake_seq.sv holds three registers on the falling clock edge, each reset to 0 by RST_N: awake,
+powered (the header's weak leg) and q_open (Q released, the header's strong leg). All at 0 is
+deep sleep, which is the reset state and also the level that d_cosim holds every output at through
+the operating point, so every bench's operating point is deep sleep.
+
+| state | awake | powered | q_open | FOOT, READY, precharge and wordline release | header | Q |
+|---|---|---|---|---|---|---|
+| deep sleep, reset | 0 | 0 | 0 | off | off | clamped |
+| sleep after deep sleep | 0 | 1 | 0 | off | weak leg | clamped |
+| sleep after active | 0 | 1 | 1 | off | both legs | held |
+| awake | 1 | 1 | 1 | on | both legs | driven |
+
+Next state, from the SLEEP and DSLP registers (sleep_q, dslp_q) of the rising edge before:
+powered = not (dslp_q and not awake); awake = powered and not dslp_q and not sleep_q (the old
+powered: the header has had a whole cycle); q_open = powered_next and (awake_next or q_open). So
+deep entry from active takes two falling edges (clamps, then the header) and one from sleep; a
+wake from deep sleep takes two (header, then clamps, FOOT and READY). rtl/gates.py maps the RTL
+onto the kit's cells (three dfrbpq_1 and six gates, four output buffers) and proves the cell
+netlist equal to the RTL by SAT induction; the macro benches simulate that netlist beside the
+co-simulation for its leakage and load, and the state decks of the deep bench let it drive the
+sequencer's nets instead.
+
+The testbench (tb/wake_seq_tb.sv) adds every mode change, SLEEP and DSLP moving together and 0.5 ns
+after either edge, reset in deep sleep and during a wake; the reset test starts with DSLP low and
+SLEEP high and expects deep sleep, then the weak leg alone, then awake.
+
+### The deep bench
+
+From the operating point with RST_N low and DSLP high, which is the deep-sleeping state, the
+bench first runs three short transients with the clock stopped, each with every transistor
+terminal on VDD and VDDP printed at its end and summed by block: deep sleep (the run's own deck to
+29 ns, mean current over 10 to 29 ns), then sleep and awake, where the sequencer's cells drive its
+nets with their registers set by `.ic` (nodes of the gated rail free). Then the whole run, edge 1
+at 50 ns after an idle edge at 30 ns, RST_N released at 45 ns:
+
+| edges | operation |
+|---|---|
+| 1 to 4 | DSLP and SLEEP low 1 ns before edge 1; read row 15 presented at each edge; the first that appears on Q gives wake_cycles |
+| 5 | read 14 |
+| 6, 7 | write rows 15 and 14 inverted |
+| 8, 9 | read 14, read 15; DSLP rises at edge 9's hold limit |
+| 10 | write presented with DSLP high: discarded; FOOT off and the clamps on at its falling edge |
+| 11 | header off at its falling edge; RST_N low from 2 ns after it to 5 ns after edge 12 (reset in deep sleep) |
+| 12 | DSLP low, SLEEP high: the header turns on at its falling edge; RST_N low again from 2 ns after it to 4 ns before edge 13, while VDDP ramps: deep sleep again |
+| 13 | the header on again at its falling edge: sleep after deep sleep |
+| 14 to 16 | SLEEP low 1 ns before edge 14 (the wake edge), read 15 and read 14 back (the inverted words) |
+
+The run's largest time step is 0.5 ns (the macro bench's is 0.2 ns, for its access times); its
+figures are levels and words.
+The deepwake bench is its first five edges alone, edge 1 at 20 ns, and is the short bench on which
+the two deep-sleep faults run.
+
+### Design failures met in deep sleep (cause; fix)
+
+- The bitlines followed VDDP down. With the periphery's PMOS wells on VDDP, the precharge and
+  write devices' drain junctions pulled the floating bitlines to about VDDP's level (84 mV at
+  ff_hot), and every stored 1 leaked into them through its access device: the array drew 118 nA in
+  deep sleep against 38 nA in sleep. Fix: the wells stay on VDD, only the sources are on VDDP; the
+  bitlines now float at 137 to 141 mV at ff_hot and the array draws 50.6 nA.
+- The wake's rush. One header switched on at once drew 3.6 mA at tt into VDDP and the 32 bitlines,
+  more than an access's 2.4 to 2.6 mA peak. Fix: a weak leg turns on a cycle ahead of the strong
+  one (xschem/header.sch).
+- Clock edges on the weak leg. With a 4 um weak leg alone through the cycle after deep sleep, the
+  gated control's clock edges pulled VDDP to 88 to 89% of VDD at the clamps' release (deepwake at
+  tt, ss_cold and ff_hot). Fix: a 10 um weak leg (92.1% at tt, 91.1% at ss_cold, 92.8% at ff_hot),
+  later 14/0.20 (attempt 2 below).
+- d_cosim holds every output at 0 through the operating point, whatever the RTL's reset says. Fix:
+  the sequencer's encoding makes all-zero the reset state and deep sleep, so every bench's
+  operating point is deep sleep; the state decks of sleep and awake drive the sequencer's nets from
+  its mapped cells, whose registers they set by `.ic`.
+- VSL's bump at the wake. The bitlines' precharge at a wake from deep sleep couples into VSL before
+  the footer turns on: 56 to 67 mV (ss_cold to ff_hot, deepwake runs). No bit is lost and the
+  footer pulls VSL to under 0.1 mV by the first access's edge; the deep bench prints it as
+  `vsl_bump_mv`.
+- The sums of ss_cold. In deep sleep at ss_cold the blocks' static currents added up to 0.380 nA
+  against the supply's 0.561 nA (build/r5/deep_ss_cold): the 1-nodes that .ic sets to VDD still
+  settle by tens of nanovolts over the window, a few pA each through their junctions to the wells,
+  which the static terminal currents do not show. A nodeset in place of the .ic left some cells
+  between their states (36 nA in the array). Fix: the check allows 0.25 nA as well as 2%.
+- The deep bench's first form printed every supply terminal's current at every time step of the
+  whole run: 14 CPU-minutes and more a corner under load. Fix: deep sleep's current comes from a
+  short transient of its own, to 29 ns; the whole run saves only what its figures read.
+- The leak bench's four cores ran on ngspice's default solver: its operating point took 70 s at
+  ff_hot against 6 s with two cores. Fix: KLU, as in the other large decks (18 s).
+- Q clamped at an edge. The deep bench counted Q's fall after the clamping edge (98.8% of VDD at
+  tt): a high Q takes about 0.5 ns to fall. Fix: Q is held to the limit from 1 ns after each
+  clamping edge.
+- In the leak bench's cores the floating bitlines settle at 339 mV at ff_hot, just above VSL, with
+  no periphery to pull them down; in the macro they float at 137 to 141 mV. The leak bench's
+  floating-bitline current (37.96 nA) is therefore sleep's, and the deep bench's array figure is the
+  one that counts.
+- The mapped sequencer may use any of its allowed cells: a fault that changed the RTL mapped onto
+  sg13g2_nor2b_1, which the deep benches' cell list lacked, and the bench stopped. Fix: both lists
+  name every allowed cell.
+
+### Deep-sleep current at ff_hot: the attempts
+
+Row `deep_current` holds the whole macro in deep sleep at ff_hot to 200 nA (the plan's goal 100 nA).
+Each attempt is `signoff sim signoff/rhivel.toml deep --corner ff_hot` on the tree of its day.
+
+| attempt | change | whole macro | array | into VDDP (header off) | SLEEP and DSLP registers | sequencer's cells | drivers | clock buffer and tie |
+|---|---|---|---|---|---|---|---|---|
+| 0 | first cut: the periphery's PMOS wells on VDDP, no sequencer cells | 226 | 118 | 43 | 36 | (not simulated) | 24 | 4.5 |
+| 1 | wells on VDD (bitlines float higher); the sequencer's mapped cells simulated | 216.1 | 50.6 | 43.1 | 36.1 | 63.8 | 17.0 | 4.5 |
+
+Attempt 1's currents are from build/r5/deep_ff_hot (the bench's 18-edge version; the deep-sleep
+figures come from the operating point, before any edge). The header's off current is what the
+gated blocks draw from VDDP (the gated control 45.8 nA, the other blocks about nil); the array draws
+12 nA more than in sleep because its bitlines float at 137 to 141 mV and the stored 1s leak into
+them through the access devices.
 
 ## CI budget, measured
 
