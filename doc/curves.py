@@ -51,38 +51,42 @@ def find(folder, name):
 
 
 # ---- read and wake ------------------------------------------------------------------------------
-def waveforms():
-    if os.path.isfile(SIGNED_MACRO):
-        path, source = SIGNED_MACRO, "the last sign-off run (build/signoff/rhivel)"
-    else:
-        path = find(signoff_sim("macro", "tt"), "macro.raw")
-        source = "signoff sim macro --corner tt"
-    say(f"macro waveforms from {source}")
-    w = raw.read(path)[0]
-    t = w["time"] * 1e9
-    fig, (wake, read) = plt.subplots(2, 1, figsize=(7, 6))
+def panel(ax, t, w, nets, span, title):
+    """One plot of the waveforms `nets` ((vector, label), ...) over the times `span` (ns)."""
+    for name, label in nets:
+        ax.plot(t[span], w[name][span], label=label)
+    ax.set_title(title)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.legend(loc="upper right", fontsize=7, ncol=4)
 
+
+def run_raw(signed, bench):
+    """The bench's waveforms at tt: from the last sign-off run where it is there, else its own run."""
+    if os.path.isfile(signed):
+        path, source = signed, "the last sign-off run (build/signoff/rhivel)"
+    else:
+        path = find(signoff_sim(bench, "tt"), f"{bench}.raw")
+        source = f"signoff sim {bench} --corner tt"
+    say(f"{bench} waveforms from {source}")
+    w = raw.read(path)[0]
+    return w["time"] * 1e9, w
+
+
+def waveforms():
+    t, w = run_raw(SIGNED_MACRO, "macro")
+    fig, (wake, read) = plt.subplots(2, 1, figsize=(7, 6))
     # wake: SLEEP falls before edge 1, FOOT at the falling edge, first read at edge 2
     t1 = S.edge(1) * 1e9
-    span = (t >= t1 - 10) & (t <= t1 + 45)
-    for name, label in (("v(clk)", "CLK"), ("v(sleep)", "SLEEP"), ("v(xm.foot)", "FOOT"),
-                        ("v(xm.vsl)", "VSL"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0")):
-        wake.plot(t[span], w[name][span], label=label)
-    wake.set_title(f"Wake at tt, 1.2 V, 27 C: SLEEP low at edge 1 ({t1:g} ns), first read at edge 2")
-    wake.set_xlabel("time (ns)")
-    wake.set_ylabel("V")
-    wake.legend(loc="upper right", fontsize=7, ncol=3)
-
+    panel(wake, t, w, (("v(clk)", "CLK"), ("v(sleep)", "SLEEP"), ("v(xm.foot)", "FOOT"),
+                       ("v(xm.vsl)", "VSL"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0")),
+          (t >= t1 - 10) & (t <= t1 + 45),
+          f"Wake at tt, 1.2 V, 27 C: SLEEP low at edge 1 ({t1:g} ns), first read at edge 2")
     # read of row 15 at edge 6: wordline, bitlines of column 15, sense enable, output
     t6 = S.edge(6) * 1e9
-    span = (t >= t6 - 1) & (t <= t6 + 8)
-    for name, label in (("v(clk)", "CLK"), ("v(xm.wl15)", "WL15"), ("v(xm.bl15)", "BL15"),
-                        ("v(xm.blb15)", "BLB15"), ("v(xm.sae)", "SAE"), ("v(q15)", "Q15")):
-        read.plot(t[span], w[name][span], label=label)
-    read.set_title(f"Read of row 15 at edge 6 ({t6:g} ns)")
-    read.set_xlabel("time (ns)")
-    read.set_ylabel("V")
-    read.legend(loc="upper right", fontsize=7, ncol=3)
+    panel(read, t, w, (("v(clk)", "CLK"), ("v(xm.wl15)", "WL15"), ("v(xm.bl15)", "BL15"),
+                       ("v(xm.blb15)", "BLB15"), ("v(xm.sae)", "SAE"), ("v(q15)", "Q15")),
+          (t >= t6 - 1) & (t <= t6 + 8), f"Read of row 15 at edge 6 ({t6:g} ns)")
     fig.tight_layout()
     fig.savefig(os.path.join(DOC, "waveforms.png"), dpi=90)
     plt.close(fig)
@@ -90,34 +94,17 @@ def waveforms():
 
 # ---- deep sleep: entry and wake ------------------------------------------------------------------
 def deep_waveforms():
-    if os.path.isfile(SIGNED_DEEP):
-        path, source = SIGNED_DEEP, "the last sign-off run (build/signoff/rhivel)"
-    else:
-        path = find(signoff_sim("deep", "tt"), "deep.raw")
-        source = "signoff sim deep --corner tt"
-    say(f"deep-sleep waveforms from {source}")
-    w = raw.read(path)[0]
-    t = w["time"] * 1e9
+    t, w = run_raw(SIGNED_DEEP, "deep")
     times = [x * 1e9 for x in S.edge_times(S.deep_ops(), S.DEEP_T1)]
     fig, (wake, entry) = plt.subplots(2, 1, figsize=(7, 6))
     nets = (("v(clk)", "CLK"), ("v(dslp)", "DSLP"), ("v(xm.vddp)", "VDDP"), ("v(xm.bl0)", "BL0"),
             ("v(xm.foot)", "FOOT"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0"))
     # wake: DSLP and SLEEP low before edge 1, the header on at its falling edge, first read at edge 3
-    span = (t >= times[0] - 5) & (t <= times[3] + 10)
-    for name, label in nets:
-        wake.plot(t[span], w[name][span], label=label)
-    wake.set_title(f"Wake from deep sleep at tt: DSLP low at edge 1 ({times[0]:g} ns), first read at edge 3")
-    wake.set_xlabel("time (ns)")
-    wake.set_ylabel("V")
-    wake.legend(loc="upper right", fontsize=7, ncol=4)
-    # entry: DSLP high at edge 10, clamps at its falling edge, the header off at edge 11's
-    span = (t >= times[8] - 2) & (t <= times[12] - 2)
-    for name, label in nets:
-        entry.plot(t[span], w[name][span], label=label)
-    entry.set_title(f"Deep entry at tt: DSLP registered at edge 10 ({times[9]:g} ns), header off at edge 11's falling edge")
-    entry.set_xlabel("time (ns)")
-    entry.set_ylabel("V")
-    entry.legend(loc="upper right", fontsize=7, ncol=4)
+    panel(wake, t, w, nets, (t >= times[0] - 5) & (t <= times[3] + 10),
+          f"Deep wake, tt: DSLP low at edge 1 ({times[0]:g} ns), first read at edge 3")
+    # entry: DSLP registered at edge 10, the clamps at its falling edge, the header off at edge 11's
+    panel(entry, t, w, nets, (t >= times[8] - 2) & (t <= times[11] - 2),
+          f"Deep entry, tt: DSLP at edge 10 ({times[9]:g} ns), header off at edge 11's fall")
     fig.tight_layout()
     fig.savefig(os.path.join(DOC, "deep_sleep.png"), dpi=90)
     plt.close(fig)

@@ -305,3 +305,81 @@ Review of the deep-sleep plan
      - The deep bench prints VDDP and the bitlines' levels at its operating point
        (``vddp_deep_mv``, ``bl_deep_min_mv``, ``bl_deep_max_mv``) and wakes from them; the macro
        bench's start check (row ``macro_start``) and the sequencer's levels before edge 1.
+
+Findings of the deep-sleep work
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - ``.ci/run`` installed pytest and NumPy with the interpreter's pip, which a Debian Python
+       refuses (PEP 668, "externally-managed-environment") in a clean clone with an empty HOME
+       and the system PATH; ``make plots`` imported matplotlib, which nothing installed.
+     - high
+     - The Makefile makes a virtual environment, build/venv, with pytest, NumPy, matplotlib and
+       KLayout; the tests, the sign-off's bench commands and ``make plots`` run from it;
+       ``.ci/run`` installs python3-venv where ``python3 -m venv`` fails.
+     - ``bash .ci/run`` in a clean clone with an empty HOME and
+       PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin (README.md, Results).
+   * - D2
+     - The datasheet gave no write margin.
+     - medium
+     - The ``wm`` bench: one cell with mismatch at the five corners, the bitline level that flips
+       a stored 1 with the wordline high and the wordline level that flips it with the bitline
+       low.
+     - Rows ``write_bl`` and ``write_wl`` (mean - 3 sigma of 50 samples a corner); the datasheet's
+       Margins table.
+   * - D3
+     - The supply table gave the sleep current alone, not each state at each corner.
+     - medium
+     - The deep bench prints awake, sleep and deep sleep with the clock stopped, each with its
+       breakdown by block; doc/tables.py prints them.
+     - Row ``deep_state`` (each state steady, its levels right); the datasheet's Supply current
+       tables.
+   * - D4
+     - With the periphery's PMOS wells on VDDP the floating bitlines followed VDDP down and the
+       array drew 118 nA in deep sleep at ff_hot.
+     - high
+     - The wells stay on VDD, the sources on VDDP.
+     - Row ``deep_current``; ``i_deep_array_na`` and ``bl_deep_min_mv`` at every corner.
+   * - D5
+     - One header switched on at once drew 3.6 mA at tt, above an access's peak; a small weak
+       leg alone let the clock's edges pull VDDP to 88% at the clamps' release.
+     - medium
+     - A weak leg a cycle ahead of the strong one, sized for the clock's edges (14/0.20 um).
+     - Rows ``deep_vddp_use`` (every corner) and ``deepwake_vddp_use``.
+   * - D6
+     - The header's off current (43 nA at ff_hot) put the deep-sleep current at 216 nA, over the
+       200 nA budget.
+     - high
+     - Both legs at longer L (0.20 and 0.30 um), which cut the off current per um by 2.3 and 4.4
+       times.
+     - Row ``deep_current``: 190.0 nA at ff_hot (doc/notes.md, the attempts).
+   * - D7
+     - d_cosim holds every output at 0 through the operating point, so no bench could start in a
+       state whose outputs are not all 0; the state decks' operating points left a latch between
+       its states for up to 15 ns.
+     - medium
+     - All-zero is the reset state and deep sleep; the sleep and awake decks drive the sequencer's
+       nets from its mapped cells and average only once the current is steady.
+     - Rows ``deep_state`` and ``macro_start``.
+   * - D8
+     - The deep bench first printed every supply terminal at every time step (14 CPU-minutes and
+       more a corner); the leak bench's four cores ran on the default solver (70 s an operating
+       point).
+     - low
+     - Deep sleep's current from a short transient of its own; KLU in the leak and model decks.
+     - CI budget in doc/notes.md, measured line by line.
+   * - D9
+     - A fault that remapped the sequencer used a cell that the deep benches' cell lists lacked,
+       and the bench stopped instead of judging.
+     - low
+     - Both lists name every cell that rtl/gates.py may use.
+     - Fault ``seq_early_release`` caught by row ``deepwake_vddp_use``.

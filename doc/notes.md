@@ -767,31 +767,34 @@ and a halved margin fails it (fault `halved_margin`).
 
 ## The wake sequencer
 
-rtl/wake_seq.sv is one state flip-flop on the falling clock edge with an asynchronous active-low
-reset (RST_N). Its input is the control's sleep register slp_q, the one register that decides the
-sleep edge; it samples no pin. FOOT and READY follow the state and the precharge hold is its
-inverse. A sleep edge N therefore drops READY and FOOT at the falling edge of cycle N, when every
-wordline has been off since the falling edge of N-1, and a wake edge 1 raises FOOT, READY and
-releases the precharge hold at the falling edge of cycle 1, 10 ns ahead of the first accepted
-access at edge 2. The precharge hold resets the control's access register (sg13g2_dfrbp_1 RESET_B
-through an inverter), so no access starts while the sequencer is asleep or in reset.
+rtl/wake_seq.sv holds three state registers on the falling clock edge with an asynchronous
+active-low reset (RST_N): awake, powered and q_open (Deep sleep, The sequencer, below). Its inputs
+are the always-on SLEEP and DSLP registers, the one register each that decides a sleep or
+deep-sleep edge; it samples no pin. FOOT, READY, the precharge release and the wordline clamps'
+release follow awake, so a sleep edge N drops READY and FOOT and clamps the wordlines at the falling
+edge of cycle N, when every wordline has been off since the falling edge of N-1, and a wake edge 1
+raises them at the falling edge of cycle 1, 10 ns ahead of the first accepted access at edge 2.
+The precharge hold resets the control's access register (sg13g2_dfrbp_1 RESET_B through an
+inverter), so no access starts while the sequencer is asleep or in reset.
 
-In the macro, power, sleep and ctrl decks the sequencer runs in d_cosim under Icarus (spice/ctrl.sp,
-compiled by `make rtl` into build/rtl/wake_seq.vvp): one input vector (clkb, RST_N, slp_q) through
-adc_bridge at VDD/2 with 10 ps delays, d_cosim's own delay 0.2 ns (about the hardened register's
-clock-to-Q), one output vector through dac_bridge at 0 and VDD with 0.1 ns edges and an unknown at
-VDD/2. FOOT leaves through a buf_8 and READY through a buf_2.
+In the macro, power, deep and ctrl decks the sequencer runs in d_cosim under Icarus (spice/aon.sp,
+compiled by `make rtl` into build/rtl/wake_seq.vvp): one input vector (the always-on clock, RST_N,
+slp_q, dslp_q) through adc_bridge at VDD/2 with 10 ps delays, d_cosim's own delay 0.2 ns (about
+the hardened register's clock-to-Q), one output vector of seven through dac_bridge at 0 and VDD
+with 0.1 ns edges and an unknown at VDD/2. FOOT, READY and the precharge hold leave through buf_1
+drivers, the header's gates and the clamps' enables through inv_1, all on VDD.
 
 | figure | bench | what it shows |
 |---|---|---|
 | seq_unknowns | macro | outputs of the sequencer at neither level 0.2 ns before every clock edge after RST_N is released (an unknown sits at VDD/2) |
 | sleep_order_ns | macro | from the hold-limit read's wordline (WL14 after edge 12) below 10% of VDD to the first of FOOT below 90% and the precharge hold above 10% |
 | start_errors | macro | includes the three outputs in their reset state 0.5 ns before RST_N is released |
-| state_errors, i_sleep_na | sleep | the macro asleep with the clock stopped: FOOT low, the sequencer asleep, Q and VSL still; the macro's current from VDD over 30 to 60 ns |
+| state_errors, seq_unknowns | deep | the deep bench's states and the sequencer's outputs at a known level before every clock edge after RST_N is released |
 
-The benches start the clock one period ahead of edge 1 (an idle edge at 0 ns), so that the
-sequencer takes its reset state at the falling edge at 10 ns, and release RST_N at 15 ns (the power
-bench, which starts awake, at 5 ns, so that the falling edge at 10 ns wakes it).
+The macro and power benches start the clock three periods ahead of edge 1 (idle edges at 0, 20 and
+40 ns), so that the sequencer takes its reset state at the falling edge at 10 ns, turns the header
+on at 30 ns and, in the power bench, wakes at 50 ns; RST_N is released at 15 ns. The deep bench's
+operating point is deep sleep itself, with RST_N released at 45 ns.
 
 ### The sequencer's benches (`seq`)
 
@@ -802,15 +805,19 @@ register held reset by the precharge hold, as in spice/ctrl.sp).
 
 | bench | what it does | figures |
 |---|---|---|
-| wake_seq_tb | 79 edges: the macro bench's SLEEP timings, SLEEP 0.5 ns after either clock edge, a SLEEP pulse over a falling edge only, SLEEP toggling at the hold and the setup limit, seven resets (asleep, awake, mid-cycle, across edges, released with SLEEP high and low); 413 checks | checks, failures |
-| wake_seq_reset_tb | SLEEP high, no clock, reset held then released; SLEEP low 1 ns before edge 1; awake before edge 2 and at the next four edges | unknown_outputs, reset_failures |
+| wake_seq_tb | the macro bench's SLEEP timings, SLEEP 0.5 ns after either clock edge, a SLEEP pulse over a falling edge only, SLEEP toggling at the hold and the setup limit, every mode change between active, sleep and deep sleep with SLEEP and DSLP moving alone, together and 0.5 ns after either edge, resets asleep, awake, in deep sleep, mid-cycle, across edges and during a wake; 2958 checks | checks, failures |
+| wake_seq_reset_tb | SLEEP high, DSLP low, no clock, reset held then released; deep sleep in reset, the weak leg alone after the first falling edge, awake after the second | unknown_outputs, reset_failures |
 
-The checks: asleep at once in reset; before each edge, FOOT, READY and the precharge hold against
-the registered sleep; READY against the access decision; FOOT never falls with a wordline on; every
-wordline sees FOOT high and the precharge released; no X or Z after reset. Planted fault
-`seq_sync_reset` (the reset left out of the flip-flop's event list) gave failures 17 and
-unknown_outputs 12 in a copy of the tree; the unpatched tree gives 0 and 0. Other slips tried in a
-scratch copy, none kept: state sampled on the rising edge (33 failures), `pre_hold = awake` (146),
+The checks: deep sleep at once in reset; before each edge, every output against a reference model
+of the three states fed by the registered SLEEP and DSLP; READY against the access decision; FOOT
+never falls with a wordline on; every wordline sees FOOT high and the precharge released; Q never
+released in deep sleep; the header's strong leg never on in deep sleep or in the clamped cycles
+after it; no X or Z after reset. Run: `signoff sim signoff/rhivel.toml seq flow -j 1` on this tree
+(build/r5/seqflow): 2958 checks, 0 failures, 0 unknown outputs. Planted fault `seq_sync_reset`
+(the reset left out of the flip-flops' event list) gave failures 97 and unknown outputs 53 in a
+copy of the tree; `seq_early_release` (the wake no longer waits a cycle for the header) 146
+failures. In the first cut of the single-register sequencer, other slips tried in a scratch copy,
+none kept: state sampled on the rising edge (33 failures), `pre_hold = awake` (146),
 `ready = !sleep_q` (29).
 
 ### The sequencer through the OpenROAD flow (`flow`)
@@ -819,24 +826,28 @@ flow/flow.py takes rtl/wake_seq.sv through the kit's stock ORFS flow (ihp-sg13g2
 build/flow/) and judges the final layout in its own OpenROAD session at each corner (flow/judge.tcl):
 the kit's nominal extraction rules with capacitance x1.12 (slow) and x0.88 (fast), the SDC
 (flow/wake_seq.sdc), 5% derates, one corner's Liberty loaded at a time (slow 1.08 V 125 C, fast
-1.32 V -40 C). RST_N and sleep_q have the pins' 1 ns setup and 0.5 ns hold as input delays at the
-falling edge that samples them.
+1.32 V -40 C). RST_N, sleep_q and dslp_q have the pins' 1 ns setup and 0.5 ns hold as input
+delays at the falling edge that samples them; each of the seven outputs drives its driver's input
+as its load.
 
-| figure (`SIGNOFF_DIR=build/w-flow/run python3 flow/flow.py`) | value |
+| figure (`signoff sim signoff/rhivel.toml seq flow -j 1`, build/r5/seqflow) | value |
 |---|---|
 | DRC, antenna, unrouted | 0, 0, 0 |
-| setup slack slow / fast | 8.479 / 8.788 ns |
-| hold slack slow / fast | 0.715 / 0.588 ns |
-| cells, area | 9, 107 um2 |
-| run time | 56 s wall, 1.0 CPU-minute |
+| setup slack slow / fast | 8.465 / 8.782 ns |
+| hold slack slow / fast | 0.404 / 0.170 ns |
+| cells, area | 26, 324.78 um2 |
+| run time (seq and flow) | 71 s wall, 0.8 CPU-minute |
+
+The three-register sequencer's worst slack, 0.170 ns hold at the fast corner, is the path from
+powered to awake, two registers on the same falling edge. The single-register first cut had 9
+cells, 107 um2 and 0.588 ns (its worst hold, against the SDC's 0.5 ns input budget).
 
 What the flow needed: both corners repaired (CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1), the SDC
 read again after the tree (SKIP_CTS_REPAIR_TIMING with flow/post_cts.tcl), tracks of 0.48 x 0.42
 and a routing layer adjustment of 0.3, fill with no decaps, clusters of 8. The tree builder skips
 the clock (one sink): the inverter that Yosys puts ahead of the falling-edge register is the whole
-tree, 0.044 ns of mean arrival, which the SDC adds to its port budgets. The worst slack, 0.588 ns
-hold at the fast corner, is against the SDC's 0.5 ns hold budget; sleep_q really changes a
-clock-to-Q after the rising edge, about 10 ns ahead of the falling edge.
+tree, 0.044 ns of mean arrival in the first cut, which the SDC adds to its port budgets; sleep_q
+and dslp_q really change a clock-to-Q after the rising edge, about 10 ns ahead of the falling edge.
 
 ### Design failures met with the sequencer (cause; fix)
 
@@ -1007,8 +1018,9 @@ SLEEP high and expects deep sleep, then the weak leg alone, then awake.
 From the operating point with RST_N low and DSLP high, which is the deep-sleeping state, the
 bench first runs three short transients with the clock stopped, each with every transistor
 terminal on VDD and VDDP printed at its end and summed by block: deep sleep (the run's own deck to
-29 ns, mean current over 10 to 29 ns), then sleep and awake, where the sequencer's cells drive its
-nets with their registers set by `.ic` (nodes of the gated rail free). Then the whole run, edge 1
+29 ns, mean current over 10 to 29 ns), then sleep and awake (60 ns, mean over 40 to 60 ns), where
+the sequencer's cells drive its nets with their registers set by `.ic` (nodes of the gated rail
+free). Then the whole run, edge 1
 at 50 ns after an idle edge at 30 ns, RST_N released at 45 ns:
 
 | edges | operation |
@@ -1050,11 +1062,19 @@ the two deep-sleep faults run.
   the footer turns on: 56 to 67 mV (ss_cold to ff_hot, deepwake runs). No bit is lost and the
   footer pulls VSL to under 0.1 mV by the first access's edge; the deep bench prints it as
   `vsl_bump_mv`.
-- The sums of ss_cold. In deep sleep at ss_cold the blocks' static currents added up to 0.380 nA
-  against the supply's 0.561 nA (build/r5/deep_ss_cold): the 1-nodes that .ic sets to VDD still
-  settle by tens of nanovolts over the window, a few pA each through their junctions to the wells,
-  which the static terminal currents do not show. A nodeset in place of the .ic left some cells
-  between their states (36 nA in the array). Fix: the check allows 0.25 nA as well as 2%.
+- The sums of ss_cold. At ss_cold the transistors' printed static terminal currents added up to
+  0.380 nA in deep sleep against the supply's 0.561 nA (build/r5/deep_ss_cold), and to 2.438 nA
+  awake against 2.929 nA (build/r6/deep_ss_cold); the supply's extra current is there from the
+  first time step and stays flat, and its path was not found (a tighter abstol, 1e-15, gave the
+  same sums; a .nodeset of the checkerboard in place of the .ic left some cells between their
+  states, 36 nA in the array). Fix: the check allows 1 nA as well as 2%, which still finds a block
+  left out at tt and ff_hot; the rows and tables use the supply's own current.
+- The state decks' operating points are not quiet. Sleep's and awake's operating points, with the
+  sequencer's registers set by .ic, leave a latch of the gated control between its states: the
+  macro drew 8.7 uA at ss_cold and 140 uA at ff_hot until the transient settled it, at 8 to 15 ns,
+  inside the 10 to 30 ns window, so sleep at ss_cold read 2,324 nA (build/r6/deep_ss_cold). Fix:
+  those decks run to 60 ns and average over 40 to 60 ns, and every window must hold the supply's
+  current within 2% (or 1 nA), else the state is refused.
 - The deep bench's first form printed every supply terminal's current at every time step of the
   whole run: 14 CPU-minutes and more a corner under load. Fix: deep sleep's current comes from a
   short transient of its own, to 29 ns; the whole run saves only what its figures read.
@@ -1080,9 +1100,16 @@ Each attempt is `signoff sim signoff/rhivel.toml deep --corner ff_hot` on the tr
 |---|---|---|---|---|---|---|---|---|
 | 0 | first cut: the periphery's PMOS wells on VDDP, no sequencer cells | 226 | 118 | 43 | 36 | (not simulated) | 24 | 4.5 |
 | 1 | wells on VDD (bitlines float higher); the sequencer's mapped cells simulated | 216.1 | 50.6 | 43.1 | 36.1 | 63.8 | 17.0 | 4.5 |
+| 2 | header legs at longer L: weak 14/0.20 (was 10/0.15), strong 48/0.30 (was 34/0.15) | 190.0 | 51.3 | 16.4 | 36.1 | 63.8 | 17.1 | 4.5 |
 
-Attempt 1's currents are from build/r5/deep_ff_hot (the bench's 18-edge version; the deep-sleep
-figures come from the operating point, before any edge). The header's off current is what the
+Attempt 0 ran on the first cut (not committed), attempt 1 in build/r5/deep_ff_hot (the bench's
+18-edge version; the deep-sleep figures come from the operating point, before any edge), attempt 2
+in build/r6/deep_ff_hot. Attempt 2 meets the row; the plan's 100 nA goal (row `deep_current_goal`,
+a stretch) is not met. A PMOS's off current per um at ff_hot, 70 C, with 1.28 V across it (single
+devices, this session's scratch run): 1.27 nA at L 0.15, 0.56 at 0.20, 0.29 at 0.30, for 80% and
+59% of L 0.15's drive in the linear region at ss_cold. What remains is the always-on part: the
+sequencer's three registers (11.4 to 11.6 nA each) and its four output buffers (3.6 nA each), the
+SLEEP and DSLP registers (18.1 nA each), seven drivers (0.9 to 3.6 nA each), and the array. The header's off current is what the
 gated blocks draw from VDDP (the gated control 45.8 nA, the other blocks about nil); the array draws
 12 nA more than in sleep because its bitlines float at 137 to 141 mV and the stored 1s leak into
 them through the access devices.
