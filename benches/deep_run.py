@@ -48,10 +48,6 @@ SAVES = (["v(clk)", "v(vdd)", "i(vdd)", "v(rst_n)", "v(sleep)", "v(dslp)", "v(xm
          + [f"v(xm.{side}{c})" for c in range(COLS) for side in ("bl", "blb")])
 
 
-class Refused(Exception):
-    pass
-
-
 def say(text):
     print(f"deep: {text}", file=sys.stderr, flush=True)
 
@@ -360,18 +356,18 @@ def main(mode, reuse=False):
     print(f"vddp_at_use_pct = {100 * vddp_at_use(sched, w, vdd):.2f}")
     print(f"seq_unknowns = {sequencer_unknowns(sched, w, vdd)}")
 
-    # the wake from deep sleep at edge 1: the first edge whose read of row 15 appears on Q
-    wake_k = next((k for k in range(1, S.DEEP_WAKE_LIMIT + 1)
-                   if S.q_word(w, sched.edge(k) + S.PERIOD - 0.5e-9) != 0), None)
-    if wake_k is None:
-        print(f"wake_cycles = {S.DEEP_WAKE_LIMIT + 1}")
-        print(f"wake_errors = {COLS}")
-    else:
-        print(f"wake_cycles = {wake_k}")
-        print(f"wake_errors = {S.bit_errors(S.q_word(w, sched.edge(wake_k) + S.PERIOD - 0.5e-9), S.W15)}")
-        print(f"wake_vsl_mv = {at(w, 'v(xm.vsl)', sched.edge(wake_k)) * 1e3:.3f}")
-        print(f"wake_vddp_pct = {100 * at(w, 'v(xm.vddp)', sched.edge(wake_k)) / vdd:.2f}")
     if mode == "deep":
+        # the wake from deep sleep at edge 1: the first edge whose read of row 15 appears on Q
+        wake_k = next((k for k in range(1, S.DEEP_WAKE_LIMIT + 1)
+                       if S.q_word(w, sched.edge(k) + S.PERIOD - 0.5e-9) != 0), None)
+        if wake_k is None:
+            print(f"wake_cycles = {S.DEEP_WAKE_LIMIT + 1}")
+            print(f"wake_errors = {COLS}")
+        else:
+            print(f"wake_cycles = {wake_k}")
+            print(f"wake_errors = {S.bit_errors(S.q_word(w, sched.edge(wake_k) + S.PERIOD - 0.5e-9), S.W15)}")
+            print(f"wake_vsl_mv = {at(w, 'v(xm.vsl)', sched.edge(wake_k)) * 1e3:.3f}")
+            print(f"wake_vddp_pct = {100 * at(w, 'v(xm.vddp)', sched.edge(wake_k)) / vdd:.2f}")
         # VDDP's drop under each accepted access, averaged over its high phase
         drops = []
         for k in S.accepted(sched.ops, "deep"):

@@ -1,7 +1,6 @@
 * leak: array standby current with source bias on and off
 * The checkerboard in Xcore, its inverse in Xinv, each core on its own virtual ground; every
-* wordline low and the bitlines at VDD, as the precharge holds them in sleep. Xflt and Xflti hold
-* the same two patterns with their bitlines floating, as in deep sleep with the header off.
+* wordline low and the bitlines at VDD, as the precharge holds them in sleep.
 Xcore VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -10,34 +9,24 @@ Xinv VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + FOOT VDD VSLI 0 core
-Xflt fbl0 fbl1 fbl2 fbl3 fbl4 fbl5 fbl6 fbl7 fbl8 fbl9 fbl10 fbl11 fbl12 fbl13 fbl14 fbl15
-+ fblb0 fblb1 fblb2 fblb3 fblb4 fblb5 fblb6 fblb7 fblb8 fblb9 fblb10 fblb11 fblb12 fblb13 fblb14 fblb15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ FOOT VDD VSLF 0 core
-Xflti gbl0 gbl1 gbl2 gbl3 gbl4 gbl5 gbl6 gbl7 gbl8 gbl9 gbl10 gbl11 gbl12 gbl13 gbl14 gbl15
-+ gblb0 gblb1 gblb2 gblb3 gblb4 gblb5 gblb6 gblb7 gblb8 gblb9 gblb10 gblb11 gblb12 gblb13 gblb14 gblb15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ FOOT VDD VSLFI 0 core
 VDD VDD 0 {vdd}
 VFOOT FOOT 0 0
 * AC probes of each VSL node's capacitance, for C dVSL/dt; zero at DC
 IPROBE 0 VSL dc 0 ac 1
 IPROBEI 0 VSLI dc 0 ac 1
-IPROBEF 0 VSLF dc 0 ac 1
-IPROBEFI 0 VSLFI dc 0 ac 1
 .option method=gear reltol=1e-4 klu
 .control
 set filetype=ascii
 * bias on: footer off
 ac lin 1 100meg 100meg
-write leak_on_ac.raw v(vsl) v(vsli) v(vslf) v(vslfi)
+write leak_on_ac.raw v(vsl) v(vsli)
 tran 0.5n 40n
 write leak_on.raw
 * bias off: footer on, its own operating point
 let vddv = v(vdd)[0]
 alter vfoot dc = $&vddv
 ac lin 1 100meg 100meg
-write leak_off_ac.raw v(vsl) v(vsli) v(vslf) v(vslfi)
+write leak_off_ac.raw v(vsl) v(vsli)
 tran 0.5n 40n
 write leak_off.raw
 .endc

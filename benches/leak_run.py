@@ -11,9 +11,10 @@ from rhivel import measure, ngspice, raw  # noqa: E402
 from rhivel import gen_array  # noqa: E402
 from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
 
-# the cores of the deck and the pattern each holds: 0 the checkerboard, 1 its inverse; the last two
-# with their bitlines floating
-CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1), "xflt": ("vslf", 0), "xflti": ("vslfi", 1)}
+# the cores of each deck and the pattern each holds: 0 the checkerboard, 1 its inverse; leak.sp
+# holds the bitlines at VDD, bias on and off, leak_float.sp leaves them floating, bias on
+CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
+FLOAT = {"xflt": ("vslf", 0), "xflti": ("vslfi", 1)}
 
 
 def node(netlist, core, r, c, side):
@@ -21,25 +22,25 @@ def node(netlist, core, r, c, side):
     return gen_array.node(f"{core}.xarr", r, c, side, netlist["flat"])
 
 
-def pattern_lines(netlist):
+def pattern_lines(netlist, cores):
     """The .nodeset of each core's pattern and the .save of every storage node."""
     lines = []
-    for core, (_, inverse) in CORES.items():
+    for core, (_, inverse) in cores.items():
         prefix = f"{core}.xarr"
         lines += gen_array.nodeset(prefix, netlist["flat"], inverse).splitlines()
         lines += gen_array.saves(prefix, netlist["flat"]).splitlines()
     return lines
 
 
-def current_saves(netlist):
+def current_saves(netlist, cores):
     """The footer's and the clamp's channel currents in each core."""
-    names = {core: [f"@n.{core}.{d}.nsg13_lv_nmos[ids]" for d in netlist["footer"] + netlist["clamp"]] for core in CORES}
-    lines = [".save v(vdd) v(foot) " + " ".join(f"v({vsl})" for vsl, _ in CORES.values())]
+    names = {core: [f"@n.{core}.{d}.nsg13_lv_nmos[ids]" for d in netlist["footer"] + netlist["clamp"]] for core in cores}
+    lines = [".save v(vdd) v(foot) " + " ".join(f"v({vsl})" for vsl, _ in cores.values())]
     lines += [".save " + " ".join(n) for n in names.values()]
     return names, lines
 
 
-def state(run, name, vdd, netlist, currents, bias_on):
+def state(run, name, vdd, netlist, currents, bias_on, cores):
     tr = raw.read(os.path.join(run, f"leak_{name}.raw"))[0]
     ac = raw.read(os.path.join(run, f"leak_{name}_ac.raw"))[0]
     t, foot = tr["time"], tr["v(foot)"]
@@ -50,7 +51,7 @@ def state(run, name, vdd, netlist, currents, bias_on):
         why.append(f"FOOT is not low in sleep (max {foot.max():.3f} V)")
     if not bias_on and not np.all(foot > vdd - 0.05):
         why.append(f"FOOT is not high with bias off (min {foot.min():.3f} V)")
-    for core, (vsl_name, inverse) in CORES.items():
+    for core, (vsl_name, inverse) in cores.items():
         vsl = tr[f"v({vsl_name})"]
         # footer and clamp: all the current that leaves VSL for VSS. The PSP model gives ids in the
         # direction of the higher end whichever terminal the extraction named drain, so the size
@@ -80,16 +81,21 @@ def main():
     netlist = {"footer": footer, "clamp": clamp, "flat": "." not in footer[0]}
     print(f"leak: footer {' '.join(footer)}; clamp {' '.join(clamp)}", file=sys.stderr)
 
-    # both patterns, bias on then off
-    currents, saves = current_saves(netlist)
+    # both patterns, bias on then off; then both with floating bitlines, bias on
+    currents, saves = current_saves(netlist, CORES)
     ngspice.run_deck(run, "leak", "leak: array standby current",
-                     pattern_lines(netlist) + saves + [f".include {ROOT}/benches/leak.sp"])
-    on, why_on = state(run, "on", vdd, netlist, currents, True)
-    off, why_off = state(run, "off", vdd, netlist, currents, False)
-    for w in why_on + why_off:
+                     pattern_lines(netlist, CORES) + saves + [f".include {ROOT}/benches/leak.sp"])
+    on, why_on = state(run, "on", vdd, netlist, currents, True, CORES)
+    off, why_off = state(run, "off", vdd, netlist, currents, False, CORES)
+    currents, saves = current_saves(netlist, FLOAT)
+    ngspice.run_deck(run, "leak_float", "leak_float: the array asleep with floating bitlines",
+                     pattern_lines(netlist, FLOAT) + saves + [f".include {ROOT}/benches/leak_float.sp"])
+    flt, why_flt = state(run, "float_on", vdd, netlist, currents, True, FLOAT)
+    why = why_on + why_off + why_flt
+    for w in why:
         print(f"leak: refused: {w}", file=sys.stderr)
-    print(f"state_errors = {len(why_on) + len(why_off)}")
-    if why_on or why_off:
+    print(f"state_errors = {len(why)}")
+    if why:
         return 0
 
     # the figures are the checkerboard's; retention counts both patterns
@@ -101,12 +107,12 @@ def main():
     print(f"vsl_mv = {vsl * 1e3:.2f}")
     print(f"vsl_inverse_mv = {on['xinv']['vsl'] * 1e3:.2f}")
     # bitlines floating, as in deep sleep: the access devices leak no more than the bitlines allow
-    print(f"i_float_na = {on['xflt']['i'] * 1e9:.4f}")
-    print(f"i_float_inverse_na = {on['xflti']['i'] * 1e9:.4f}")
-    print(f"vsl_float_mv = {on['xflt']['vsl'] * 1e3:.2f}")
+    print(f"i_float_na = {flt['xflt']['i'] * 1e9:.4f}")
+    print(f"i_float_inverse_na = {flt['xflti']['i'] * 1e9:.4f}")
+    print(f"vsl_float_mv = {flt['xflt']['vsl'] * 1e3:.2f}")
     if outside is not None:
         print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
-    print(f"bits_lost = {sum(s[core]['lost'] for s in (on, off) for core in CORES)}")
+    print(f"bits_lost = {sum(s[core]['lost'] for s in (on, off, flt) for core in s)}")
     print(f"foot_share_pct = {100 * on['xcore']['foot'] / i_on:.2f}")
     print(f"c_vsl_pf = {on['xcore']['c'] * 1e12:.4f}")
     return 0

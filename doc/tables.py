@@ -40,7 +40,7 @@ DEEP = [
 STATES = (("awake", "Awake, clock stopped"), ("sleep", "Sleep, clock stopped"), ("deep", "Deep sleep, clock stopped"))
 BLOCKS = (("array", "array with footer and clamp"), ("rowdec", "row decoder"), ("colper", "16 column peripheries"),
           ("senseamp", "16 sense amplifiers"), ("control", "control, gated part"),
-          ("header", "header (its gates' leakage)"), ("aonreg", "SLEEP and DSLP registers"),
+          ("header", "header, its own gate and junction currents"), ("aonreg", "SLEEP and DSLP registers"),
           ("aonclk", "always-on clock buffer and tie"), ("seqcells", "sequencer's cells"),
           ("seqdrv", "sequencer's and READY's drivers"))
 STANDBY = [
@@ -82,6 +82,14 @@ def table(rows, spec):
     return "\n".join(lines)
 
 
+def nice(value):
+    """Three significant figures, never in exponent form."""
+    if value == 0:
+        return "0"
+    digits = max(0, 2 - int(f"{abs(value):e}".split("e")[1]))
+    return f"{round(value, digits):.{digits}f}"
+
+
 def supply(spec):
     """Whole macro per state, then each state's breakdown, from the deep bench's figures."""
     out = []
@@ -99,13 +107,13 @@ def supply(spec):
     for state, label in STATES:
         lines = [f"**{label}, by block (nA)**", "", "| block | " + " | ".join(CORNERS) + " |",
                  "|" + "---|" * (len(CORNERS) + 1)]
-        for block, name in BLOCKS + (("vddp", "of which through the header, into VDDP"),):
+        for block, name in BLOCKS + (("vddp", "of which through the header into VDDP"),):
             cells = []
             for c in CORNERS:
                 value = figs[c].get(f"i_{state}_{block}_na")
                 if value is None:
                     raise SystemExit(f"tables: no deep.i_{state}_{block}_na at {c} under {spec}")
-                cells.append(f"{float(value):.3g}")
+                cells.append(nice(float(value)))
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         out.append("\n".join(lines))
     return "\n\n".join(out)

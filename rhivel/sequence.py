@@ -153,12 +153,12 @@ DEEP_T1 = 50e-9         # deep bench: edge 1, after an idle edge at 30 ns
 
 
 def deepwake_ops():
-    """The short deep-wake bench: from the deep-sleeping operating point, SLEEP and DSLP low at the
-    setup limit of edge 1, the read of row 15 presented from edge 1 until one appears on Q, then
-    row 14. Edge 1 at 20 ns, after an idle edge at 0 ns."""
+    """The short deep-wake bench of the faults: from the deep-sleeping operating point, SLEEP and
+    DSLP low at the setup limit of edge 1 and the read of row 15 presented at edges 1 to 3, through
+    the header's turn-on, the clamps' release and the first accepted access. Edge 1 at 20 ns, after
+    an idle edge at 0 ns."""
     s = [op("read", 15, sleep_at="setup", dslp_at="setup", note="deep wake: SLEEP and DSLP low at edge 1")]
-    s += [op("read", 15, note="deep wake read 15 presented again") for _ in range(DEEP_WAKE_LIMIT - 1)]
-    s += [op("read", 14, note="read 14")]
+    s += [op("read", 15, note="deep wake read 15 presented again") for _ in range(2)]
     return s
 
 

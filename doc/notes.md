@@ -17,13 +17,13 @@ benches/gen_stim.py).
 |---|---|---|---|
 | macro | macro | 17 edges (below), starting in reset (deep sleep) at the sleeping array's operating point | pattern_errors, t_access_ns, wake_cycles, wake_errors, wake_vsl_mv, split_mv, q_hold_errors, discard_errors, start_errors, seq_unknowns, sleep_order_ns |
 | deep | macro | from the deep-sleeping operating point: deep sleep, sleep and awake with the clock stopped, each a short transient from its own operating point with every supply terminal printed; then 16 edges through a wake from deep sleep, reads, writes, deep entry, resets and a wake through sleep (Deep sleep, below) | i_deep_na, i_sleep_na, i_awake_na and their breakdowns, deep_over_sleep_pct, wake_cycles, wake_vsl_mv, bits_lost, wl_clamped_pct, q_clamped_pct, vddp_at_use_pct, vddp_drop_mv, energies, state_errors, seq_unknowns |
-| deepwake | macro | the short bench of the two deep-sleep faults: from the deep-sleeping operating point, a wake and the first reads | the deep bench's level and wake figures |
+| deepwake | macro | the short bench of the two deep-sleep faults: from the deep-sleeping operating point, a wake and its first accepted read | the deep bench's level figures |
 | wm | one cell | the write margins of one cell with mismatch: the bitline level that flips a stored 1 with the wordline high, and the wordline level that flips it with the bitline low | wm_bl_mv, wm_wl_mv |
 | model | cell, sbgen, core | the model's fits at the corner and the extracted core asleep (The leakage and retention model) | err_pct, vsl_mv, ratio, i_on_na, i_off_na, i_on_core_na, hold-SNM fit, vsl_outside_window_mv |
 | seq | wake sequencer RTL | testbench and reset test in Icarus | failures, unknown_outputs |
 | flow | wake sequencer RTL | the kit's OpenROAD flow and STA at its slow and fast corners | violations, worst_slack_ns and their parts |
 | power | macro | starts awake with the checkerboard stored; 10 edges of alternating reads and writes, a new address and new data each cycle; mean current from VDD over edges 2 to 10 | i_vdd_ua, power_errors |
-| leak | four cores | checkerboard in one core and its inverse in another, every wordline low, bitlines at VDD; the same two with floating bitlines, as in deep sleep; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct, i_float_na |
+| leak | two cores, then two more | checkerboard in one core and its inverse in another, every wordline low, bitlines at VDD; bias on (FOOT low) and bias off (FOOT high), each from its own operating point, then 40 ns of transient; then, in a deck of their own (benches/leak_float.sp), the same two patterns with floating bitlines, as in deep sleep, bias on | i_on_na, i_off_na, ratio, vsl_mv, bits_lost, state_errors, foot_share_pct, i_float_na |
 | snm | core, then one cell | VSL solved on the whole core asleep and with row 15 reading; the butterflies of a separate cell swept on a source at each value, two DC sweeps a butterfly | hold_snm_mv, read_snm_mv, vsl_mv, vsl_read_mv, vsl_moved_mv |
 | cell_leak | one cell | one cell's four sleep-leakage terms and their shares, bias off and at three VSL values | ipd, iax, ipl, ig, k, shares |
 | sbgen | core | sleeping VSL, footer off-current, whole-row drop, wake | vsl_sleep_mv, i_array_na, foot_off_na, vsl_read_mv, t_wake_ns |
@@ -1037,8 +1037,9 @@ at 50 ns after an idle edge at 30 ns, RST_N released at 45 ns:
 
 The run's largest time step is 0.5 ns (the macro bench's is 0.2 ns, for its access times); its
 figures are levels and words.
-The deepwake bench is its first five edges alone, edge 1 at 20 ns, and is the short bench on which
-the two deep-sleep faults run.
+The deepwake bench is its first three edges alone (row 15's read presented at each), edge 1 at
+20 ns, through the header's turn-on, the clamps' release and the first accepted access: the short
+bench on which the two deep-sleep faults run, at tt.
 
 ### Design failures met in deep sleep (cause; fix)
 
@@ -1079,7 +1080,9 @@ the two deep-sleep faults run.
   whole run: 14 CPU-minutes and more a corner under load. Fix: deep sleep's current comes from a
   short transient of its own, to 29 ns; the whole run saves only what its figures read.
 - The leak bench's four cores ran on ngspice's default solver: its operating point took 70 s at
-  ff_hot against 6 s with two cores. Fix: KLU, as in the other large decks (18 s).
+  ff_hot against 6 s with two cores. Fix: KLU, as in the other large decks (18 s); the floating
+  cores in a deck of their own with the bias on only (deep sleep never has the footer on), so the
+  bias-off pass solves two cores.
 - Q clamped at an edge. The deep bench counted Q's fall after the clamping edge (98.8% of VDD at
   tt): a high Q takes about 0.5 ns to fall. Fix: Q is held to the limit from 1 ns after each
   clamping edge.
