@@ -81,8 +81,8 @@ to the pins, the cycle and the modes.
 | bitcell | access NMOS | 0.15/1.2 |
 | sbgen | footer NMOS | 12/0.13 in 8 fingers of 1.5 |
 | sbgen | clamp NMOS, diode-connected | 0.15/50 |
-| header | weak leg PMOS (on first at a deep wake) | 10/0.15 in 2 fingers |
-| header | strong leg PMOS | 34/0.15 in 8 fingers |
+| header | weak leg PMOS (on first at a deep wake) | 14/0.20 in 2 fingers |
+| header | strong leg PMOS | 48/0.30 in 8 fingers |
 | rowdec | wordline clamp NMOS, one a row | 0.50/0.13 |
 | senseamp | output clamp NMOS | 0.30/0.13 |
 
@@ -114,27 +114,27 @@ build/layout/core.gds (`make plots`).
 
 ## Results
 
-From `bash .ci/run` (which runs `make test`) in a clean clone of commit c5f4739 with an empty HOME
-and a copy of the lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS,
-exit 0, 25.7 minutes and 160.8 CPU-minutes on 8 cores. The same run on 70cc9fe (documents only
-on top) gave the same table in 27.0 minutes and 168.0 CPU-minutes, and on 0afe700 (the bench
-scripts share one ngspice runner) the same table and per-corner figures in 26.4 minutes and 165.8
-CPU-minutes. Every row of the specification is built
-and met at its corners; signoff/pending holds only the canary cell (later work of the
-specification) and the row decoder bench's listed miss.
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit 3d4f31d with an empty HOME,
+the system PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) and a copy of the
+lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS, exit 0, 29.3
+minutes and 173.9 CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
+is built and met at its corners, and so is every deep-sleep row; signoff/pending holds the canary
+cell (later work of the specification), the row decoder bench's listed miss, and the plan's 100 nA
+goal for deep sleep (a stretch row: 190.0 nA at ff_hot against the 200 nA row, which is met).
 
 Each row says where its figure comes from. "Extracted" rows run the drawn core's extraction
-(capacitance only) with the periphery (row decoder, column periphery, sense amplifiers, control) as
-schematics, which is why signoff prints "met on the schematic" for the macro's rows; the leak rows
-hold the extracted core alone, and signoff prints "met". The SNM rows run schematics with mismatch,
-as the specification asks. The model row compares the model, fitted on the schematic cell and
-source-bias generator, with the extracted core. The table is signoff's own
-(build/signoff/rhivel/spec/table.md of that run; "Worst" is the worst corner's figure):
+(capacitance only) with the periphery (row decoder, column periphery, sense amplifiers, control,
+header, always-on control) as schematics and kit cells, which is why signoff prints "met on the
+schematic" for the macro's rows; the leak rows hold the extracted core alone, and signoff prints
+"met". The SNM and write-margin rows run schematics with mismatch, as the specification asks. The
+model row compares the model, fitted on the schematic cell and source-bias generator, with the
+extracted core. The table is signoff's own (build/signoff/rhivel/spec/table.md of that run;
+"Worst" is the worst corner's figure):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and its inverse written and read at 50 MHz after sleep and wake, critical row and column (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 2.8055 | ns | ss_cold | 1.4296 | 2.8055 | met on the schematic |
+| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 3.0353 | ns | ss_cold | 1.5223 | 3.0353 | met on the schematic |
 | Array standby current with bias off over bias on, ff, 1.32 V, 70 C (extracted) | at least 4 | 27.658 |  | ff_hot | 27.658 | 27.658 | met |
 | Bits lost while the array sleeps at its clamp level | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Sleep hold SNM at the clamp level, mean of 50 mismatch samples, tt (schematic) | at least 60 | 396.3 | mV | tt, mean of 50 samples | 396.3 | 396.3 | met on the schematic |
@@ -148,51 +148,71 @@ source-bias generator, with the extracted core. The table is signoff's own
 | Sleep hold SNM at the clamp level, mean of 50 mismatch samples, fs_hot (schematic) | at least 60 | 310.46 | mV | fs_hot, mean of 50 samples | 310.46 | 310.46 | met on the schematic |
 | Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, fs_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.1267 | mV | fs_hot, sigma of 50 samples | 7.1267 | 7.1267 | met on the schematic |
 | Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic) | at least 80 | 228.57 | mV | fs_hot, 3sigma of 50 samples | 228.57 | 336.91 | met on the schematic |
-| Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.057 | mV | ff_hot | 0 | 0.057 | met on the schematic |
+| Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.169 | mV | ff_hot | 0.07 | 0.169 | met on the schematic |
 | Wrong bits in the first read after wake (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Rising clock edges from the release of SLEEP to the one that launches that first correct read (extracted) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
-| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 120.41 | uA | tt | 120.41 | 120.41 | met on the schematic |
+| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 120.01 | uA | tt | 120.01 | 120.01 | met on the schematic |
 | Python model against transistors on array standby current, same corner | at most 25 | 3.405 | % | ss_cold | 0.839 | 3.405 | met on the schematic |
 | Checkerboard and its inverse written and read through sleep and wake at typical (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Self-checking bench of the wake sequencer: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wake sequencer through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Wake sequencer through the kit's OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.5883 | ns | tt | 0.5883 | 0.5883 | met |
+| Wake sequencer through the kit's OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1704 | ns | tt | 0.1704 | 0.1704 | met |
 | Array standby current with bias off over bias on, ff, 1.32 V, 70 C, stretch | at least 8 | 27.658 |  | ff_hot | 27.658 | 27.658 | met (stretch) |
 | Array standby current with bias on, ff, 1.32 V, 70 C, stretch | at most 60 | 37.965 | nA | ff_hot | 37.965 | 37.965 | met (stretch) |
-| The macro bench starts from the sleeping state: FOOT low, Q at the complement of row 15's word | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The macro bench starts in reset, which is deep sleep, and is in sleep after deep sleep before edge 1: FOOT low, the header on, the clamps on, Q low, VDDP at 90% of VDD or more | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Each standby state is what the figures need: FOOT as intended and VSL steady | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The cell under test sits within 5 mV of the VSL solved on the whole core through every butterfly sweep | at most 5 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
 | The co-simulated wake sequencer's outputs at a known level before every clock edge after RST_N is released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| FOOT stays high and the precharge hold off until the hold-limit read's wordline is below 10% of VDD | at least 0 | 18.934 | ns | ss_cold | 18.934 | 19.572 | met on the schematic |
-| The macro asleep with the clock stopped stays asleep: FOOT low, the sequencer asleep, Q and VSL still | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| FOOT stays high and the precharge hold off until the hold-limit read's wordline is below 10% of VDD | at least 0 | 18.736 | ns | ss_cold | 18.736 | 19.495 | met on the schematic |
+| Whole macro in deep sleep, clock stopped, from its operating point (extracted core) | at most 200 | 190.04 | nA | ff_hot | 190.04 | 190.04 | met on the schematic |
+| Whole macro in deep sleep, clock stopped, the plan's goal (extracted core) | at most 100 | 190.04 | nA | ff_hot | 190.04 | 190.04 | missed on the schematic (stretch) |
+| Deep sleep's current as a share of sleep's, both with the clock stopped from their operating points: below 100, below sleep's (extracted core) | at most 100 | 24.38 | % | ss_cold | 18.87 | 24.38 | met on the schematic |
+| The deep-sleep bench's states are what its figures need: deep sleep, a plain sleep and the awake macro steady at their operating points, RST_N turning the header off | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong bits read after a wake from deep sleep, deep entry at a read's hold limit, a write presented with DSLP high, a reset in deep sleep and in a wake's VDDP ramp (extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Highest wordline, as a share of VDD, while the wordline clamps are on and until the edge after their release (extracted core) | at most 5 | 1.252 | % | ss_cold | 0.917 | 1.252 | met on the schematic |
+| Highest Q, as a share of VDD, while the output clamps are on, from 1 ns after each clamping edge (a high Q falls in about 0.5 ns; extracted core) | at most 5 | 2.634 | % | sf_hot | 1.416 | 2.634 | met on the schematic |
+| Lowest VDDP, as a share of VDD, at each release of the wordline clamps and at each accepted access's edge (extracted core) | at least 90 | 91.06 | % | fs_hot | 91.06 | 92.69 | met on the schematic |
+| VDDP's drop under an access, averaged over the high phase, the largest of the deep-sleep bench's accesses (extracted core) | at most 30 | 12.008 | mV | ss_cold | 12.008 | 12.008 | met on the schematic |
+| The co-simulated wake sequencer's outputs at a known level before every clock edge after RST_N is released, deep-sleep bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Rising clock edges from DSLP and SLEEP low to the one that launches the first correct read after deep sleep (extracted core) | at most 4 | 3 | cycles | tt | 3 | 3 | met on the schematic |
+| Virtual ground at the edge that launches the first read after deep sleep (extracted core) | at most 30 | 0.057 | mV | ff_hot | 0 | 0.057 | met on the schematic |
+| Wrong bits in the first read after deep sleep (extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| The deep-wake bench starts in deep sleep: FOOT low, both header legs off, the sequencer's outputs at 0, Q low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Highest wordline, as a share of VDD, in deep sleep and through the wake until the edge after the clamps' release (extracted core) | at most 5 | 1.025 | % | tt | 1.025 | 1.025 | met on the schematic |
+| Lowest VDDP, as a share of VDD, at the release of the wordline clamps and at each accepted access's edge after deep sleep (extracted core) | at least 90 | 92.32 | % | tt | 92.32 | 92.32 | met on the schematic |
 | Q holds through every write and every edge with no access | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | A write presented together with SLEEP high is discarded: the row reads its old word after wake | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the supply-current bench returns its word, so the current is a working macro's | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Largest distance from any part of an N+ area outside NWell to a contacted substrate tie (the kit's LU.b), drawn core | at most 20 | 12.843 | um | tt | 12.843 | 12.843 | met |
 | N+ areas of the drawn core with a part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces of the drawn core beside wide Metal1 to Metal5 and TopMetal2 lines below the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Bitline level that writes a stored 1, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic); above 100 mV, the level the write drivers pull BL below | at least 100 | 335.07 | mV | sf_hot, 3sigma of 50 samples | 335.07 | 490.73 | met on the schematic |
+| Wordline margin below VDD that writes a stored 1, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic); above 0, since the wordline reaches VDD | at least 0 | 349.18 | mV | ss_cold, 3sigma of 50 samples | 349.18 | 649.16 | met on the schematic |
 | The model's sleeping VSL lies in the ff_hot design window, 0.30 to 0.55 V (mV outside it) | at most 0 | 0 | mV | ff_hot | 0 | 0 | met on the schematic |
 
 Per corner, from the same run's bench output (post.log and command.log of each run, printed by
-doc/tables.py; the SNM statistics over the 50 mismatch samples of each corner).
+doc/tables.py; the margin statistics over the 50 mismatch samples of each corner).
 
 Timing:
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Read access, clock to Q (ns) | extracted | 1.873 | 2.805 | 1.43 | 2.398 | 2.378 |
+| Read access, clock to Q (ns) | extracted | 2.011 | 3.035 | 1.522 | 2.573 | 2.568 |
 | Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
-| VSL at the first read's edge (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
-| Smallest bitline split at SAE (mV) | extracted | 390.8 | 376 | 387.8 | 318.1 | 379.9 |
-| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.38 | 18.93 | 19.57 | 19.13 | 19.15 |
+| VSL at the first read's edge (mV) | extracted | 0.087 | 0.07 | 0.169 | 0.088 | 0.094 |
+| Smallest bitline split at SAE (mV) | extracted | 390.3 | 379.9 | 385.6 | 317.5 | 380.6 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.74 | 19.5 | 18.99 | 18.99 |
 | Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
+| Wake from deep sleep, DSLP and SLEEP low to first accepted read (cycles) | extracted | 3 | 3 | 3 | 3 | 3 |
+| VSL at the first read's edge after deep sleep (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| VDDP at that edge (% of VDD) | extracted | 100 | 100 | 99.99 | 100 | 100 |
 
 Standby current (the ratio row binds at ff_hot only):
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Whole macro asleep, clock stopped (nA) | extracted | 29.25 | 2.28 | 913 | 193 | 138.1 |
+| Whole macro asleep, clock stopped (nA) | extracted | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
 | Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
 | Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
 | Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
@@ -203,31 +223,60 @@ Standby current (the ratio row binds at ff_hot only):
 | VSL asleep (mV) | model | 194.5 | 188.8 | 337.3 | 232.6 | 242 |
 | Model against the extracted core, bias on (%) | model | 1.61 | 3.405 | 1.053 | 1.118 | 0.839 |
 
-Static noise margins, schematic cell with mismatch, 50 samples a corner:
+Deep sleep:
+
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| VDDP in deep sleep (mV) | extracted | 18.86 | 54.86 | 18.79 | 59.48 | 14.7 |
+| Bitlines in deep sleep, lowest (mV) | extracted | 114.2 | 106.8 | 136.9 | 98.01 | 145.8 |
+| Bitlines in deep sleep, highest (mV) | extracted | 116.2 | 115 | 138.2 | 104 | 146.6 |
+| VSL in deep sleep (mV) | extracted | 190.8 | 189.4 | 313.9 | 221.8 | 231.6 |
+| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 61.62 | 56.03 | 66.66 | 55.66 | 53.54 |
+| Highest wordline while clamped (% of VDD) | extracted | 1.025 | 1.252 | 0.961 | 1.031 | 0.917 |
+| Highest Q while clamped (% of VDD) | extracted | 1.856 | 1.484 | 2.083 | 2.634 | 1.416 |
+| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.32 | 91.17 | 92.69 | 91.88 | 91.06 |
+| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.61 |
+| Wrong bits in the deep bench's reads | extracted | 0 | 0 | 0 | 0 | 0 |
+| Energy of a deep entry, 2 cycles (pJ) | extracted | 2.959 | 2.307 | 3.831 | 2.387 | 2.38 |
+| Energy of a deep wake to the first accepted edge (pJ) | extracted | 4.155 | 3.165 | 5.399 | 3.416 | 3.397 |
+| Break-even time of deep sleep against sleep (us) | extracted | 233.3 | 2907 | 8.555 | 31.43 | 45.36 |
+
+Supply current by state, clock stopped (the breakdowns are in doc/datasheet.md):
+
+| state, whole macro (nA) | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|
+| Awake, clock stopped | 49.56 | 2.929 | 2022 | 244.9 | 459.4 |
+| Sleep, clock stopped | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
+| Deep sleep, clock stopped | 7.087 | 0.562 | 190 | 42.74 | 32.46 |
+
+Margins, schematic cell with mismatch, 50 samples a corner:
 
 | figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
 | Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
+| Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV) | schematic | 453.5 / 12.39 / 416.4 | 374.5 / 12.36 / 337.4 | 441.1 / 15.08 / 395.9 | 373.7 / 12.89 / 335.1 | 451.7 / 12.36 / 414.6 |
+| Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV) | schematic | 495.7 / 13.43 / 455.3 | 386.7 / 12.51 / 349.2 | 603.7 / 15.14 / 558.3 | 396.7 / 13.38 / 356.5 | 513.9 / 12.73 / 475.7 |
 
 Read the ratio with care. Against the first cut (i_on 56.65 nA, i_off 267.6 nA at ff_hot), the
 sleeping current fell 1.5 times, and the rest of the rise comes from a larger bias-off current:
 the 1.2 um access devices leak more with the bias off. At the first cut's bias-off current the new
 i_on would give a ratio near 7 (doc/notes.md, The sizing round). The ratio is also low when cold
 (3.14 at ss_cold, where gate tunnelling is most of a cell's bias-off current), so the fourfold cut
-holds where the row binds it, at ff, 1.32 V, 70 C, and not at every corner. The whole macro asleep
-draws far more than its array at the hot corners (913 nA against 38 nA at ff_hot): the periphery
-is not source-biased, so the source bias cuts the whole macro's sleep current about twofold at
-ff_hot.
+holds where the row binds it, at ff, 1.32 V, 70 C, and not at every corner. In sleep the whole
+macro draws far more than its array at the hot corners (1,007 nA against 38 nA at ff_hot):
+the periphery is not source-biased. Deep sleep switches it off: 190.0 nA at ff_hot, 19% of
+sleep's.
 
-Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.4 uA on alternating reads and
+Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.0 uA on alternating reads and
 writes at 50 MHz (limit 160 uA).
 
-The wake sequencer: its testbench and reset test give 0 failures and 0 unknown outputs (413 checks
-over 79 edges); through the kit's OpenROAD flow it is routed with 0 DRC, antenna or unrouted
-violations, 9 cells and 107 um2, with worst slack +0.588 ns (hold at the fast corner; setup
-+8.479 ns slow, +8.788 ns fast; 5% derates). In every macro run its outputs were at a known level
-before every clock edge and FOOT fell 18.9 ns or more after the hold-limit read's wordline.
+The wake sequencer: its testbench and reset test give 0 failures and 0 unknown outputs (2958
+checks); through the kit's OpenROAD flow it is routed with 0 DRC, antenna or unrouted violations,
+26 cells and 324.78 um2, with worst slack +0.170 ns (hold at the fast corner; setup +8.465 ns slow,
++8.782 ns fast; 5% derates). In every macro and deep run its outputs were at a known level before
+every clock edge, and in the macro runs FOOT fell 18.7 ns or more after the hold-limit read's
+wordline.
 
 The drawn core alone (signoff/core.toml): DRC 0 errors in the kit's KLayout deck, LVS match,
 extraction, area 3,434.7 um2 (budget 3,500), no bit lost asleep at tt, ss_cold and ff_hot, VSL
@@ -237,15 +286,19 @@ violation.
 
 Each block's shortest bench was also run once at the crossings that the ranges allow (ss 1.08 V at
 0 and 70 C, ff at 1.08 V and 70 C and at 1.32 V and 0 C, and the passives against the transistors):
-no block stopped working and no row was missed. The slowest read is 2.919 ns at ss, 1.08 V, 70 C
-(doc/notes.md, Crossings). Those runs predate the wake sequencer and were not repeated with it.
+no block stopped working and no row was missed. The slowest read was 2.919 ns at ss, 1.08 V, 70 C
+(doc/notes.md, Crossings). Those runs predate the wake sequencer and deep sleep and were not
+repeated with them.
 
 Planted faults in rhivel.toml, all caught in the run: halved_margin and swapped_edge (known-answer
 tests), model_halved_term and model_swapped_sign (the model's tests), ic_pattern (the leak bench
 refuses a pattern set by .ic on every node), clamp_gate (the clamp's gate on VSS in the schematic
 and the layout: bits lost, row `retained`), clamp_short (the clamp 5 um long in the schematic and
 the layout: the model's VSL at ff_hot under its window, row `model_vsl_window`), seq_sync_reset (the
-sequencer's reset left out of its flip-flop's event list: row `seq_unknowns`).
+sequencer's reset left out of its flip-flops' event lists: row `seq_unknowns`), seq_early_release
+(the clamps, FOOT and READY released at the same edge as the header turns on: VDDP far below 90%
+at the release, row `deepwake_vddp_use`), wl15_clamp (row 15's wordline clamp left out of the row
+decoder: WL15 above 5% of VDD in deep sleep, row `deepwake_wordlines`).
 
 ## Use
 
@@ -259,6 +312,10 @@ make layout                               # the core's GDS, build/layout/core.gd
 make plots                                # doc/*.png: layout plots and the datasheet's curves
 make test                                 # known-answer tests, the sign-off of every configuration, the pending list
 ```
+
+One bench at one corner runs through the sign-off command, for example the deep-sleep bench:
+`signoff sim signoff/rhivel.toml deep --corner tt --out build/deep_tt` (with build/venv/bin first
+on PATH, after `make venv netlist rtl layout`).
 
 `make sim` and `make test` are the two commands. The first sets up (netlists the leaf cells with
 xschem, draws the core) and runs the main bench; the second passes the tests on a fresh machine

@@ -11,7 +11,8 @@ SystemVerilog orders the footer, the header, the clamps, the precharge and READY
 Every figure below names where it comes from: **extracted** (the drawn core's extraction,
 capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
 **model** (the Python model of leakage and retention, fitted at the same corner). The per-corner
-tables are from the clean-clone CI run of commit c5f4739 (`bash .ci/run`, 2026-12-25; both configurations SIGNOFF PASS), printed by doc/tables.py from its run folders.
+tables are from the clean-clone CI run of commit 3d4f31d (`bash .ci/run`, 2026-12-25; both configurations
+SIGNOFF PASS), printed by doc/tables.py from its run folders.
 
 ## Block diagram
 
@@ -71,11 +72,11 @@ low phase the wordline is off and the bitlines are precharged. Q keeps the last 
 |---|---|---|
 | clock | 50 MHz (20 ns) | duty cycle 50% |
 | input setup / hold | 1 ns / 0.5 ns | CE, WE, A, D, SLEEP, DSLP; the benches change inputs at these limits |
-| read access, clock to Q | 1.43 ns (ff_hot) to 2.81 ns (ss_cold); at most 5 ns | extracted, into 10 fF, see Timing |
+| read access, clock to Q | 1.52 ns (ff_hot) to 3.04 ns (ss_cold); at most 5 ns | extracted, into 10 fF, see Timing |
 | wake, SLEEP low at edge 1 to the first accepted access | edge 2 | extracted, every corner |
 | wake from deep sleep, SLEEP and DSLP low at edge 1 to the first accepted access | edge 3; at most edge 4 | extracted, every corner |
 | deep entry, DSLP high at edge N to the header off | falling edge of cycle N + 1 | the clock must run until then |
-| RST_N release | at least 1 ns before a falling clock edge | the sequencer follows the registered SLEEP from that edge |
+| RST_N release | at least 1 ns before a falling clock edge | the sequencer follows the registered SLEEP and DSLP from that edge |
 
 ## Modes
 
@@ -134,32 +135,114 @@ the first falling edge and READY rises at the second.
 
 | state | current | from |
 |---|---|---|
-| Active, alternating reads and writes at 50 MHz, new address and data each cycle, tt | 120.4 uA (2.9 pJ a cycle); at most 160 uA | extracted core, power bench |
-| Asleep, clock stopped, whole macro | 2.3 nA (ss_cold) to 913 nA (ff_hot), see Standby | extracted core, sleep bench |
+| Active, alternating reads and writes at 50 MHz, new address and data each cycle, tt | 120.0 uA (2.9 pJ a cycle); at most 160 uA | extracted core, power bench |
+| Awake, clock stopped, whole macro | 2.93 nA (ss_cold) to 2,022 nA (ff_hot) | extracted core, deep bench |
+| Sleep, clock stopped, whole macro | 2.31 nA (ss_cold) to 1,007 nA (ff_hot) | extracted core, deep bench |
+| Deep sleep, clock stopped, whole macro | 0.56 nA (ss_cold) to 190.0 nA (ff_hot); at most 200 nA at ff_hot | extracted core, deep bench |
 | Asleep, array alone (bias on) | 0.28 nA (ss_cold) to 38 nA (ff_hot) | extracted core, leak bench |
 
-The source bias acts on the array only. At the hot corners the periphery's leakage (registers,
-decoder, column circuits and drivers, all at full supply) is most of the macro's sleep current:
-at ff_hot the array draws 38 nA of the macro's 913 nA, and with the bias off it would draw
-1,050 nA, so the source bias cuts the whole macro's sleep current about twofold there and the
-array's 27.7-fold.
+Each state is measured with the clock stopped from its own operating point: every transistor
+terminal on VDD and on VDDP is printed and summed by block, and the blocks must add up to the
+supply's current (within 2% or 1 nA). The source bias acts on the array only; in sleep the
+periphery stays at full supply and is most of the macro's current at the hot corners. Deep sleep
+switches it off: what remains is the array, the header's off current into VDDP and the always-on
+control (the SLEEP and DSLP registers, the sequencer and the drivers). A negative entry is a block
+that returns current to VDDP: in deep sleep the floating bitlines sit above VDDP and the column
+peripheries' junctions carry their leakage back to it.
+
+| state, whole macro (nA) | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|
+| Awake, clock stopped | 49.56 | 2.929 | 2022 | 244.9 | 459.4 |
+| Sleep, clock stopped | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
+| Deep sleep, clock stopped | 7.087 | 0.562 | 190 | 42.74 | 32.46 |
+
+**Awake, clock stopped, by block (nA)**
+
+| block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| array with footer and clamp | 6.58 | 0.239 | 138 | 9.70 | 39.9 |
+| row decoder | 2.30 | 0.174 | 57.3 | 14.9 | 8.63 |
+| 16 column peripheries | 14.6 | 0.291 | 950 | 28.9 | 293 |
+| 16 sense amplifiers | 6.53 | 0.255 | 272 | 44.5 | 54.7 |
+| control, gated part | 13.7 | 0.889 | 456 | 110 | 48.7 |
+| header, its own gate and junction currents | 1.74 | 0.321 | 9.45 | 2.54 | 0.790 |
+| SLEEP and DSLP registers | 0.725 | 0.0440 | 25.6 | 6.20 | 2.71 |
+| always-on clock buffer and tie | 0.201 | 0.0180 | 4.47 | 0.984 | 0.442 |
+| sequencer's cells | 2.40 | 0.151 | 84.9 | 21.1 | 8.00 |
+| sequencer's and READY's drivers | 0.827 | 0.0550 | 24.1 | 5.84 | 2.01 |
+| of which through the header into VDDP | 37.1 | 1.61 | 1735 | 198 | 405 |
+
+**Sleep, clock stopped, by block (nA)**
+
+| block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| array with footer and clamp | 2.65 | 0.105 | 38.3 | 4.89 | 13.3 |
+| row decoder | 2.29 | 0.174 | 57.4 | 14.9 | 8.63 |
+| 16 column peripheries | 1.77 | 0.152 | 39.0 | 2.24 | 12.7 |
+| 16 sense amplifiers | 6.55 | 0.254 | 272 | 44.5 | 54.7 |
+| control, gated part | 13.6 | 0.880 | 456 | 111 | 47.2 |
+| header, its own gate and junction currents | 1.74 | 0.321 | 9.45 | 2.54 | 0.790 |
+| SLEEP and DSLP registers | 0.816 | 0.0490 | 29.3 | 7.15 | 2.92 |
+| always-on clock buffer and tie | 0.202 | 0.0180 | 4.48 | 0.986 | 0.442 |
+| sequencer's cells | 2.19 | 0.130 | 79.1 | 19.5 | 7.83 |
+| sequencer's and READY's drivers | 0.667 | 0.0410 | 21.8 | 5.48 | 1.82 |
+| of which through the header into VDDP | 24.2 | 1.46 | 824 | 173 | 123 |
+
+**Deep sleep, clock stopped, by block (nA)**
+
+| block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| array with footer and clamp | 2.85 | 0.106 | 51.3 | 5.95 | 16.1 |
+| row decoder | 0.00500 | 0 | 0.326 | 0.365 | 0.127 |
+| 16 column peripheries | -0.0480 | 0 | -4.42 | -0.237 | -0.510 |
+| 16 sense amplifiers | 0.0110 | 0.00100 | 0.710 | 1.45 | 0.332 |
+| control, gated part | 0.505 | 0.0190 | 20.9 | 6.90 | 2.72 |
+| header, its own gate and junction currents | -0.0530 | -0.00900 | -0.314 | -0.100 | -0.0310 |
+| SLEEP and DSLP registers | 0.907 | 0.0450 | 36.1 | 8.86 | 3.73 |
+| always-on clock buffer and tie | 0.203 | 0.0180 | 4.48 | 0.987 | 0.442 |
+| sequencer's cells | 1.94 | 0.133 | 63.8 | 15.4 | 6.97 |
+| sequencer's and READY's drivers | 0.764 | 0.0680 | 17.1 | 3.19 | 2.54 |
+| of which through the header into VDDP | 0.460 | 0.0200 | 16.4 | 7.58 | 1.82 |
+
+### Deep entry and wake: energy and break-even
+
+The energy that the macro draws from VDD over a deep entry (from the edge that registers DSLP
+high to 2 ns after the header turns off, two cycles) and over a deep wake (from edge 1 to the edge
+of the first accepted access, two cycles), from the deep bench's supply current. Deep sleep pays
+that energy back against staying in sleep after the break-even time (E entry + E wake) / (VDD x
+(I sleep - I deep)); the whole of the two transitions is charged to deep sleep, which overstates
+the time, since a plain sleep entry and wake also clock the macro.
+
+| figure | tt (1.2 V, 27 C) | ff_hot (1.32 V, 70 C) |
+|---|---|---|
+| Energy of a deep entry (pJ) | 2.96 | 3.83 |
+| Energy of a deep wake (pJ) | 4.16 | 5.40 |
+| Sleep minus deep sleep, clock stopped (nA) | 25.4 | 817.3 |
+| Break-even time against sleep (us) | 233.3 | 8.6 |
+
+Below the break-even time, a plain sleep draws less; above it, deep sleep does. At the other
+corners the deep bench's table below gives the same figures (2.9 ms at ss_cold, where the periphery
+leaks least).
 
 ## Timing
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Read access, clock to Q (ns) | extracted | 1.873 | 2.805 | 1.43 | 2.398 | 2.378 |
+| Read access, clock to Q (ns) | extracted | 2.011 | 3.035 | 1.522 | 2.573 | 2.568 |
 | Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
-| VSL at the first read's edge (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
-| Smallest bitline split at SAE (mV) | extracted | 390.8 | 376 | 387.8 | 318.1 | 379.9 |
-| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.38 | 18.93 | 19.57 | 19.13 | 19.15 |
+| VSL at the first read's edge (mV) | extracted | 0.087 | 0.07 | 0.169 | 0.088 | 0.094 |
+| Smallest bitline split at SAE (mV) | extracted | 390.3 | 379.9 | 385.6 | 317.5 | 380.6 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.74 | 19.5 | 18.99 | 18.99 |
 | Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
+| Wake from deep sleep, DSLP and SLEEP low to first accepted read (cycles) | extracted | 3 | 3 | 3 | 3 | 3 |
+| VSL at the first read's edge after deep sleep (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| VDDP at that edge (% of VDD) | extracted | 100 | 100 | 99.99 | 100 | 100 |
 
 ## Standby
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Whole macro asleep, clock stopped (nA) | extracted | 29.25 | 2.28 | 913 | 193 | 138.1 |
+| Whole macro asleep, clock stopped (nA) | extracted | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
 | Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
 | Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
 | Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
@@ -175,22 +258,54 @@ is most of a cell's current; the specification binds it at ff, 1.32 V, 70 C. The
 current at ss_cold is 18% high for the same reason (gate tunnelling is not one exponential in VSL),
 so its ratio there reads 3.8.
 
+## Deep sleep
+
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| VDDP in deep sleep (mV) | extracted | 18.86 | 54.86 | 18.79 | 59.48 | 14.7 |
+| Bitlines in deep sleep, lowest (mV) | extracted | 114.2 | 106.8 | 136.9 | 98.01 | 145.8 |
+| Bitlines in deep sleep, highest (mV) | extracted | 116.2 | 115 | 138.2 | 104 | 146.6 |
+| VSL in deep sleep (mV) | extracted | 190.8 | 189.4 | 313.9 | 221.8 | 231.6 |
+| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 61.62 | 56.03 | 66.66 | 55.66 | 53.54 |
+| Highest wordline while clamped (% of VDD) | extracted | 1.025 | 1.252 | 0.961 | 1.031 | 0.917 |
+| Highest Q while clamped (% of VDD) | extracted | 1.856 | 1.484 | 2.083 | 2.634 | 1.416 |
+| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.32 | 91.17 | 92.69 | 91.88 | 91.06 |
+| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.61 |
+| Wrong bits in the deep bench's reads | extracted | 0 | 0 | 0 | 0 | 0 |
+| Energy of a deep entry, 2 cycles (pJ) | extracted | 2.959 | 2.307 | 3.831 | 2.387 | 2.38 |
+| Energy of a deep wake to the first accepted edge (pJ) | extracted | 4.155 | 3.165 | 5.399 | 3.416 | 3.397 |
+| Break-even time of deep sleep against sleep (us) | extracted | 233.3 | 2907 | 8.555 | 31.43 | 45.36 |
+
+With the header off, VDDP and the bitlines float to where leakage holds them. The bitlines stay
+above VDDP because the periphery's PMOS wells are on VDD; the stored 1s leak into them through the
+access devices, which is why the array draws more in deep sleep than in sleep at the hot corners.
+VSL rises by 54 to 67 mV at a deep wake, when the precharge recharges the bitlines before the
+footer turns on; no bit is lost, and the footer has VSL below 0.2 mV by the first access's edge.
+The wordline and output clamps hold every wordline under 1.3% of VDD and Q under 2.7% of VDD.
+VDDP is at 91% of VDD or more wherever the periphery is put to use, and drops by at most 14 mV
+under an access (the limit, at ss_cold, is 30 mV).
+
 ## Margins
 
 | figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
 | Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
+| Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV) | schematic | 453.5 / 12.39 / 416.4 | 374.5 / 12.36 / 337.4 | 441.1 / 15.08 / 395.9 | 373.7 / 12.89 / 335.1 | 451.7 / 12.36 / 414.6 |
+| Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV) | schematic | 495.7 / 13.43 / 455.3 | 386.7 / 12.51 / 349.2 | 603.7 / 15.14 / 558.3 | 396.7 / 13.38 / 356.5 | 513.9 / 12.73 / 475.7 |
 
 The hold margin is taken at the sleeping array's VSL, the read margin at the VSL of a whole row
 reading with the footer on. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
-(read, mean - 3 sigma).
+(read, mean - 3 sigma). The write margins are one cell's with mismatch (the wm bench, 50 samples a
+corner): the bitline level at which a stored 1 flips with the wordline at VDD, which must stay
+above the 100 mV that the write drivers pull a bitline below, and how far below VDD the wordline
+may sit and still flip it with the bitline at 0 V.
 
 ## Area
 
 The core (array, footer and clamp) is drawn: 59.6 um x 57.6 um, 3,434.7 um2, with the bitcell at
 3.39 um x 3.50 um. The periphery is not drawn. The wake sequencer, through the kit's OpenROAD flow,
-takes 9 cells and 107 um2 of cell area.
+takes 26 cells and 324.78 um2 of cell area.
 
 ## Curves
 
@@ -201,6 +316,14 @@ Read and wake at tt (extracted core). SLEEP falls 1 ns before edge 1, FOOT rises
 edge, and the read of row 15 presented at edge 2 reaches Q0; below, a read of row 15 at edge 6.
 
 ![read and wake](waveforms.png)
+
+Wake from deep sleep and deep entry at tt (extracted core, the deep bench of that CI run). Above:
+DSLP falls before edge 1, the header's weak leg charges VDDP and the bitlines from the falling edge
+at 60 ns, FOOT rises and the clamps release at the next falling edge, and the read of row 15
+presented at edge 3 reaches Q0. Below: DSLP registered at edge 10, FOOT falls and the clamps turn
+on at its falling edge, the header turns off at edge 11's; VDDP then decays over microseconds.
+
+![deep sleep](deep_sleep.png)
 
 Butterflies of one cell (schematic, no mismatch) at tt: holding at the sleeping array's VSL, and
 reading at the VSL of a whole row reading.

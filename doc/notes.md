@@ -1090,9 +1090,22 @@ bench on which the two deep-sleep faults run, at tt.
   no periphery to pull them down; in the macro they float at 137 to 141 mV. The leak bench's
   floating-bitline current (37.96 nA) is therefore sleep's, and the deep bench's array figure is the
   one that counts.
+- ngspice's transient caps its largest step at the print step when none is given: 20 ps in the
+  macro and power benches. Fix: a largest step of 0.2 ns; the macro bench at tt gave the same
+  figures in 7.9 CPU-minutes against 14.3 (a design run before deep sleep).
 - The mapped sequencer may use any of its allowed cells: a fault that changed the RTL mapped onto
   sg13g2_nor2b_1, which the deep benches' cell list lacked, and the bench stopped. Fix: both lists
   name every allowed cell.
+
+### Deep-sleep figures
+
+Every corner's deep-sleep figures, the supply current of each state with its breakdown, the
+energies and the break-even times are the clean-clone CI run's, in README.md (Results) and
+doc/datasheet.md (Supply current, Deep sleep), printed by doc/tables.py. The design runs before
+it: deep and deepwake at tt, ff_hot and ss_cold, then sf_hot and fs_hot (build/r4 to build/r8, not
+committed), each `signoff sim signoff/rhivel.toml BENCH --corner C` on the tree of its day; the
+faults in patched copies of the tree (seq_early_release: VDDP at 3.1% of VDD at the clamps'
+release at tt; wl15_clamp: WL15 at 7.1% of VDD at tt, 7.0% after the header's change).
 
 ### Deep-sleep current at ff_hot: the attempts
 
@@ -1107,7 +1120,8 @@ Each attempt is `signoff sim signoff/rhivel.toml deep --corner ff_hot` on the tr
 
 Attempt 0 ran on the first cut (not committed), attempt 1 in build/r5/deep_ff_hot (the bench's
 18-edge version; the deep-sleep figures come from the operating point, before any edge), attempt 2
-in build/r6/deep_ff_hot. Attempt 2 meets the row; the plan's 100 nA goal (row `deep_current_goal`,
+in build/r6/deep_ff_hot; the clean-clone CI run of 3d4f31d gives the same 190.0 nA (README.md,
+Results). Attempt 2 meets the row; the plan's 100 nA goal (row `deep_current_goal`,
 a stretch) is not met. A PMOS's off current per um at ff_hot, 70 C, with 1.28 V across it (single
 devices, this session's scratch run): 1.27 nA at L 0.15, 0.56 at 0.20, 0.29 at 0.30, for 80% and
 59% of L 0.15's drive in the linear region at ss_cold. What remains is the always-on part: the
@@ -1119,33 +1133,39 @@ them through the access devices.
 
 ## CI budget, measured
 
-Measured on this session's 8-core machine from `bash .ci/run` in a clean clone with an empty HOME
-(commit c5f4739, with a copy of the lock beside it): exit 0, core.toml and rhivel.toml both SIGNOFF
-PASS, 25.7 minutes of wall time and 160.8 CPU-minutes (`time`'s user time). A line's figure is the
-sum over its runs of each run's span, read from the run folders' file times; with more runs than
-cores at once a span holds waiting too, so the spans add up to more than the user time.
+Measured on this session's 8-core machine from `bash .ci/run` in a clean clone of 3d4f31d with an
+empty HOME, the system PATH and a copy of the lock beside it: exit 0, core.toml and rhivel.toml
+both SIGNOFF PASS, 29.3 minutes of wall time and 173.9 CPU-minutes (`time`'s user time). A line's
+figure is the sum over its runs of each run's span, read from the run folders' file times; with
+more runs than cores at once a span holds waiting too, so the spans add up to more than the user
+time.
 
-| line | runs | span, minutes | plan (CPU-minutes) |
-|---|---|---|---|
-| pytest (112 tests), netlists, rtl, layout | 1 | under 1 | 2 |
-| core.toml: DRC, LVS, extraction, leak bench at 3 corners, 2 faults | 1 | about 2.5 | 10 |
-| macro, extracted core, sequencer in d_cosim | 5 corners | 111.9 (about 22 each) | 25 |
-| sleep, extracted core, sequencer in d_cosim | 5 corners | 64.7 (about 13 each) | |
-| power, extracted core | 1 | 22.6 | 3 |
-| leak, two extracted cores | 5 corners | 2.7 | 10 |
-| snm: VSL on the core, then one cell | 250 samples | 18.8 | 42 |
-| model: cell, sbgen, 200 draws, extracted core | 5 corners | 3.7 | 15 |
-| flow: ORFS and two corners of STA | 1 | 0.9 | 10 |
-| seq, rules | 1 each | under 0.1 | |
-| faults: clamp_gate 2.6, ic_pattern 2.2, clamp_short 0.6, five pytest and Icarus faults | 8 | about 5.4 | 15 |
-| whole run | | 160.8 (user time) | about 140 |
+| line | runs | span, minutes |
+|---|---|---|
+| venv, pytest (150 tests), netlists, rtl, layout | 1 | under 1 |
+| core.toml: DRC, LVS, extraction, leak bench at 3 corners, 2 layout faults | 1 | 1.7 |
+| macro, extracted core, sequencer in d_cosim | 5 corners | 69.3 (13.5 to 14.5 each) |
+| deep: deep sleep, sleep and awake from their operating points, then 16 edges | 5 corners | 61.7 (12.0 to 12.9 each) |
+| deepwake: three edges, the faults' short bench | tt | 2.1 |
+| power, extracted core | tt | 16.4 |
+| leak: two cores on and off, two floating cores on | 5 corners | 2.5 |
+| snm: VSL on the core, then one cell | 250 samples | 17.8 |
+| wm: one cell | 250 samples | 1.9 |
+| model: cell, sbgen, 200 draws, extracted core | 5 corners | 3.0 |
+| flow: ORFS and two corners of STA; seq; rules | 1 each | 0.8 |
+| faults: clamp_gate 4.6, ic_pattern 4.2 (the leak bench at 5 corners each), seq_early_release 2.4, wl15_clamp 2.2 (deepwake at tt), clamp_short 0.6, five pytest and Icarus faults | 10 | 14.0 |
+| whole run | | 173.9 (user time) |
 
-The macro bench sets the wall time: five runs of about 20 minutes side by side. The sleep bench is
-the next largest: a 60 ns transient of the whole macro whose operating point holds every register
-and output latch by .ic; it was added for the datasheet's sleep current and is the first place to
-save time (a shorter window). On a 2-core machine the same CPU time would take about 85 minutes,
-inside CI's 120. Solving VSL once and sweeping the cell alone keeps the snm bench at about 4.5
-seconds a sample (14.6 in the first cut).
+The macro and deep benches set the wall time: ten runs of 12 to 15 minutes on eight cores. The
+run before it, on 929319e, took 34.2 minutes and 197.4 CPU-minutes: its leak bench solved the
+floating-bitline cores in the bias-off pass too (clamp_gate 8.2 and ic_pattern 7.3 minutes), and
+its deepwake bench ran five edges (4.0 minutes, and 4.5 and 4.3 in the two faults); the leak
+bench's floating cores moved to a deck of their own with the bias on, and deepwake was cut to the
+three edges its rows read. Against the table before deep sleep (c5f4739, 160.8 CPU-minutes): the
+old sleep bench's 64.7 minutes went (sleep's current now comes from a short transient in the deep
+bench), the macro and power benches' largest time step of 0.2 ns cut them from 111.9 to 69.3 and
+from 22.6 to 16.4 minutes, and the deep bench, deepwake, wm and two faults came in. On a 2-core
+machine the same CPU time would take about 90 minutes, inside CI's 120.
 
 The same run on 70cc9fe (documents only on top of c5f4739) gave the same table in 27.0 minutes and
 168.0 CPU-minutes, and on 0afe700 (the bench scripts share one ngspice runner) the same table and
