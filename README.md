@@ -347,7 +347,7 @@ of the specification not built yet.
 | layout/ | core.tcl (Magic), rules.py (the two kit rules), plot.py |
 | benches/ | decks, post scripts and command benches; inc/ holds generated stimuli and start states (`make generated`) |
 | rhivel/ | Python: measurements, the leakage and retention model, raw reader, ngspice runner, sequences, start-state writer |
-| rtl/ | the wake sequencer (SystemVerilog) |
+| rtl/ | the wake sequencer (SystemVerilog) and gates.py, which maps it onto the kit's cells and proves the two equal |
 | tb/ | the wake sequencer's testbench and reset test (bench `seq`, benches/seq_run.py) |
 | flow/ | the wake sequencer through the kit's OpenROAD flow (bench `flow`, flow/flow.py) |
 | tests/ | known-answer tests, planted faults (faults/), cases the tests write (cases/) |
