@@ -261,15 +261,6 @@ def vddp_at_use(sched, w, vdd):
     return min(at(w, "v(xm.vddp)", m) for m in moments) / vdd
 
 
-def sequencer_unknowns(sched, w, vdd):
-    t = w["time"]
-    edges = np.concatenate([measure.crossings(t, w["v(clk)"], vdd / 2, +1),
-                            measure.crossings(t, w["v(clk)"], vdd / 2, -1)])
-    edges = edges[edges > sched.release]
-    return sum(1 for te in edges for n in S.SEQ_OUTPUTS
-               if 0.25 * vdd < at(w, f"v(xm.xaon.{n})", te - 0.2e-9) < 0.75 * vdd)
-
-
 def start_state(sched, w, vdd, why):
     """Deep sleep at the operating point and until RST_N is released: FOOT low, the header off,
     every sequencer output 0, Q low."""
@@ -354,7 +345,7 @@ def main(mode, reuse=False):
     print(f"wl_clamped_pct = {100 * wl_max / vdd:.3f}")
     print(f"q_clamped_pct = {100 * q_max / vdd:.3f}")
     print(f"vddp_at_use_pct = {100 * vddp_at_use(sched, w, vdd):.2f}")
-    print(f"seq_unknowns = {sequencer_unknowns(sched, w, vdd)}")
+    print(f"seq_unknowns = {S.sequencer_unknowns(w, vdd, sched.release)[0]}")
 
     if mode == "deep":
         # the wake from deep sleep at edge 1: the first edge whose read of row 15 appears on Q

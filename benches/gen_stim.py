@@ -61,7 +61,7 @@ def stim(ops, t1, idle, start_sleep, start_dslp=0, rst_release=S.RST_RELEASE):
     for k, o in enumerate(ops):
         lines.append(f"* edge {k + 1} at {times[k] * 1e9:g} ns: {o['kind']} row {o['row']} data {o['data']:#06x} "
                      f"SLEEP {o['sleep']} DSLP {o['dslp']} -- {o['note']}")
-    for name in ["CE", "WE", "SLEEP", "DSLP", "RST_N"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(S.COLS)]:
+    for name in PINS:
         lines.append(pwl(name, name, init[name], sig[name]))
     return "\n".join(lines) + "\n"
 

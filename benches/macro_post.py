@@ -12,22 +12,6 @@ WAKE_LIMIT = 3  # edges presented with the wake read
 SLEEP_EDGE = 12  # the read whose SLEEP rises at its hold limit
 
 
-def sequencer_unknowns(w, vdd):
-    """Outputs of the sequencer at neither level (an unknown sits at half the supply) just before
-    every clock edge, rising and falling, after RST_N is released."""
-    t = w["time"]
-    edges = np.concatenate([measure.crossings(t, w["v(clk)"], vdd / 2, +1),
-                            measure.crossings(t, w["v(clk)"], vdd / 2, -1)])
-    edges = edges[edges > S.RST_RELEASE]
-    count = 0
-    for te in edges:
-        for name in S.SEQ_OUTPUTS:
-            v = float(np.interp(te - 0.2e-9, t, w[f"v(xm.xaon.{name})"]))
-            if 0.25 * vdd < v < 0.75 * vdd:
-                count += 1
-    return count, len(S.SEQ_OUTPUTS) * len(edges)
-
-
 def sleep_order(w, vdd):
     """Time from the hold-limit read's wordline falling below 10% of VDD to the first of FOOT
     leaving VDD (below 90%), the precharge hold and the wordline clamps coming on (their releases
@@ -144,7 +128,7 @@ def main():
     if outside is not None:
         print(f"vsl_outside_window_mv = {outside * 1e3:.2f}")
     print(f"sae_count = {len(sae_up)}")
-    unknowns, checked = sequencer_unknowns(w, vdd)
+    unknowns, checked = S.sequencer_unknowns(w, vdd, S.RST_RELEASE)
     print(f"seq_unknowns = {unknowns}")
     print(f"seq_outputs_checked = {checked}")
     print(f"sleep_order_ns = {sleep_order(w, vdd) * 1e9:.3f}")

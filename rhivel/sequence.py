@@ -4,6 +4,7 @@ import random
 import numpy as np
 
 from rhivel.gen_array import COLS, checker_bit
+from rhivel.measure import crossings
 
 PERIOD = 20e-9          # 50 MHz
 HOLD = 0.5e-9           # inputs change at the hold limit after the edge that samples them
@@ -28,6 +29,18 @@ def q_word(wave, t):
     """The word on the outputs at time t of a saved waveform (bit c is v(qc) above VDD/2)."""
     vdd = float(np.interp(t, wave["time"], wave["v(vdd)"]))
     return sum(int(np.interp(t, wave["time"], wave[f"v(q{c})"]) > vdd / 2) << c for c in range(COLS))
+
+
+def sequencer_unknowns(wave, vdd, after):
+    """Outputs of the co-simulated sequencer at neither level (an unknown sits at half the supply)
+    0.2 ns before every clock edge, rising and falling, after time `after` (RST_N's release); the
+    count and the number of values checked."""
+    t = wave["time"]
+    edges = np.concatenate([crossings(t, wave["v(clk)"], vdd / 2, +1), crossings(t, wave["v(clk)"], vdd / 2, -1)])
+    edges = edges[edges > after]
+    count = sum(1 for te in edges for name in SEQ_OUTPUTS
+                if 0.25 * vdd < float(np.interp(te - 0.2e-9, t, wave[f"v(xm.xaon.{name})"])) < 0.75 * vdd)
+    return count, len(SEQ_OUTPUTS) * len(edges)
 
 
 def bit_errors(got, want):
