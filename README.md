@@ -117,7 +117,11 @@ build/layout/core.gds (`make plots`).
 From `bash .ci/run` (which runs `make test`) in a clean clone of commit 3d4f31d with an empty HOME,
 the system PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) and a copy of the
 lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS, exit 0, 29.3
-minutes and 173.9 CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
+minutes and 173.9 CPU-minutes on 8 cores (doc/notes.md, CI budget). The same run on c69668d (the
+sequencer's unknown-output count shared by the macro and deep benches, no other change) gave the
+same table and per-corner figures in 31.9 minutes and 193.3 CPU-minutes: every line ran 4 to 22%
+slower on the same machine, so the 180 CPU-minute budget is met in one of the two runs and missed
+by 13 CPU-minutes in the other. Every row of the specification
 is built and met at its corners, and so is every deep-sleep row; signoff/pending holds the canary
 cell (later work of the specification), the row decoder bench's listed miss, and the plan's 100 nA
 goal for deep sleep (a stretch row: 190.0 nA at ff_hot against the 200 nA row, which is met).

@@ -1156,6 +1156,13 @@ time.
 | faults: clamp_gate 4.6, ic_pattern 4.2 (the leak bench at 5 corners each), seq_early_release 2.4, wl15_clamp 2.2 (deepwake at tt), clamp_short 0.6, five pytest and Icarus faults | 10 | 14.0 |
 | whole run | | 173.9 (user time) |
 
+The same run on c69668d (one sequencer-unknowns count shared by the macro and deep benches, same
+figures) took 31.9 minutes and 193.3 CPU-minutes, every line 4 to 22% longer: macro 79.6, deep
+64.4, power 18.5, snm 21.8, faults 15.1 minutes. Identical work on this machine spreads by that
+much from run to run, so 173.9 CPU-minutes meets the 180 budget with no margin to that spread, and
+the second run misses it by 13; the next cuts would be the deep bench's sleep and awake decks
+(two 60 ns transients a corner) and the macro and power benches' three idle edges.
+
 The macro and deep benches set the wall time: ten runs of 12 to 15 minutes on eight cores. The
 run before it, on 929319e, took 34.2 minutes and 197.4 CPU-minutes: its leak bench solved the
 floating-bitline cores in the bias-off pass too (clamp_gate 8.2 and ic_pattern 7.3 minutes), and
