@@ -8,7 +8,7 @@ PYTHON   ?= $(VENV)/bin/python3
 VENV_PATH = PATH="$(abspath $(VENV))/bin:$$PATH"
 CONFIG   := signoff/rhivel.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := bitcell rowdec colper senseamp sbgen header
+LEAVES   := bitcell rowdec colper senseamp sbgen header stack canary_a canary_b
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CORNER ?= tt
@@ -69,20 +69,26 @@ generated: venv
 	$(PYTHON) benches/gen_stim.py deepwake > benches/inc/deepwake_stim.inc
 	$(PYTHON) benches/gen_stim.py deep > benches/inc/deep_stim.inc
 	$(PYTHON) benches/gen_stim.py drivers > benches/inc/drivers.inc
+	$(PYTHON) -c "from rhivel import ladder; print(ladder.GENERATED); print(ladder.state_lines('xm.xlad', 'L2')[0])" > benches/inc/ladder_macro.inc
 
 # The wake sequencer through the kit's OpenROAD flow (build/flow), judged at the slow and fast corners
 .PHONY: flow
 flow: venv
 	$(VENV_PATH) $(PYTHON) flow/flow.py
 
-# The drawn core: layout/core.tcl painted by Magic on the kit's technology
+# The drawn core and ladder: layout/core.tcl and layout/ladder.tcl painted by Magic on the kit's technology
 .PHONY: layout
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/ladder.gds
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/core.log 2>&1
 	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/core.log)"; exit 1; }
+
+build/layout/ladder.gds: layout/ladder.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ladder.tcl > build/layout/ladder.log 2>&1
+	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/ladder.log)"; exit 1; }
 
 # Plots for the README and the datasheet (doc/*.png): the drawn core, then the curves (matplotlib)
 plots: venv netlist rtl layout

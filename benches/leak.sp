@@ -1,5 +1,5 @@
 * leak: array standby current with source bias on and off
-* The checkerboard in Xcore, its inverse in Xinv, each core on its own virtual ground; every
+* The checkerboard in Xcore, its inverse in Xinv, each core on its own virtual ground and ladder; every
 * wordline low and the bitlines at VDD, as the precharge holds them in sleep.
 Xcore VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
@@ -9,6 +9,9 @@ Xinv VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + FOOT VDD VSLI 0 core
+* each core's own ladder: the clamp stack and its canary banks
+Xlad VDD VSL FOOT 0 ladder
+Xladi VDD VSLI FOOT 0 ladder
 VDD VDD 0 {vdd}
 VFOOT FOOT 0 0
 * AC probes of each VSL node's capacitance, for C dVSL/dt; zero at DC

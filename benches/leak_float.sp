@@ -10,6 +10,8 @@ Xflti gbl0 gbl1 gbl2 gbl3 gbl4 gbl5 gbl6 gbl7 gbl8 gbl9 gbl10 gbl11 gbl12 gbl13 
 + gblb0 gblb1 gblb2 gblb3 gblb4 gblb5 gblb6 gblb7 gblb8 gblb9 gblb10 gblb11 gblb12 gblb13 gblb14 gblb15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + FOOT VDD VSLFI 0 core
+Xladf VDD VSLF FOOT 0 ladder
+Xladfi VDD VSLFI FOOT 0 ladder
 VDD VDD 0 {vdd}
 VFOOT FOOT 0 0
 * AC probes of each VSL node's capacitance, for C dVSL/dt; zero at DC

@@ -7,14 +7,14 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from rhivel import measure, ngspice, raw  # noqa: E402
-from rhivel import gen_array  # noqa: E402
+from rhivel import gen_array, ladder, measure, ngspice, raw  # noqa: E402
 from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
 
-# the cores of each deck and the pattern each holds: 0 the checkerboard, 1 its inverse; leak.sp
-# holds the bitlines at VDD, bias on and off, leak_float.sp leaves them floating, bias on
-CORES = {"xcore": ("vsl", 0), "xinv": ("vsli", 1)}
-FLOAT = {"xflt": ("vslf", 0), "xflti": ("vslfi", 1)}
+# the cores of each deck, the pattern each holds (0 the checkerboard, 1 its inverse) and its
+# ladder; leak.sp holds the bitlines at VDD, bias on and off, leak_float.sp leaves them floating,
+# bias on
+CORES = {"xcore": ("vsl", 0, "xlad"), "xinv": ("vsli", 1, "xladi")}
+FLOAT = {"xflt": ("vslf", 0, "xladf"), "xflti": ("vslfi", 1, "xladfi")}
 
 
 def node(netlist, core, r, c, side):
@@ -22,20 +22,24 @@ def node(netlist, core, r, c, side):
     return gen_array.node(f"{core}.xarr", r, c, side, netlist["flat"])
 
 
-def pattern_lines(netlist, cores):
-    """The .nodeset of each core's pattern and the .save of every storage node."""
+def pattern_lines(netlist, cores, levels):
+    """The .nodeset of each core's pattern and of its ladder's banks at the core's settled level,
+    and the .save of every storage node."""
     lines = []
-    for core, (_, inverse) in cores.items():
+    for core, (_, inverse, lad) in cores.items():
         prefix = f"{core}.xarr"
         lines += gen_array.nodeset(prefix, netlist["flat"], inverse).splitlines()
         lines += gen_array.saves(prefix, netlist["flat"]).splitlines()
+        lines += ladder.state_lines(lad, levels[inverse]) + ladder.saves(lad)
     return lines
 
 
 def current_saves(netlist, cores):
-    """The footer's and the clamp's channel currents in each core."""
-    names = {core: [f"@n.{core}.{d}.nsg13_lv_nmos[ids]" for d in netlist["footer"] + netlist["clamp"]] for core in cores}
-    lines = [".save v(vdd) v(foot) " + " ".join(f"v({vsl})" for vsl, _ in cores.values())]
+    """The footer's channel currents in each core and the stack's bottom diode's in its ladder:
+    all that leaves VSL for VSS."""
+    names = {core: [f"@n.{core}.{d}.nsg13_lv_nmos[ids]" for d in netlist["footer"]]
+             + [f"@n.{lad}.{netlist['clamp']}.nsg13_lv_nmos[ids]"] for core, (_, _, lad) in cores.items()}
+    lines = [".save v(vdd) v(foot) " + " ".join(f"v({vsl})" for vsl, _, _ in cores.values())]
     lines += [".save " + " ".join(n) for n in names.values()]
     return names, lines
 
@@ -51,7 +55,7 @@ def state(run, name, vdd, netlist, currents, bias_on, cores):
         why.append(f"FOOT is not low in sleep (max {foot.max():.3f} V)")
     if not bias_on and not np.all(foot > vdd - 0.05):
         why.append(f"FOOT is not high with bias off (min {foot.min():.3f} V)")
-    for core, (vsl_name, inverse) in cores.items():
+    for core, (vsl_name, inverse, _) in cores.items():
         vsl = tr[f"v({vsl_name})"]
         # footer and clamp: all the current that leaves VSL for VSS. The PSP model gives ids in the
         # direction of the higher end whichever terminal the extraction named drain, so the size
@@ -76,20 +80,32 @@ def main():
     run, vdd, corner = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
     ngspice.spiceinit(run, ROOT)
     netlist_path = os.environ["SIGNOFF_NETLIST"]
-    # the footer (gate FOOT) and the clamp: every device from VSL to VSS
-    footer, clamp = ngspice.footer_and_clamp(netlist_path, "core")
-    netlist = {"footer": footer, "clamp": clamp, "flat": "." not in footer[0]}
-    print(f"leak: footer {' '.join(footer)}; clamp {' '.join(clamp)}", file=sys.stderr)
+    # the footer's devices on VSS (gate FOOT) and the stack's bottom diode
+    footer = ladder.footer_bottom(netlist_path)
+    netlist = {"footer": footer, "clamp": ladder.stack_bottom_path(netlist_path, ROOT), "flat": "." not in footer[0]}
+    print(f"leak: footer {' '.join(footer)}; stack {netlist['clamp']}", file=sys.stderr)
+    extra = ladder.includes(netlist_path, ROOT)
 
-    # both patterns, bias on then off; then both with floating bitlines, bias on
+    # the trim search for each pattern, on the core and ladder alone
+    levels = {}
+    for inverse in (0, 1):
+        settled, vsl = ladder.trim(run, vdd, netlist["flat"], extra, tag=f"trim{inverse}", inverse=bool(inverse),
+                                   say=lambda t: print(f"leak: {t}", file=sys.stderr))
+        levels[inverse] = settled
+        if not inverse:
+            trim_figures = ladder.figures(settled, vsl)
+            vsl_l0 = vsl["L0"]
+
+    # both patterns, bias on then off; then both with floating bitlines, bias on, each at its
+    # pattern's settled level
     currents, saves = current_saves(netlist, CORES)
     ngspice.run_deck(run, "leak", "leak: array standby current",
-                     pattern_lines(netlist, CORES) + saves + [f".include {ROOT}/benches/leak.sp"])
+                     extra + pattern_lines(netlist, CORES, levels) + saves + [f".include {ROOT}/benches/leak.sp"])
     on, why_on = state(run, "on", vdd, netlist, currents, True, CORES)
     off, why_off = state(run, "off", vdd, netlist, currents, False, CORES)
     currents, saves = current_saves(netlist, FLOAT)
     ngspice.run_deck(run, "leak_float", "leak_float: the array asleep with floating bitlines",
-                     pattern_lines(netlist, FLOAT) + saves + [f".include {ROOT}/benches/leak_float.sp"])
+                     extra + pattern_lines(netlist, FLOAT, levels) + saves + [f".include {ROOT}/benches/leak_float.sp"])
     flt, why_flt = state(run, "float_on", vdd, netlist, currents, True, FLOAT)
     why = why_on + why_off + why_flt
     for w in why:
@@ -100,7 +116,10 @@ def main():
 
     # the figures are the checkerboard's; retention counts both patterns
     i_on, i_off, vsl = on["xcore"]["i"], off["xcore"]["i"], on["xcore"]["vsl"]
-    outside = measure.outside_window(vsl, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    # the window was set for today's clamp alone: it judges L0, every bypass closed
+    outside = measure.outside_window(vsl_l0, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    for name, value in trim_figures:
+        print(f"{name} = {value}")
     print(f"i_on_na = {i_on * 1e9:.4f}")
     print(f"i_off_na = {i_off * 1e9:.4f}")
     print(f"ratio = {measure.leak_ratio(i_off, i_on):.4f}")

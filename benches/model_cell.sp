@@ -14,7 +14,7 @@ VSL VSL 0 0
 .option reltol=1e-4
 .control
 * VSL points in mV
-foreach tag 0 110 220 330 440 550
+foreach tag 0 110 220 330 440 550 660 770 880 990
   let vsl_v = $tag / 1000
   alter vsl dc = $&vsl_v
   op

@@ -1,10 +1,11 @@
-* model: the extracted core asleep with the checkerboard, the transistors' standby current
+* model: the extracted core and its ladder asleep with the checkerboard, the transistors' standby current
 * Every wordline low, the bitlines at VDD, FOOT low (bias on); from the operating point that the
 * pattern's .nodeset seeds, 40 ns of transient to show the state steady.
 Xcore VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + FOOT VDD VSL 0 core
+Xlad VDD VSL FOOT 0 ladder
 VDD VDD 0 {vdd}
 VFOOT FOOT 0 0
 * AC probe of VSL's capacitance, for C dVSL/dt; zero at DC

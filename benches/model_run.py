@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from rhivel import gen_array, measure, model, ngspice, raw  # noqa: E402
+from rhivel import gen_array, ladder, measure, model, ngspice, raw  # noqa: E402
 from rhivel.gen_array import COLS, ROWS, checker_bit  # noqa: E402
 
 KIT_MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -40,10 +40,18 @@ def cell_terms(run, vdd):
     found = model.figures(log, names)
     at = lambda n: np.array([found[f"{n}_{t}"] for t in tags])  # noqa: E731
     vsl, held = at("vsl"), at("held")
-    # a held cell keeps Q - QB near VDD - VSL
+    # a held cell keeps Q - QB near VDD - VSL; the points above 0.6 V run up to where the cell lets
+    # go at the corner, and only the held ones are fitted
     lost = held < (vdd - vsl) / 2
-    if np.any(lost):
+    if np.any(lost & (vsl < 0.6)):
         raise model.ModelError(f"the cell lost its state at VSL {vsl[lost][0]:.3f} V")
+    # above about 0.6 V the gate term, the rest of the total, can fall under the others' rounding:
+    # a point is fitted where the cell holds and every term is positive
+    rest = at("itot") - at("ipd") - at("iax") - at("ipl")
+    keep = ~lost & (rest > 0)
+    say(f"cell fitted at {int(keep.sum())} of {keep.size} VSL points, up to {vsl[keep].max() * 1e3:.0f} mV")
+    at = lambda n: np.array([found[f"{n}_{t}"] for t in tags])[keep]  # noqa: E731
+    vsl = vsl[keep]
     terms = {"pd": at("ipd"), "ax": at("iax"), "pl": at("ipl")}
     terms["g"] = at("itot") - terms["pd"] - terms["ax"] - terms["pl"]
     for k, v in enumerate(vsl):
@@ -52,42 +60,68 @@ def cell_terms(run, vdd):
     return model.fit_cell(vsl, terms), float(vsl.min()), float(vsl.max())
 
 
-# ---- source-bias generator ----------------------------------------------------------------------
-def generator(run, netlist, temp):
-    """The clamp and the footer (off and on) fitted on the sbgen block's DC sweeps."""
-    footer, clamp = ngspice.footer_and_clamp(netlist, "sbgen")
-    say(f"sbgen: footer {' '.join(footer)}; clamp {' '.join(clamp)}")
-    probe = lambda d: f"@n.xsb.{d}.nsg13_lv_nmos[ids]"  # noqa: E731
+# ---- source-bias generator and ladder ---------------------------------------------------------------
+def footer(run, temp):
+    """The footer off and on, fitted on the sbgen block's DC sweeps of its VSL source."""
     ngspice.run_deck(run, "model_sbgen", "model: the source-bias generator alone",
-                     [".save v(vsl) v(vdd) " + " ".join(probe(d) for d in footer + clamp),
-                      f".include {ROOT}/benches/model_sbgen.sp"])
+                     [".save v(vsl) v(vdd) i(vsl)", f".include {ROOT}/benches/model_sbgen.sp"])
 
-    def currents(name, devices):
+    def current(name):
         path = os.path.join(run, name)
         plot = raw.read(path)[0]
-        v = vector(plot, "v(v-sweep)", path)
-        # ids of PSP points to the higher end whichever terminal is named drain: sizes add up
-        return v, sum(np.abs(vector(plot, f"i({probe(d)})", path)) for d in devices)
+        return vector(plot, "v(v-sweep)", path), np.abs(vector(plot, "i(vsl)", path))
 
-    v, i_clamp = currents("model_sbgen_off.raw", clamp)
-    _, i_foot = currents("model_sbgen_off.raw", footer)
-    v_on, i_on = currents("model_sbgen_on.raw", footer)
-    fits = model.fit_clamp(v, i_clamp, temp), model.fit_footer_off(v, i_foot, temp), model.fit_resistor(v_on, i_on)
-    c, f, r = fits
-    worst = max(abs(float(m(v[1:])[k]) / i[1:][k] - 1) for m, i in ((c, i_clamp), (f, i_foot)) for k in range(len(v) - 1))
-    say(f"clamp Is {c.i_s * 1e9:.4g} nA, Vt {c.v_t * 1e3:.1f} mV, n {c.n:.3f}; footer off I0 {f.i0 * 1e9:.4g} nA, "
-        f"v {f.v:.3f} V; footer on R {r.r:.2f} ohm; worst fit error {worst * 100:.1f}%")
-    return fits
+    v, i_off = current("model_sbgen_off.raw")
+    v_on, i_on = current("model_sbgen_on.raw")
+    off, on = model.fit_footer_off(v, i_off, temp), model.fit_resistor(v_on, i_on)
+    worst = max(abs(float(off(v[1:])[k]) / i_off[1:][k] - 1) for k in range(len(v) - 1))
+    say(f"footer off I0 {off.i0 * 1e9:.4g} nA, v {off.v:.3f} V; on R {on.r:.2f} ohm; worst fit error {worst * 100:.1f}%")
+    return off, on
+
+
+def stack(run, vdd):
+    """The clamp stack's current against VSL at each level."""
+    deck = open(f"{ROOT}/benches/model_stack.sp").read().replace("VDD_VALUE", f"{vdd:g}").splitlines()
+    ngspice.run_deck(run, "model_stack", "model: the clamp stack alone", deck)
+    curves = {}
+    for level in ladder.LEVELS:
+        path = os.path.join(run, f"model_stack_{level.lower()}.raw")
+        plot = raw.read(path)[0]
+        curves[level] = model.Curve(vector(plot, "v(v-sweep)", path), np.abs(vector(plot, "i(vsl)", path)), f"I_stack {level}")
+    say("stack at 0.5 V: " + ", ".join(f"{level} {curves[level](0.5) * 1e9:.4g} nA" for level in ladder.LEVELS))
+    return curves
+
+
+def banks(run, vdd):
+    """Each bank's current into VSL held and flipped, and its failure level: the held sweep's VSL
+    where FAIL crosses half the supply."""
+    curves, fail = {}, {}
+    for state in ("held", "flip"):
+        for bank in ladder.BANKS:
+            v, i, level = ladder.bank_sweep(run, ROOT, vdd, bank, state, tag="model_bank")
+            # the source takes the bank's current into VSL: ngspice gives it positive, + to -
+            curves[(bank, state)] = model.Curve(v, i, f"I_bank {bank} {state}", log=False)
+            if state == "held":
+                if level is None:
+                    raise model.ModelError(f"bank {bank} holds up to {v[-1]:.2f} V: no failure level")
+                fail[bank] = level
+    say("failure levels: " + ", ".join(f"bank {b} {fail[b] * 1e3:.0f} mV" for b in ladder.BANKS))
+    return curves, fail
 
 
 # ---- the extracted core, bias on ------------------------------------------------------------------
-def core_standby(run, netlist):
-    """The checkerboard asleep in the extracted core: current through footer and clamp, and VSL."""
-    footer, clamp = ngspice.footer_and_clamp(netlist, "core")
-    flat = "." not in footer[0]
-    probes = [f"@n.xcore.{d}.nsg13_lv_nmos[ids]" for d in footer + clamp]
-    say(f"core: {len(probes)} devices from VSL to VSS ({'extracted' if flat else 'schematic'})")
-    lines = gen_array.nodeset("xcore.xarr", flat).splitlines() + gen_array.saves("xcore.xarr", flat).splitlines()
+def core_standby(run, netlist, vdd):
+    """The checkerboard asleep in the extracted core with its ladder, settled by the trim search:
+    the current through the footer and the stack, and VSL."""
+    foot = ladder.footer_bottom(netlist)
+    flat = "." not in foot[0]
+    probes = [f"@n.xcore.{d}.nsg13_lv_nmos[ids]" for d in foot]
+    probes.append(f"@n.xlad.{ladder.stack_bottom_path(netlist, ROOT)}.nsg13_lv_nmos[ids]")
+    say(f"core: footer {len(foot)} devices on VSS and the stack's bottom diode ({'extracted' if flat else 'schematic'})")
+    extra = ladder.includes(netlist, ROOT)
+    settled, levels = ladder.trim(run, vdd, flat, extra, tag="model_trim", every=False, say=say)
+    lines = extra + gen_array.nodeset("xcore.xarr", flat).splitlines() + gen_array.saves("xcore.xarr", flat).splitlines()
+    lines += ladder.state_lines("xlad", settled)
     lines += [".save v(vsl) v(foot) " + " ".join(probes), f".include {ROOT}/benches/model_core.sp"]
     ngspice.run_deck(run, "model_core", "model: the extracted core asleep", lines)
 
@@ -110,8 +144,8 @@ def core_standby(run, netlist):
     lost = measure.bits_wrong(q, qb, [checker_bit(r, c) for r in range(ROWS) for c in range(COLS)])
     if lost:
         raise model.ModelError(f"the core lost {lost} bits of the checkerboard, so its current is no standby current")
-    say(f"core asleep: VSL {vsl[-1] * 1e3:.2f} mV, footer and clamp {i_out * 1e9:.4f} nA")
-    return i_out, float(vsl[-1])
+    say(f"core asleep at {settled}: VSL {vsl[-1] * 1e3:.2f} mV, footer and stack {i_out * 1e9:.4f} nA")
+    return i_out, float(vsl[-1]), settled
 
 
 # ---- hold SNM of mismatch draws ---------------------------------------------------------------------
@@ -189,15 +223,34 @@ def bench():
 
     # the model's parts
     cell, lo, hi = cell_terms(run, vdd)
-    clamp, footer_off, footer_on = generator(run, netlist, temp)
-    s = model.standby(cell, clamp, footer_off, footer_on, lo, hi)
-    say(f"standby: VSL {s['vsl_on'] * 1e3:.2f} mV, bias on {s['i_on'] * 1e9:.4f} nA (footer {s['foot_on'] * 1e9:.4f} nA), "
-        f"bias off {s['i_off'] * 1e9:.4f} nA at {s['vsl_off'] * 1e6:.1f} uV")
+    footer_off, footer_on = footer(run, temp)
+    stacks = stack(run, vdd)
+    bank_curves, fail = banks(run, vdd)
+    array = lambda v: model.CELLS * cell(v)  # noqa: E731
+    level, levels = model.settle(array, bank_curves, stacks, footer_off, fail, lo, hi)
+    # L0, every bypass closed, the level of the window row
+    flipped = lambda v: array(v) + bank_curves[("a", "flip")](v) + bank_curves[("b", "flip")](v)  # noqa: E731
+    l0 = {"L0": model.solve_vsl(flipped, lambda v: stacks["L0"](v) + footer_off(v), lo, hi)}
+    s = {"vsl_on": levels[level]}
+    s["i_on"] = float(stacks[level](s["vsl_on"]) + footer_off(s["vsl_on"]))
+    s["foot_on"] = float(footer_off(s["vsl_on"]))
+    # bias off: FOOT high resets the banks, both bypasses open
+    held = lambda v: array(v) + bank_curves[("a", "held")](v) + bank_curves[("b", "held")](v)  # noqa: E731
+    s["vsl_off"] = model.solve_vsl(held, lambda v: stacks["L2"](v) + footer_on(v), 0.0, hi)
+    s["i_off"] = float(held(s["vsl_off"]))
+    s["ratio"] = s["i_off"] / s["i_on"]
+    say(f"standby: {level}, VSL {s['vsl_on'] * 1e3:.2f} mV, bias on {s['i_on'] * 1e9:.4f} nA (footer {s['foot_on'] * 1e9:.4f} nA), "
+        f"bias off {s['i_off'] * 1e9:.4f} nA at {s['vsl_off'] * 1e6:.1f} uV; L0 {l0['L0'] * 1e3:.2f} mV")
     hold = retention(run, mismatch_header(os.environ["SIGNOFF_HEADER"]), netlist, vdd)
-    mean, sigma, p = hold.at(s["vsl_on"])
+    inside = hold.vsl[0] <= s["vsl_on"] <= hold.vsl[-1]
+    if inside:
+        mean, sigma, p = hold.at(s["vsl_on"])
+    else:
+        say(f"note: the settled VSL {s['vsl_on'] * 1e3:.0f} mV is above the hold-SNM fit's points "
+            f"(up to {hold.vsl[-1] * 1e3:.0f} mV): no hold-SNM figures")
 
     # the transistors
-    i_core, vsl_core = core_standby(run, netlist)
+    i_core, vsl_core, level_core = core_standby(run, netlist, vdd)
 
     figures = [("err_pct", f"{100 * abs(s['i_on'] - i_core) / i_core:.3f}"),
                ("vsl_mv", f"{s['vsl_on'] * 1e3:.2f}"),
@@ -206,11 +259,17 @@ def bench():
                ("i_off_na", f"{s['i_off'] * 1e9:.4f}"),
                ("i_on_core_na", f"{i_core * 1e9:.4f}"),
                ("vsl_core_mv", f"{vsl_core * 1e3:.2f}"),
-               ("hold_snm_mean_mv", f"{mean * 1e3:.2f}"),
-               ("hold_snm_sigma_mv", f"{sigma * 1e3:.3f}"),
-               ("p_fail", f"{p:.4g}"),
-               ("p_fail_log10", f"{model.p_fail_log10(mean, sigma):.2f}")]
-    outside = measure.outside_window(s["vsl_on"], corner, vdd, temp)
+               ("ladder_level", ladder.LEVELS.index(level)),
+               ("ladder_level_core", ladder.LEVELS.index(level_core)),
+               ("vsl_l0_mv", f"{l0['L0'] * 1e3:.2f}"),
+               ("fail_a_mv", f"{fail['a'] * 1e3:.1f}"),
+               ("fail_b_mv", f"{fail['b'] * 1e3:.1f}"),
+               ]
+    if inside:
+        figures += [("hold_snm_mean_mv", f"{mean * 1e3:.2f}"), ("hold_snm_sigma_mv", f"{sigma * 1e3:.3f}"),
+                    ("p_fail", f"{p:.4g}"), ("p_fail_log10", f"{model.p_fail_log10(mean, sigma):.2f}")]
+    # the window was set for today's clamp alone: it judges L0, every bypass closed
+    outside = measure.outside_window(l0["L0"], corner, vdd, temp)
     if outside is not None:
         figures.append(("vsl_outside_window_mv", f"{outside * 1e3:.2f}"))
     use = resource.getrusage(resource.RUSAGE_CHILDREN)

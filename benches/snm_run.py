@@ -7,17 +7,27 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from rhivel import measure, ngspice, raw  # noqa: E402
+from rhivel import ladder, measure, ngspice, raw  # noqa: E402
 
 # the cell's rail may differ from the solved VSL by no more than this
 MOVE_V = 0.005
+# how far under a bank's failure level VSL is forced to ask whether a level lies under it: one step
+# of the bank's sweep
+GUARD_STEP_V = 0.005
 
 
-def butterfly(run, name):
+def butterfly(run, name, above=None):
+    """SNM of a butterfly; with `above`, from the curves' sections whose forced node is at or above
+    that VSL (below it the forced node drives the pull-down backwards and the curve is no
+    inverter's)."""
     a = raw.read(os.path.join(run, f"snm_{name}_a.raw"))[0]
     b = raw.read(os.path.join(run, f"snm_{name}_b.raw"))[0]
     # sweep a forces Q and reads QB; sweep b forces QB and reads Q
-    margin = measure.snm(a["v(xdut.q)"], a["v(xdut.qb)"], b["v(xdut.qb)"], b["v(xdut.q)"])
+    qa, qba, qbb, qb = (np.real(w[n]) for w, n in ((a, "v(xdut.q)"), (a, "v(xdut.qb)"), (b, "v(xdut.qb)"), (b, "v(xdut.q)")))
+    if above is not None:
+        ka, kb = qa >= above, qbb >= above
+        qa, qba, qbb, qb = qa[ka], np.minimum.accumulate(qba[ka]), qbb[kb], np.minimum.accumulate(qb[kb])
+    margin = measure.snm(qa, qba, qbb, qb)
     return margin, np.concatenate([a["v(dsl)"], b["v(dsl)"]])
 
 
@@ -32,10 +42,44 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     ngspice.spiceinit(run, ROOT)
 
-    # solve VSL on the whole core
-    log = ngspice.run_deck(run, "snm_vsl", "snm: virtual ground on the core",
-                  [f".include {ROOT}/spice/core.sp", f".include {ROOT}/benches/snm_vsl.sp"])
-    vsl_sleep, vsl_read = solved(log, "vsl_op_sleep"), solved(log, "vsl_op_read")
+    # each bank's failure level in this draw
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fail = {}
+    for bank in ladder.BANKS:
+        v, _, level = ladder.bank_sweep(run, ROOT, vdd, bank, "held", tag="snm_bank")
+        if level is None:
+            print(f"snm: refused: bank {bank} holds up to {v[-1]:.2f} V", file=sys.stderr)
+            return 0
+        fail[bank] = level
+
+    # the sleeping core and a row reading. First, with both banks flipped, whose operating point
+    # exists at any VSL, VSL is forced just under bank b's failure level at L2, then under bank a's at
+    # L1: a level lies under the failure level where the stack and footer sink more there than the
+    # cells give. Then VSL is solved at the settled level in a deck of its own, its banks held or
+    # flipped as the level leaves them by .nodeset: a held cell above its failure level has no
+    # operating point, and the solver hunts for one.
+    extra = [f".include {ROOT}/spice/core.sp"] + ladder.includes(os.environ["SIGNOFF_NETLIST"], ROOT)
+
+    def core_deck(name, level, guard, solve, read, bypb=None):
+        failed = ladder.FAILED[level]
+        bypb = int("b" in failed) if bypb is None else bypb
+        items = [f"v(x{b}.q{k})={'0' if b in failed else '{vdd}'} v(x{b}.qb{k})={'{vdd}' if b in failed else '0'}"
+                 for b in ladder.BANKS for k in range(ladder.CELLS)]
+        params = f".param bypb={bypb} vforce={fail['b'] - GUARD_STEP_V:.6g} vforce1={fail['a'] - GUARD_STEP_V:.6g}"
+        flags = [".control", f"set guard = {int(guard)}", f"set solve = {int(solve)}", f"set read = {int(read)}", ".endc"]
+        return ngspice.run_deck(run, name, "snm: virtual ground on the core",
+                                extra + [f".nodeset {' '.join(items)}", params] + flags + [f".include {ROOT}/benches/snm_vsl.sp"])
+
+    log = core_deck("snm_vsl_guard", "L0", True, False, False, bypb=0)
+    if solved(log, "i_force_l2") >= 0:
+        settled = "L2"
+    else:
+        settled = "L1" if solved(log, "i_force_l1") >= 0 else "L0"
+    log = core_deck("snm_vsl", settled, False, True, True)
+    levels, vsl_read = {settled: solved(log, "vsl_asleep")}, solved(log, "vsl_op_read")
+    vsl_sleep = levels[settled]
+    print(f"snm: settled at {settled}: " + ", ".join(f"{k} {v * 1e3:.1f} mV" for k, v in levels.items())
+          + f"; banks fail at a {fail['a'] * 1e3:.0f}, b {fail['b'] * 1e3:.0f} mV", file=sys.stderr)
 
     # sweep the cell alone on that VSL
     ngspice.run_deck(run, "snm_cell", "snm: butterflies of one cell",
@@ -51,6 +95,18 @@ def main():
     print(f"hold_snm_mv = {hold * 1e3:.3f}")
     print(f"read_snm_mv = {read * 1e3:.3f}")
     print(f"vsl_mv = {vsl_sleep * 1e3:.3f}")
+    print(f"ladder_level = {ladder.LEVELS.index(settled)}")
+
+    # the guard: the array cell's hold SNM at each bank's failure level in this draw
+    guard = {}
+    for bank, level in fail.items():
+        deck = open(f"{ROOT}/benches/canary_hold.sp").read().replace("TAG", f"snm_guard_{bank}").splitlines()
+        ngspice.run_deck(run, f"snm_guard_{bank}", f"snm: hold butterfly at bank {bank}'s failure level",
+                         [f".param vsl_fail={level:.6g}"] + deck)
+        guard[bank], _ = butterfly(run, f"guard_{bank}", above=level)
+        print(f"fail_{bank}_mv = {level * 1e3:.2f}")
+    print(f"guard_snm_mv = {min(guard.values()) * 1e3:.3f}")
+    print(f"fail_order_mv = {(fail['a'] - fail['b']) * 1e3:.2f}")
     print(f"vsl_read_mv = {vsl_read * 1e3:.3f}")
     return 0
 

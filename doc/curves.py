@@ -21,6 +21,10 @@ OUT = os.path.join(ROOT, "build", "plots")
 DOC = os.path.join(ROOT, "doc")
 SIGNED_MACRO = os.path.join(ROOT, "build", "signoff", "rhivel", "spec", "macro", "tt", "macro.raw")
 SIGNED_DEEP = os.path.join(ROOT, "build", "signoff", "rhivel", "spec", "deep", "tt", "deep.raw")
+# the same waveforms from the last `signoff sim signoff/rhivel.toml BENCH --corner tt` (`make sim` for
+# the macro), if at 1.2 V and 27 C; its folder is tt, or tt_temp_27.0_vdd_1.2 with --at
+SIM_MACRO = os.path.join(ROOT, "build", "signoff", "rhivel.sim.macro", "spec", "macro", "tt*", "macro.raw")
+SIM_DEEP = os.path.join(ROOT, "build", "signoff", "rhivel.sim.deep", "spec", "deep", "tt*", "deep.raw")
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), model_run.KIT_MODELS, "cornerMOSlv.lib")
 
 # process, supply, temperature of each standby curve
@@ -61,10 +65,27 @@ def panel(ax, t, w, nets, span, title):
     ax.legend(loc="upper right", fontsize=7, ncol=4)
 
 
-def run_raw(signed, bench):
-    """The bench's waveforms at tt: from the last sign-off run where it is there, else its own run."""
-    if os.path.isfile(signed):
-        path, source = signed, "the last sign-off run (build/signoff/rhivel)"
+def typical(raw_path):
+    """True if the run beside a raw file was at 1.2 V and 27 C (its deck or header says so)."""
+    folder = os.path.dirname(raw_path)
+    for name in ("header.spice", "run.sp"):
+        try:
+            head = open(os.path.join(folder, name)).read(4000)
+        except OSError:
+            continue
+        return ".temp 27\n" in head and ".param vdd=1.2\n" in head
+    return False
+
+
+def run_raw(signed, bench, sim=None):
+    """The bench's waveforms at tt: the newer of the last sign-off run's and the last `signoff sim`
+    of the bench at tt, 1.2 V, 27 C, else a run of its own."""
+    runs = [(signed, "the last sign-off run")] if os.path.isfile(signed) else []
+    runs += [(p, f"the last signoff sim {bench} at tt") for p in glob.glob(sim or "") if typical(p)]
+    found = [(os.path.getmtime(p), p, s) for p, s in runs]
+    if found:
+        _, path, source = max(found)
+        source += f", {os.path.relpath(path, ROOT)}"
     else:
         path = find(signoff_sim(bench, "tt"), f"{bench}.raw")
         source = f"signoff sim {bench} --corner tt"
@@ -74,7 +95,7 @@ def run_raw(signed, bench):
 
 
 def waveforms():
-    t, w = run_raw(SIGNED_MACRO, "macro")
+    t, w = run_raw(SIGNED_MACRO, "macro", SIM_MACRO)
     fig, (wake, read) = plt.subplots(2, 1, figsize=(7, 6))
     # wake: SLEEP falls before edge 1, FOOT at the falling edge, first read at edge 2
     t1 = S.edge(1) * 1e9
@@ -93,20 +114,69 @@ def waveforms():
 
 
 # ---- deep sleep: entry and wake ------------------------------------------------------------------
+# logic lanes, top to bottom: (vector, label); each drawn 0 to VDD in a lane of its own
+DEEP_LOGIC = (("v(clk)", "CLK"), ("v(rst_n)", "RST_N"), ("v(sleep)", "SLEEP"), ("v(dslp)", "DSLP"),
+              ("v(xm.hdrw_n)", "HDRW_N"), ("v(xm.hdrs_n)", "HDRS_N"), ("v(xm.xaon.wl_free)", "WL_FREE"),
+              ("v(xm.foot)", "FOOT"), ("v(xm.xaon.ready_s)", "READY"))
+# analog nodes on one voltage axis: (vector, label, style); VDDP a wide pale band under the
+# bitline that it precharges, so that both show where they meet at the supply
+DEEP_ANALOG = (("v(vdd)", "VDD", dict(color="0.5", ls=":", lw=1.2)),
+               ("v(xm.vddp)", "VDDP", dict(color="C0", lw=4.0, alpha=0.35)),
+               ("v(xm.vsl)", "VSL", dict(color="C1")), ("v(xm.bl0)", "BL0", dict(color="C2", ls="--")),
+               ("v(xm.wl15)", "WL15", dict(color="C3")), ("v(q0)", "Q0", dict(color="C4", ls="-.")))
+
+
+def logic_lanes(ax, t, w, span, vdd):
+    """The logic signals as a timing diagram: one lane each, labelled on the axis, no legend."""
+    lanes = len(DEEP_LOGIC)
+    for k, (name, label) in enumerate(DEEP_LOGIC):
+        base = lanes - 1 - k
+        ax.axhline(base, color="0.9", lw=0.6, zorder=0)
+        ax.plot(t[span], base + 0.75 * w[name][span] / vdd, color="k" if k == 0 else "C0", lw=1.0)
+    ax.set_yticks(range(lanes))
+    ax.set_yticklabels([label for _, label in reversed(DEEP_LOGIC)], fontsize=7)
+    ax.set_ylim(-0.3, lanes)
+    ax.tick_params(axis="y", length=0)
+
+
+def edges(ax, times, lo, hi, numbered):
+    """Dotted lines at the rising clock edges in the window, numbered above the panel."""
+    for k, te in enumerate(times, start=1):
+        if lo <= te <= hi:
+            ax.axvline(te, color="0.75", ls=":", lw=0.8, zorder=0)
+            if numbered:
+                ax.text(te, 1.0, str(k), transform=ax.get_xaxis_transform(), ha="center", va="bottom", fontsize=7)
+
+
 def deep_waveforms():
-    t, w = run_raw(SIGNED_DEEP, "deep")
+    t, w = run_raw(SIGNED_DEEP, "deep", SIM_DEEP)
+    vdd = float(np.median(w["v(vdd)"]))
     times = [x * 1e9 for x in S.edge_times(S.deep_ops(), S.DEEP_T1)]
-    fig, (wake, entry) = plt.subplots(2, 1, figsize=(7, 6))
-    nets = (("v(clk)", "CLK"), ("v(dslp)", "DSLP"), ("v(xm.vddp)", "VDDP"), ("v(xm.bl0)", "BL0"),
-            ("v(xm.foot)", "FOOT"), ("v(xm.wl15)", "WL15"), ("v(q0)", "Q0"))
-    # wake: DSLP and SLEEP low before edge 1, the header on at its falling edge, first read at edge 3
-    panel(wake, t, w, nets, (t >= times[0] - 5) & (t <= times[3] + 10),
-          f"Deep wake, tt: DSLP low at edge 1 ({times[0]:g} ns), first read at edge 3")
-    # entry: DSLP registered at edge 10, the clamps at its falling edge, the header off at edge 11's
-    panel(entry, t, w, nets, (t >= times[8] - 2) & (t <= times[11] - 2),
-          f"Deep entry, tt: DSLP at edge 10 ({times[9]:g} ns), header off at edge 11's fall")
+    # wake: DSLP and SLEEP low before edge 1, the header on at its falling edge, first read at edge 3;
+    # entry: DSLP registered at edge 10, the clamps at its falling edge, the header off at edge 11's fall
+    windows = ((times[0] - 5, times[3] + 10,
+                f"Deep wake: DSLP low at edge 1 ({times[0]:g} ns), first read at edge 3"),
+               (times[8] - 2, times[11] - 2,
+                f"Deep entry: DSLP at edge 10 ({times[9]:g} ns), header off at edge 11's fall"))
+    fig, axes = plt.subplots(2, 2, figsize=(10, 6.2), sharex="col", gridspec_kw={"height_ratios": (1.25, 1)})
+    for col, (lo, hi, title) in enumerate(windows):
+        logic, analog = axes[0, col], axes[1, col]
+        span = (t >= lo) & (t <= hi)
+        logic_lanes(logic, t, w, span, vdd)
+        edges(logic, times, lo, hi, True)
+        logic.set_title(title, fontsize=9, pad=12)
+        for name, label, style in DEEP_ANALOG:
+            analog.plot(t[span], w[name][span], label=label, **style)
+        edges(analog, times, lo, hi, False)
+        analog.set_xlim(lo, hi)
+        analog.set_ylim(-0.1, 1.1 * vdd)
+        analog.set_xlabel("time (ns)")
+        analog.set_ylabel("V")
+    axes[1, 1].legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=8, frameon=False)
+    fig.suptitle(f"Deep sleep at tt, {vdd:g} V, 27 C: logic (each 0 to VDD, dotted lines the clock's rising edges) "
+                 "and analog nodes", fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(DOC, "deep_sleep.png"), dpi=90)
+    fig.savefig(os.path.join(DOC, "deep_sleep.png"), dpi=90, bbox_inches="tight")
     plt.close(fig)
 
 
@@ -207,13 +277,22 @@ def retention():
     plt.close(fig)
 
 
-def main():
+# plot name (doc/NAME.png): its step
+STEPS = {"standby": standby, "retention": retention, "butterflies": butterflies, "waveforms": waveforms,
+         "deep_sleep": deep_waveforms}
+
+
+def main(names):
+    """Every plot, or those named: python3 doc/curves.py deep_sleep waveforms"""
+    unknown = [n for n in names if n not in STEPS]
+    if unknown:
+        raise SystemExit(f"curves: no plot {', '.join(unknown)}; the plots are {', '.join(STEPS)}")
     os.makedirs(OUT, exist_ok=True)
-    for step in (standby, retention, butterflies, waveforms, deep_waveforms):
-        step()
-    say("wrote doc/waveforms.png, deep_sleep.png, butterflies.png, standby.png, retention.png")
+    for name in names or STEPS:
+        STEPS[name]()
+    say(f"wrote {', '.join(f'doc/{n}.png' for n in names or STEPS)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

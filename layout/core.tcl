@@ -4,8 +4,7 @@
 set Wpl 0.15 ;  set Lpl 1.0       ;# load PMOS
 set Wpd 0.40 ;  set Lpd 0.13      ;# pull-down NMOS
 set Wax 0.15 ;  set Lax 1.2       ;# access NMOS
-set Wfoot 12.0 ; set Lfoot 0.13 ; set fingers 8   ;# footer, total W
-set Wclamp 0.15 ; set Lclamp 50.0 ;# clamp, one straight device
+set Wfoot 24.0 ; set Lfoot 0.13 ; set fingers 16  ;# footer, two in series, W each: one 12/0.13's on-resistance
 
 set rows 16
 set cols 16
@@ -174,8 +173,9 @@ for {set col 0} {$col < $cols} {incr col} {
 lappend xties [expr {$x + $ht}]
 set xright [expr {$x + $Wtie}]
 set ytop [expr {$rows * $Hcell}]
-# the clamp's diffusion, clear of row 15's bitline contacts (Act.b, M1.b)
-set ycl0 [expr {$ytop + 0.45}]
+# the VSS tie strip along the top, clear of row 15's bitline contacts (Act.b, M1.b)
+set yt0 [expr {$ytop + 0.45}]
+set yt1 [expr {$yt0 + 0.30}]
 
 load core
 # Place the array and tie columns: even rows upright, odd rows mirrored onto the shared VDD rail
@@ -221,17 +221,22 @@ port_label VDD m2 $xvdd0 0 $xvdd1 1.0
 # x of the footer's drain contacts, which the VSL spine (Metal2) runs over
 set Wfinger [g [expr {$Wfoot / $fingers}]]
 set xd [expr {$xvdd1 + 0.30 + 0.18}]
+# gate A (VSL side), then FM's contacts, then gate B (VSS side)
 set xg0 [expr {$xd + $hc + $cnt_gate}]
 set xg1 [expr {$xg0 + $Lfoot}]
-set xs [expr {$xg1 + $cnt_gate + $hc}]
+set xm [expr {$xg1 + $cnt_gate + $hc}]
+set xgb0 [expr {$xm + $hc + $cnt_gate}]
+set xgb1 [expr {$xgb0 + $Lfoot}]
+set xs [expr {$xgb1 + $cnt_gate + $hc}]
 set xtap [expr {$xs + $dog + $act_sp + $dog}]
 set pitch [expr {$cnt + 0.20}]
 set vpitch [expr {$via + 0.25}]
 
 # Join every row's VSL rail to the spine through a Via2
 # the lowest point of the spine and the footer: FOOT's contact, below the first finger
-set yfirst [expr {min(0.0, $Hcell - $Wfoot / (2.0 * $fingers) - 0.40)}]
-set spine_top [expr {$ycl0 + $Wclamp / 2.0 + 0.15}]
+set ycf [expr {$ytop / (2.0 * $fingers)}]
+set yfirst [expr {min(0.0, $ycf - $Wfinger / 2.0 - 0.40)}]
+set spine_top $ytop
 r m2 [expr {$xd - 0.18}] $yfirst [expr {$xd + 0.18}] $spine_top
 for {set row 0} {$row < $rows} {incr row} {
     if {$row % 2} { set y [expr {($row + 1) * $Hcell - $ync}] } { set y [expr {$row * $Hcell + $ync}] }
@@ -240,7 +245,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 port_label VSL m2 [expr {$xd - 0.18}] $yfirst [expr {$xd + 0.18}] [expr {$yfirst + 0.40}]
 
-# Draw the fingers, one per row pair, centred on its VDD rail
+# Draw the fingers, one per row, clear of its VSL via: VSL | A | FM | B | VSS, then the tap
 for {set k 0} {$k < $fingers} {incr k} {
     set yc [expr {(2 * $k + 1) * $ytop / (2.0 * $fingers)}]
     set y0 [expr {$yc - $Wfinger / 2.0}]
@@ -252,6 +257,7 @@ for {set k 0} {$k < $fingers} {incr k} {
     for {set i 0} {$i < $n} {incr i} {
         set y [expr {$yc0 + $i * $pitch}]
         c ndc $xd $y $cnt
+        c ndc $xm $y $cnt
         c ndc $xs $y $cnt
         c psc $xtap $y $cnt
     }
@@ -264,46 +270,26 @@ for {set k 0} {$k < $fingers} {incr k} {
         c via1 $xtap [expr {$yv0 + $i * $vpitch}] $via
     }
 }
-# Run one FOOT gate line through every finger, contacted below the first
-r poly $xg0 [expr {$yfirst - 0.05}] $xg1 [expr {$ytop - $ytop / (2.0 * $fingers) + $Wfinger / 2.0 + $gat_ext}]
+# Join FM through every finger, one node as in the schematic (uncontacted, each finger's is apart)
+set nf [expr {int(($Wfinger - 2 * $cnt_act + 0.20) / $pitch)}]
+set yfm [expr {($nf - 1) * $pitch / 2.0 + $m1e}]
+r m1 [expr {$xm - 0.14}] [expr {$ycf - $yfm}] [expr {$xm + 0.14}] [expr {$ytop - $ycf + $yfm}]
+# Run the two FOOT gate lines through every finger, bridged and contacted below the first
+foreach {xa xb} [list $xg0 $xg1 $xgb0 $xgb1] {
+    r poly $xa [expr {$yfirst - 0.05}] $xb [expr {$ytop - $ycf + $Wfinger / 2.0 + $gat_ext}]
+}
 set xfc [expr {($xg0 + $xg1) / 2.0}]
-r poly [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
+r poly [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {($xgb0 + $xgb1) / 2.0 + 0.15}] [expr {$yfirst + 0.15}]
 c pc $xfc $yfirst $cnt
 r m1 [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
 port_label FOOT m1 [expr {$xfc - 0.15}] [expr {$yfirst - 0.15}] [expr {$xfc + 0.15}] [expr {$yfirst + 0.15}]
 
-# ---- clamp along the far edge, drain under the spine ------------------------------------------
-set ycl1 [expr {$ycl0 + $Wclamp}]
-set yclc [expr {($ycl0 + $ycl1) / 2.0}]
-set xcd $xd
-set xcg1 [expr {$xcd - $dog - $gat_act}]
-set xcg0 [expr {$xcg1 - $Lclamp}]
-set xcs [expr {$xcg0 - $gat_act - $dog}]
-r ndiff $xcs $ycl0 $xcd $ycl1
-foreach x [list $xcs $xcd] {
-    r ndiff [expr {$x - $dog}] [expr {$yclc - $dog}] [expr {$x + $dog}] [expr {$yclc + $dog}]
-    c ndc $x $yclc $cnt
-}
-r poly $xcg0 [expr {$ycl0 - $gat_ext}] $xcg1 [expr {$ycl1 + $gat_ext}]
-set ypcc [expr {$ycl1 + $pc_act + $hc}]
-set xpcc [expr {$xcg1 - 0.60}]
-r poly [expr {$xpcc - 0.15}] $ycl1 [expr {$xpcc + 0.15}] [expr {$ypcc + 0.15}]
-c pc $xpcc $ypcc $cnt
-# Tie the gate to the drain (VSL), which lands on the spine
-r m1 [expr {$xpcc - $m1e}] [expr {$ypcc - $hc}] [expr {$xcd + 0.15}] [expr {$ypcc + $hc}]
-r m1 [expr {$xcd - 0.15}] [expr {$yclc - 0.16}] [expr {$xcd + 0.15}] [expr {$ypcc + $hc}]
-c via1 $xcd $yclc $via
-
 # ---- VSS: tie strip and rail along the top, one Metal2 line per tie column ----------------------
-set yt0 [expr {$ycl0 + 0.65}]
-set yt1 [expr {$yt0 + 0.30}]
-set xleft [expr {min(0.0, $xcs - 0.30)}]
+set xleft 0.0
 set xend [expr {$xtap + 0.18}]
 r psd $xleft $yt0 $xend $yt1
 for {set x [expr {$xleft + 0.30}]} {$x < $xend - 0.30} {set x [expr {$x + 2.0}]} { c psc $x [expr {($yt0 + $yt1) / 2.0}] $cnt }
 r m1 $xleft [expr {$yt0 + 0.02}] $xend [expr {$yt1 - 0.02}]
-# Take the clamp's source up to the rail
-r m1 [expr {$xcs - 0.15}] [expr {$yclc - 0.15}] [expr {$xcs + 0.15}] [expr {$yt0 + 0.1}]
 foreach xt [concat $xties [list $xtap]] {
     set w [expr {$xt == $xtap ? 0.18 : 0.15}]
     r m2 [expr {$xt - $w}] [expr {$xt == $xtap ? $yfirst : $ytop - 0.1}] [expr {$xt + $w}] $yt1

@@ -237,6 +237,58 @@ def standby(cell, clamp, footer_off, footer_on, lo, hi, cells=CELLS):
             "vsl_off": vsl_off, "i_off": i_off, "ratio": i_off / i_on}
 
 
+# ---- the canary ladder ---------------------------------------------------------------------------
+class Curve:
+    """A measured current I(V) read by straight lines between its points: in ln I where every
+    current is positive (a sink), in I where the sign may change (a bank's net current into VSL)."""
+
+    def __init__(self, vsl, current, name, log=True):
+        vsl, current = _points(vsl, current, name, least=3)
+        self.v, self.name, self.log = vsl, name, log
+        if log:
+            keep = vsl > 0
+            self.v = vsl[keep]
+            _positive(current[keep], name)
+            self.y = np.log(current[keep])
+        else:
+            self.y = current
+        if self.v.size < 3:
+            raise ModelError(f"{name}: fewer than three points")
+
+    def __call__(self, vsl):
+        v = float(vsl)
+        if not (self.v[0] - 1e-9 <= v <= self.v[-1] + 1e-9) and not (self.log and 0 <= v < self.v[0]):
+            raise ModelError(f"{self.name}: {v:.3f} V is outside its points, {self.v[0]:.3f} to {self.v[-1]:.3f} V")
+        y = float(np.interp(v, self.v, self.y))
+        return float(np.exp(y)) if self.log else y
+
+
+def settle(array, banks, stack, footer, fail, lo, hi):
+    """The ladder as the benches settle it: at L2 with both banks held, at L1 with bank b flipped,
+    else L0. A level holds when the source exceeds no sink at its guarding bank's failure level,
+    so VSL settles below it. array(V) is the cells' current; banks[(bank, state)](V) each bank's
+    current into VSL, held or flipped; stack[level](V) and footer(V) the sinks; fail[bank] the
+    failure level. Returns (level, VSL of each level solved)."""
+    states = {"L2": ("held", "held"), "L1": ("held", "flip"), "L0": ("flip", "flip")}
+    guard = {"L2": "b", "L1": "a"}
+    vsl = {}
+    for level in ("L2", "L1", "L0"):
+        a, b = states[level]
+
+        def source(v, a=a, b=b):
+            return array(v) + banks[("a", a)](v) + banks[("b", b)](v)
+
+        def sink(v, level=level):
+            return stack[level](v) + footer(v)
+
+        top = fail[guard[level]] if level in guard else hi
+        if level in guard and source(top) > sink(top):
+            continue
+        vsl[level] = solve_vsl(source, sink, lo, min(top, hi))
+        return level, vsl
+    raise ModelError("the ladder does not settle at any level")
+
+
 # ---- retention: hold SNM against VSL -------------------------------------------------------------
 class Polynomial:
     """y(V) = sum c_k V^k within the fitted range of V; outside it, no answer."""

@@ -73,6 +73,29 @@ def find_nmos(netlist_path, top, ends):
     return found
 
 
+def find_nmos_touching(netlist_path, top, port):
+    """(probe path below an instance of `top`, gate net) of every NMOS of `top` with a channel end on
+    the named port, in the extracted core and in the schematic's hierarchy alike."""
+    cells = subckts(open(netlist_path).read())
+    found = []
+
+    def walk(name, nets, path):
+        for words in cells[name][1]:
+            model = [w for w in words if "=" not in w][-1].lower()
+            if model == "sg13_lv_nmos":
+                d, g, src = (nets.get(n) for n in words[1:4])
+                if port in (d, src):
+                    found.append((path + words[0].lower(), g))
+            elif model in cells:
+                inner = dict(zip(cells[model][0], (nets.get(n) for n in words[1:])))
+                walk(model, inner, path + words[0].lower() + ".")
+
+    if top not in cells:
+        raise RuntimeError(f"no subcircuit {top} in {netlist_path}")
+    walk(top, {p: p for p in cells[top][0]}, "")
+    return found
+
+
 def footer_and_clamp(netlist_path, top):
     """The footer's devices (gate FOOT) and the clamp's (any other gate) among the NMOS from VSL to
     VSS of `top`; both must be there."""

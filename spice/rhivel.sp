@@ -3,6 +3,7 @@
 .include spice/aon.sp
 .include spice/ctrl.sp
 .include spice/core.sp
+.include spice/ladder.sp
 .subckt rhivel CLK CE WE SLEEP DSLP RST_N A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 + D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + READY VDD VSS
@@ -23,6 +24,8 @@ Xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + foot VDD vsl VSS core
+* ladder on VDD: the clamp stack under vsl and its canary banks, reset while foot is high
+Xlad VDD vsl foot VSS ladder
 * column periphery and sense amplifier of each column, sources on vddp and n-wells on VDD; Q clamped
 * from the always-on control
 Xcol0 bl0 blb0 pre_n wen dq0 VDD vddp VSS colper

@@ -1,0 +1,658 @@
+# Rhivel ladder layout: clamp stack, canary banks a and b, and their dummy ring
+
+# Device sizes (um), as in xschem/ladder_gen.py
+set Wd 0.15 ;   set Ld 50.0        ;# stack diode: L0's and L2's three
+set Ld1 100.0                      ;# L1's diode, too long to stand: it lies along the bottom
+set Wl 0.15 ;   set Ll 25.0        ;# canary load, four in series
+set Wbyp 0.30 ; set Lbyp 0.13      ;# stack bypass
+set Wrs 2.00 ;  set Lrs 0.13       ;# bank reset
+set Wrw 2.00 ;  set Lrw 0.13       ;# canary rewrite of QB, gate on FOOT
+set Wrq 0.30                       ;# canary rewrite of Q, on the same gate
+# the canary cell's other devices are drawn at their sizes in the tile below
+
+# Bitcell sizes, as layout/core.tcl draws the array's cell (the ring's dummies)
+set Wpl 0.15 ;  set Lpl 1.0
+set Wpd 0.40 ;  set Lpd 0.13
+set Wax 0.15 ;  set Lax 1.2
+
+set out build/layout/ladder.gds
+if {[info exists env(LADDER_GDS)]} { set out $env(LADDER_GDS) }
+
+# Kit rules used (ordinary logic rules, um)
+set cnt 0.16        ;# Cnt.a
+set cnt_act 0.07    ;# Cnt.c
+set cnt_gate 0.11   ;# Cnt.f
+set pc_act 0.14     ;# Cnt.e
+set gat_ext 0.18    ;# Gat.c
+set gat_sp 0.18     ;# Gat.b
+set gat_act 0.07    ;# Gat.d
+set act_sp 0.21     ;# Act.b
+set nw_ndiff 0.31   ;# NW.d
+set nw_pdiff 0.31   ;# NW.c
+set nw_apart 1.80   ;# NW.b1: wells of different nets (the dummies' well is on VSS)
+set m1_sp 0.18      ;# M1.b
+set m1_end 0.05     ;# M1.c1
+set via 0.20        ;# Via1 or Via2 as Magic draws it (0.19 cut)
+
+# Snap to the 5 nm grid
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# Paint one rectangle in the cell being edited
+proc r {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Paint a square contact or via centred at x y
+proc c {layer x y size} {
+    set h [expr {$size / 2.0}]
+    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Label a port on a metal shape
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make
+}
+
+# Label an inner net on a metal shape
+proc net_label {name layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g $y1]um [g [expr {max($x1, $x2)}]]um [g $y2]um
+    label $name c $layer
+}
+
+# Place a cell with its origin at x y, mirrored about its own x axis when flip is set
+proc place {cell x y flip} {
+    if {$flip} {
+        getcell $cell v child 0 0 parent [g $x]um [g $y]um
+    } else {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    }
+}
+
+# A contact with its 0.30 um Metal1 pad; with a Via1 too when via is set
+proc cm {layer x y {via1 0}} {
+    c $layer $x $y 0.16
+    c m1 $x $y 0.30
+    if {$via1} { c via1 $x $y 0.20 }
+}
+
+# ---- bitcell geometry (layout/core.tcl's, unchanged) ----------------------------------------------
+set hc [expr {$cnt / 2.0}]
+set dog [expr {$hc + $cnt_act}]
+set cg_p [expr {$Wpl < 2 * $dog ? $dog + $gat_act - $hc : $cnt_gate}]
+set cg_n [expr {max($cnt_gate, $Wax / 2.0 + $gat_act - $hc)}]
+set gi [expr {$hc + max($cg_p, $cnt_gate)}]
+set xqn [expr {-($gi + $Lpd + $cg_n + $hc)}]
+set xqp [expr {-($gi + $Lpl + $cg_p + $hc)}]
+set Wcell [g [expr {2 * (max(-$xqp, -$xqn) + $dog) + $act_sp}]]
+set hw [expr {$Wcell / 2.0}]
+
+set yw0 [expr {$Wax < 2 * $dog ? $dog + $gat_act : $hc + $cnt_gate}]
+set yw1 [expr {$yw0 + $Lax}]
+set yn0 [expr {$yw1 + $gat_sp + $gat_ext}]
+set yn1 [expr {$yn0 + $Wpd}]
+set ync [expr {($yn0 + $yn1) / 2.0}]
+set ya [expr {$yn1 + $pc_act}]
+set yb [expr {$ya + $cnt + $m1_sp}]
+set yp0 [expr {max($yb + $cnt + $pc_act, $yn1 + $nw_ndiff + $nw_pdiff)}]
+set yp1 [expr {$yp0 + $Wpl}]
+set pdog [expr {$Wpl < 2 * $dog}]
+set ypc [expr {$pdog ? $yp0 + $dog : ($yp0 + $yp1) / 2.0}]
+set vddw 0.26
+set Hcell [g [expr {max($ypc + $hc + $m1_sp + $vddw / 2.0, $yp1 + $gat_ext + $gat_sp / 2.0)}]]
+set nw0 [expr {$yn1 + $nw_ndiff}]
+set p1x [expr {-$gi - $Lpl / 2.0}]
+set m1e [expr {$hc + $m1_end}]
+
+drc off
+# The dummy: the array's bitcell, drawn as layout/core.tcl draws it
+load ladder_bitcell
+r poly -$hw $yw0 $hw $yw1
+foreach s {-1 1} {
+    set xl [expr {$s * $xqn}]
+    r ndiff [expr {$xl - $Wax / 2.0}] 0 [expr {$xl + $Wax / 2.0}] $yn0
+    r ndiff [expr {$xl - $dog}] -$dog [expr {$xl + $dog}] $dog
+    c ndc $xl 0 $cnt
+    r m1 [expr {$xl - 0.15}] -0.16 [expr {$xl + 0.15}] 0.16
+    c via1 $xl 0 $via
+    r m2 [expr {$xl - $via / 2.0}] -0.15 [expr {$xl + $via / 2.0}] $Hcell
+}
+r ndiff [expr {$xqn - $dog}] $yn0 [expr {-$xqn + $dog}] $yn1
+foreach x [list $xqn 0 [expr {-$xqn}]] { c ndc $x $ync $cnt }
+r poly [expr {-$gi - $Lpd}] [expr {$yn0 - $gat_ext}] -$gi [expr {$yb - $cnt_act}]
+r poly [expr {-$gi - $Lpl}] [expr {$yb - $cnt_act}] -$gi [expr {$yp1 + $gat_ext}]
+r poly $gi [expr {$yn0 - $gat_ext}] [expr {$gi + $Lpd}] [expr {$ya - $cnt_act}]
+r poly $gi [expr {$ya - $cnt_act}] [expr {$gi + $Lpl}] [expr {$yp1 + $gat_ext}]
+c pc $p1x [expr {$yb + $hc}] $cnt
+c pc [expr {-$p1x}] [expr {$ya + $hc}] $cnt
+r nwell -$hw $nw0 $hw $Hcell
+r pdiff [expr {$xqp - $dog}] $yp0 [expr {-$xqp + $dog}] $yp1
+foreach x [list $xqp 0 [expr {-$xqp}]] {
+    if {$pdog} { r pdiff [expr {$x - $dog}] $yp0 [expr {$x + $dog}] [expr {$yp0 + 2 * $dog}] }
+    c pdc $x $ypc $cnt
+}
+r m1 [expr {$xqp - $m1e}] [expr {$ync - $hc}] [expr {$xqn + $m1e}] [expr {$ync + $hc}]
+r m1 [expr {$xqp - $m1e}] [expr {$ync - $hc}] [expr {$xqp + $m1e}] [expr {$ypc + $hc}]
+r m1 [expr {$xqp - $m1e}] $ya [expr {-$p1x + $m1e}] [expr {$ya + $cnt}]
+r m1 [expr {-$xqn - $m1e}] [expr {$ync - $hc}] [expr {-$xqp + $m1e}] [expr {$ync + $hc}]
+r m1 [expr {-$xqp - $m1e}] [expr {$ync - $hc}] [expr {-$xqp + $m1e}] [expr {$ypc + $hc}]
+r m1 [expr {$p1x - $m1e}] $yb [expr {-$xqp + $m1e}] [expr {$yb + $cnt}]
+r m1 -0.18 [expr {$ync - 0.13}] 0.18 [expr {$ync + 0.13}]
+c via1 0 $ync $via
+r m2 -0.19 [expr {$ync - 0.19}] 0.19 [expr {$ync + 0.19}]
+c via2 0 $ync $via
+r m3 -$hw [expr {$ync - 0.15}] $hw [expr {$ync + 0.15}]
+r m1 -0.13 [expr {$ypc - $hc}] 0.13 $Hcell
+r m1 -$hw [expr {$Hcell - $vddw / 2.0}] $hw [expr {$Hcell + $vddw / 2.0}]
+
+# ---- dummy tie column: core.tcl's tie column, with every dummy terminal tied to its VSS line -------
+# The ring's wordline, VSL rail, VDD rail and well all join the tie's Metal2 line, which is VSS.
+set Wtie 0.80
+set ht [expr {$Wtie / 2.0}]
+set ywc [expr {($yw0 + $yw1) / 2.0}]
+load ladder_tie
+r poly -$ht $yw0 $ht $yw1
+r psd -0.25 [expr {$ync - 0.25}] 0.25 [expr {$ync + 0.25}]
+c psc 0 $ync $cnt
+r m1 -0.15 [expr {$ync - 0.15}] 0.15 [expr {$ync + 0.15}]
+c via1 0 $ync $via
+r m2 -0.15 0 0.15 $Hcell
+r m3 -$ht [expr {$ync - 0.15}] $ht [expr {$ync + 0.15}]
+r nwell -$ht $nw0 $ht $Hcell
+r nsd -0.15 [expr {$Hcell - 0.25}] 0.15 [expr {$Hcell + 0.25}]
+c nsc 0 $Hcell $cnt
+r m1 -$ht [expr {$Hcell - $vddw / 2.0}] $ht [expr {$Hcell + $vddw / 2.0}]
+# the ties: wordline contact, rail via, VSL rail via
+c pc 0 $ywc $cnt
+r m1 -0.15 [expr {$ywc - 0.15}] 0.15 [expr {$ywc + 0.15}]
+c via1 0 $ywc $via
+c via1 0 $Hcell $via
+c via2 0 $ync $via
+
+# ---- floorplan ------------------------------------------------------------------------------------
+# x: pin lines VSS VSL VDD FOOT on the left edge, the stack's four 50 um diodes, the loads in their
+# well, the resets, the ring with the banks. L1's 100 um diode lies along the bottom edge.
+set H 55.40                   ;# block height, under the core's 56.9
+set xp_vss {0.0 0.9}          ;# VSS line, over the substrate tie column; abuts the core's VSS line
+set xp_vsl {1.2 1.6}
+set xp_vdd {1.9 2.3}
+set xp_foot {2.6 2.9}
+set xtap0 0.30 ; set xtap1 0.80 ;# substrate tie column, 0.3 um in from the edge (Act.b to the core's)
+set xvss [expr {([lindex $xp_vss 0] + [lindex $xp_vss 1]) / 2.0}]
+set xv [expr {([lindex $xp_vsl 0] + [lindex $xp_vsl 1]) / 2.0}]
+set xd [expr {([lindex $xp_vdd 0] + [lindex $xp_vdd 1]) / 2.0}]
+set xf [expr {([lindex $xp_foot 0] + [lindex $xp_foot 1]) / 2.0}]
+
+# Stack: straight diodes side by side, 0.88 um apart (pad, Gat.b, endcap)
+set xs0 3.40
+set pitch_d 0.88
+set yg0 3.85                  ;# gate bottom of the stack and the loads
+set yg1 [expr {$yg0 + $Ld}]
+# L1's diode, along the bottom over a substrate tie strip
+set yh 1.00
+set xh0 1.35                  ;# its drain (N2) contact; the source is Ld1 + 0.44 to the right
+set xh1 [expr {$xh0 + $Ld1 + 0.44}]
+# Loads: eight cells of two strips in one well, 1.24 um apart
+set xnw0 6.90                 ;# load well, NW.d from the stack's last diode
+set xnt 7.35                  ;# the well's tie column
+set xl0 8.27                  ;# first load cell's strip A
+set pitch_l 1.24
+set ym [expr {$yg1 - $Ll - 0.09}] ;# middle of the 0.18 um slot between the two load plates
+set xnw1 [expr {$xl0 + 7 * $pitch_l + 0.66 + $nw_pdiff + 0.03}]
+# Resets between the load well and the ring, NW.d from both
+set xrs [expr {$xnw1 + $nw_ndiff + 0.15}]
+# Ring: NW.b1 from the load well, NW.d from the resets
+set xR [g [expr {max($xnw1 + $nw_apart + 0.05, $xrs + 1.17 + $nw_ndiff + 0.01)}]]
+set yR 10.50
+set ncol 6                    ;# dummies along the top and bottom rows
+set nrow 10                   ;# rows: dummy, four tile pairs, dummy
+set xring1 [expr {$xR + 2 * $Wtie + $ncol * $Wcell}]
+set W [g [expr {max($xring1, $xh1 + 0.15) + 0.10}]]
+# the buses cross the ring at the middle tile boundary, in the dummies' free band
+set ybus [expr {$yR + 5 * $Hcell - 1.30}]
+array set dbus {FOOT 0.0 VSL 0.5 VSS 1.0 VDD 1.5 FAIL_A 2.0 FAIL_B 2.5}
+
+load ladder
+
+# ---- pin lines and the substrate ties ---------------------------------------------------------------
+foreach {name span} [list VDD $xp_vdd VSL $xp_vsl FOOT $xp_foot VSS $xp_vss] {
+    lassign $span x1 x2
+    r m2 $x1 0 $x2 $H
+    port_label $name m2 $x1 0 $x2 0.5
+}
+r psd $xtap0 0.15 $xtap1 [expr {$H - 0.30}]
+r m1 $xtap0 0.15 $xtap1 [expr {$H - 0.30}]
+for {set y 0.5} {$y < $H - 0.4} {set y [expr {$y + 1.0}]} {
+    c psc $xvss [expr {$y + 0.05}] $cnt
+    if {int(round($y)) % 2 == 0} { c via1 $xvss [expr {$y + 0.05}] $via }
+}
+# the strip under L1's diode, LU.b along its whole length
+r psd $xtap0 0.15 [expr {$xh1 + 0.15}] 0.45
+r m1 $xtap0 0.15 [expr {$xh1 + 0.15}] 0.45
+for {set x 1.3} {$x < $xh1} {set x [expr {$x + 2.0}]} { c psc $x 0.30 $cnt }
+
+# ---- stack ------------------------------------------------------------------------------------------
+# Strip k from the left: MD2a MD2b MD2c MD0a; drains alternate top, bottom, so that MD2a-MD2b and
+# MD2b-MD2c join at their ends. Gate pads on the right, beside the drain.
+proc diode {k} {
+    global xs0 pitch_d Wd yg0 yg1 gat_ext
+    set s [expr {$xs0 + $k * $pitch_d}]
+    set e [expr {$s + $Wd}]
+    set cx [expr {($s + $e) / 2.0}]
+    r ndiff $s [expr {$yg0 - 0.37}] $e [expr {$yg1 + 0.37}]
+    r ndiff [expr {$cx - 0.15}] [expr {$yg1 + 0.07}] [expr {$cx + 0.15}] [expr {$yg1 + 0.37}]
+    r ndiff [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] [expr {$cx + 0.15}] [expr {$yg0 - 0.07}]
+    c ndc $cx [expr {$yg1 + 0.22}] 0.16
+    c ndc $cx [expr {$yg0 - 0.22}] 0.16
+    r poly [expr {$s - $gat_ext}] $yg0 [expr {$e + $gat_ext}] $yg1
+    if {$k % 2 == 0} {
+        # drain on top: pad, contact and the drain joined in one Metal1 block
+        r poly [expr {$e + 0.07}] [expr {$yg1 - 0.30}] [expr {$e + 0.37}] $yg1
+        c pc [expr {$e + 0.22}] [expr {$yg1 - 0.15}] 0.16
+        r m1 [expr {$cx - 0.15}] [expr {$yg1 - 0.30}] [expr {$e + 0.37}] [expr {$yg1 + 0.37}]
+        r m1 [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] [expr {$cx + 0.15}] [expr {$yg0 - 0.07}]
+    } else {
+        r poly [expr {$e + 0.07}] $yg0 [expr {$e + 0.37}] [expr {$yg0 + 0.30}]
+        c pc [expr {$e + 0.22}] [expr {$yg0 + 0.15}] 0.16
+        r m1 [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] [expr {$e + 0.37}] [expr {$yg0 + 0.30}]
+        r m1 [expr {$cx - 0.15}] [expr {$yg1 + 0.07}] [expr {$cx + 0.15}] [expr {$yg1 + 0.37}]
+    }
+    return $cx
+}
+for {set k 0} {$k < 4} {incr k} { set cd($k) [diode $k] }
+# MD2_1 joins 0-1 at the bottom, MD2_2 1-2 on top; MD2c's source is N2, MD0a's drain N1
+r m1 $cd(1) [expr {$yg1 + 0.07}] $cd(2) [expr {$yg1 + 0.37}]
+r m1 $cd(0) [expr {$yg0 - 0.37}] $cd(1) [expr {$yg0 - 0.07}]
+# VSL onto MD2a's drain, from the VSL line
+set ytop [expr {$yg1 + 0.22}]
+r m1 [expr {$xv - 0.15}] [expr {$ytop - 0.15}] $cd(0) [expr {$ytop + 0.15}]
+c via1 $xv $ytop $via
+# MD0a's source to VSS, over the stack on Metal3
+c via1 $cd(3) $ytop $via
+r m2 [expr {$cd(3) - 0.19}] [expr {$ytop - 0.19}] [expr {$cd(3) + 0.19}] [expr {$ytop + 0.19}]
+c via2 $cd(3) $ytop $via
+r m3 [expr {$xvss - 0.15}] [expr {$ytop - 0.15}] [expr {$cd(3) + 0.15}] [expr {$ytop + 0.15}]
+c via2 $xvss $ytop $via
+
+# L1's diode MD1a, N2 to N1: drain and gate pad at the left end, source at the right end
+set hh [expr {$Wd / 2.0}]
+r ndiff $xh0 [expr {$yh - $hh}] $xh1 [expr {$yh + $hh}]
+foreach x [list $xh0 $xh1] {
+    r ndiff [expr {$x - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.15}] [expr {$yh + 0.15}]
+    c ndc $x $yh 0.16
+}
+r poly [expr {$xh0 + 0.22}] [expr {$yh - $hh - $gat_ext}] [expr {$xh1 - 0.22}] [expr {$yh + $hh + $gat_ext}]
+r poly [expr {$xh0 + 0.22}] [expr {$yh + 0.145}] [expr {$xh0 + 0.52}] [expr {$yh + 0.445}]
+c pc [expr {$xh0 + 0.37}] [expr {$yh + 0.295}] 0.16
+r m1 [expr {$xh0 - 0.15}] [expr {$yh - 0.15}] [expr {$xh0 + 0.52}] [expr {$yh + 0.445}]
+# N2: up and over to MD2c's source; N1: back along the diode on Metal3, up to MD0a's drain
+set yn2 1.80
+r m1 [expr {$xh0 + 0.22}] [expr {$yh + 0.145}] [expr {$xh0 + 0.52}] [expr {$yn2 + 0.15}]
+r m1 [expr {$xh0 + 0.22}] [expr {$yn2 - 0.15}] [expr {$cd(2) + 0.15}] [expr {$yn2 + 0.15}]
+r m1 [expr {$cd(2) - 0.15}] [expr {$yn2 - 0.15}] [expr {$cd(2) + 0.15}] [expr {$yg0 - 0.07}]
+set xn1 6.60
+foreach x [list $xh1 $xn1] {
+    r m1 [expr {$x - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.15}] [expr {$yh + 0.15}]
+    c via1 $x $yh $via
+    r m2 [expr {$x - 0.19}] [expr {$yh - 0.19}] [expr {$x + 0.19}] [expr {$yh + 0.19}]
+    c via2 $x $yh $via
+}
+r m3 [expr {$xn1 - 0.15}] [expr {$yh - 0.15}] [expr {$xh1 + 0.15}] [expr {$yh + 0.15}]
+r m1 [expr {$xn1 - 0.15}] [expr {$yh - 0.15}] [expr {$xn1 + 0.15}] [expr {$yg0 + 0.30}]
+r m1 $cd(3) [expr {$yg0 - 0.37}] [expr {$xn1 + 0.15}] [expr {$yg0 + 0.30}]
+
+# ---- bypasses under the stack --------------------------------------------------------------------
+# One strip, W 0.30: VSL | MB2 (FAIL_B) | N2 | MB1 (FAIL_A) | N1; pads above, clear of the VSL strap
+set yb 2.60
+set xb_vsl 4.50
+set xb_n2 $cd(2)
+set xb_n1 $xn1
+set hb [expr {$Wbyp / 2.0}]
+r ndiff [expr {$xb_vsl - 0.15}] [expr {$yb - $hb}] [expr {$xb_n1 + 0.15}] [expr {$yb + $hb}]
+foreach x [list $xb_vsl $xb_n2 $xb_n1] { c ndc $x $yb 0.16 }
+set ypb 3.10
+foreach {gx net} [list [expr {$xb_vsl + 0.19}] FAIL_B 5.90 FAIL_A] {
+    set xc [expr {$gx + $Lbyp / 2.0}]
+    r poly $gx [expr {$yb - $hb - $gat_ext}] [expr {$gx + $Lbyp}] $ypb
+    r poly [expr {$xc - 0.15}] [expr {$ypb - 0.15}] [expr {$xc + 0.15}] [expr {$ypb + 0.15}]
+    cm pc $xc $ypb 1
+    set xline($net) $xc
+    r m2 [expr {$xc - 0.10}] [expr {$ypb - 0.15}] [expr {$xc + 0.10}] [expr {$ybus + $dbus($net) + 0.15}]
+}
+r m1 [expr {$xv - 0.15}] [expr {$yb - 0.15}] [expr {$xb_vsl + 0.15}] [expr {$yb + 0.15}]
+c via1 $xv $yb $via
+net_label FAIL_A m2 [expr {$xline(FAIL_A) - 0.10}] 5.0 [expr {$xline(FAIL_A) + 0.10}] 5.1
+net_label FAIL_B m2 [expr {$xline(FAIL_B) - 0.10}] 5.0 [expr {$xline(FAIL_B) + 0.10}] 5.1
+
+# ---- resets, in the gap between the load well and the ring, on the buses -------------------------
+# FAIL_A | MRS a | VSS | MRS b | FAIL_B, W 2.00 upright; the gates join below on FOOT
+set yr0 [expr {$ybus + 0.25}]
+set yr1 [expr {$yr0 + $Wrs}]
+set xr_a [expr {$xrs + 0.15}]
+set xr_s [expr {$xr_a + 0.51}]
+set xr_b [expr {$xr_a + 1.02}]
+r ndiff [expr {$xr_a - 0.15}] $yr0 [expr {$xr_b + 0.15}] $yr1
+foreach gx [list [expr {$xr_a + 0.19}] [expr {$xr_s + 0.19}]] {
+    r poly $gx [expr {$ybus - 0.15}] [expr {$gx + $Lrs}] [expr {$yr1 + $gat_ext}]
+}
+r poly [expr {$xr_a + 0.19}] [expr {$ybus - 0.15}] [expr {$xr_s + 0.19 + $Lrs}] [expr {$ybus + 0.15}]
+foreach x [list $xr_a $xr_s $xr_b] {
+    for {set i 0} {$i < 4} {incr i} { c ndc $x [expr {$yr0 + 0.25 + 0.5 * $i}] 0.16 }
+}
+r m1 [expr {$xr_a - 0.15}] [expr {$yr0 + 0.12}] [expr {$xr_a + 0.15}] [expr {$yr1 - 0.12}]
+r m1 [expr {$xr_s - 0.15}] [expr {$yr0 + 0.12}] [expr {$xr_s + 0.15}] [expr {$yr1 - 0.12}]
+r m1 [expr {$xr_b - 0.15}] [expr {$yr0 + 0.12}] [expr {$xr_b + 0.15}] [expr {$ybus + $dbus(FAIL_B) + 0.15}]
+foreach {x net} [list $xr_s FOOT $xr_s VSS $xr_a FAIL_A $xr_b FAIL_B] {
+    set y [expr {$ybus + $dbus($net)}]
+    if {$net eq "FOOT"} { cm pc $x $y } 
+    c via1 $x $y $via
+    r m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    c via2 $x $y $via
+}
+
+# ---- loads ------------------------------------------------------------------------------------------
+# Cell j: strip A (VDD at the top) and strip B (Q at the top) under two plates on QB, joined at
+# the bottom by a diffusion bar (the middle node MPL_2, uncontacted). QB is contacted on the left,
+# at the height of its bank cell's track.
+set yp_top [expr {$ym + 0.09 + $Ll}]
+set yp_bot [expr {$ym - 0.09 - $Ll}]
+set yrail0 [expr {$yg1 + 0.75}]
+proc load_cell {j yq yqb} {
+    global xl0 pitch_l Wl ym yp_top yp_bot via yrail0
+    set xl [expr {$xl0 + $j * $pitch_l}]
+    r pdiff $xl [expr {$yp_bot - 0.30}] [expr {$xl + 0.15}] [expr {$yp_top + 0.37}]
+    r pdiff [expr {$xl + 0.36}] [expr {$yp_bot - 0.30}] [expr {$xl + 0.51}] [expr {$yp_top + 0.37}]
+    r pdiff $xl [expr {$yp_bot - 0.30}] [expr {$xl + 0.51}] [expr {$yp_bot - 0.15}]
+    r pdiff [expr {$xl - 0.15}] [expr {$yp_top + 0.07}] [expr {$xl + 0.15}] [expr {$yp_top + 0.37}]
+    r pdiff [expr {$xl + 0.36}] [expr {$yp_top + 0.07}] [expr {$xl + 0.66}] [expr {$yp_top + 0.37}]
+    r poly [expr {$xl - 0.25}] [expr {$ym + 0.09}] [expr {$xl + 0.69}] $yp_top
+    r poly [expr {$xl - 0.25}] $yp_bot [expr {$xl + 0.69}] [expr {$ym - 0.09}]
+    r poly [expr {$xl - 0.25}] [expr {$ym - 0.09}] [expr {$xl - 0.07}] [expr {$ym + 0.09}]
+    set yc [expr {$yp_top + 0.22}]
+    # VDD on strip A, up to the rail; Q on strip B, down its Metal2 line to the track
+    c pdc $xl $yc 0.16
+    r m1 [expr {$xl - 0.15}] [expr {$yc - 0.15}] [expr {$xl + 0.15}] [expr {$yrail0 + 0.10}]
+    set xq [expr {$xl + 0.51}]
+    cm pdc $xq $yc 1
+    r m2 [expr {$xq - 0.10}] [expr {$yq - 0.15}] [expr {$xq + 0.10}] [expr {$yc + 0.15}]
+    c via2 $xq $yq $via
+    # QB: pad on the plates' left side, stacked up to its track
+    set xp [expr {$xl - 0.22}]
+    r poly [expr {$xl - 0.37}] [expr {$yqb - 0.15}] [expr {$xl - 0.07}] [expr {$yqb + 0.15}]
+    cm pc $xp $yqb 1
+    r m2 [expr {$xp - 0.19}] [expr {$yqb - 0.19}] [expr {$xp + 0.19}] [expr {$yqb + 0.19}]
+    c via2 $xp $yqb $via
+    return [list $xq $xp]
+}
+
+# ---- canary tile -----------------------------------------------------------------------------------
+# One canary cell in a row pair of the ring (6.78 x 7.0 um), drawn in its own x (the dummy side at
+# x = Wt, the other bank at x = 0) and mirrored for bank a. Four rows:
+#   A (NMOS, y 1.20): QB | MAR (VSS) | VDD | MAL (VSS) | Q | MLQ (VSS) | VSS
+#   P (PMOS, y 3.50): [VDD | MLB (VDD) |] QB | MPR (Q) | VDD | MDT (Q) | FAIL
+#   B (NMOS, y 5.05): QB | MNRa | MNRb | MNRc (Q) | VSL | MNL (QB) | Q
+#   R (NMOS, y 6.15): MRQ (Q below, VDD above) and MRW (QB below, VSL above) under one FOOT gate
+# MPR's gate runs on as MNRa's, and a poly bar joins all Q gates between P and B.
+set Wt [expr {2 * $Wcell}]
+set Ht [expr {2 * $Hcell}]
+set q 2.20
+proc tr {layer x1 y1 x2 y2} {
+    global TX TY TS
+    r $layer [expr {$TX + $TS * $x1}] [expr {$TY + $y1}] [expr {$TX + $TS * $x2}] [expr {$TY + $y2}]
+}
+proc tc {layer x y size} {
+    global TX TY TS
+    c $layer [expr {$TX + $TS * $x}] [expr {$TY + $y}] $size
+}
+proc tcm {layer x y {via1 0}} {
+    global TX TY TS
+    cm $layer [expr {$TX + $TS * $x}] [expr {$TY + $y}] $via1
+}
+# a horizontal strip: items {c x h} (contact box of height h) and {g x0 x1 w} (gate), in x order
+proc tstrip {diff cont y items} {
+    set prev {}
+    foreach it $items {
+        if {[lindex $it 0] eq "c"} {
+            lassign $it - x h
+            tr $diff [expr {$x - 0.15}] [expr {$y - $h / 2.0}] [expr {$x + 0.15}] [expr {$y + $h / 2.0}]
+            tc $cont $x $y 0.16
+            set e [list [expr {$x - 0.15}] [expr {$x + 0.15}] $h]
+        } else {
+            lassign $it - x0 x1 w
+            tr $diff $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+            tr poly $x0 [expr {$y - $w / 2.0 - 0.18}] $x1 [expr {$y + $w / 2.0 + 0.18}]
+            set e [list $x0 $x1 $w]
+        }
+        if {$prev ne {}} {
+            set w [expr {min([lindex $prev 2], [lindex $e 2])}]
+            tr $diff [lindex $prev 1] [expr {$y - $w / 2.0}] [lindex $e 0] [expr {$y + $w / 2.0}]
+        }
+        set prev $e
+    }
+}
+# lines of the tile, x: bus lines run through the bank's four tiles, Q and QB stay in the tile
+set xt(FOOT) [expr {$q - 1.70}]
+set xt(Q)    [expr {$q - 1.14}]
+set xt(QB)   $q
+set xt(VDD)  [expr {$q + 0.57}]
+set xt(VSL)  [expr {$q + 1.19}]
+set xt(FAIL) [expr {$q + 2.01}]
+set xt(Q2)   [expr {$q + 3.28}]
+set xt(VSS)  [expr {$q + 3.85}]
+proc tile {bank} {
+    global q xt Wrw Lrw Wrq
+    set yA 1.20 ; set yP 3.50 ; set yB 5.05
+    set wlq [expr {$bank eq "b" ? 0.50 : 0.15}]
+    set hlq [expr {max(0.30, $wlq)}]
+    # A: the access devices and Q's leaker, all gates on one VSS bar
+    tstrip ndiff ndc $yA [list \
+        [list c $q 0.30] [list g [expr {$q + 0.22}] [expr {$q + 1.42}] 0.15] \
+        [list c [expr {$q + 1.64}] 0.30] [list g [expr {$q + 1.86}] [expr {$q + 3.06}] 0.15] \
+        [list c [expr {$q + 3.28}] $hlq] [list g [expr {$q + 3.50}] [expr {$q + 3.63}] $wlq] \
+        [list c [expr {$q + 3.85}] $hlq]]
+    tr poly [expr {$q + 0.22}] 1.57 [expr {$q + 4.00}] 1.87
+    foreach {x0 x1} [list [expr {$q + 0.22}] [expr {$q + 1.42}] [expr {$q + 1.86}] [expr {$q + 3.06}] [expr {$q + 3.50}] [expr {$q + 3.63}]] {
+        tr poly $x0 $yA $x1 1.87
+    }
+    tcm pc $xt(VSS) 1.72 1
+    foreach net {QB Q2 VSS} { tcm m1 $xt($net) $yA 1 }
+    tr m1 [expr {$xt(VSS) - 0.15}] 1.05 [expr {$xt(VSS) + 0.15}] 1.87
+    # A's VDD up to T1 and over to the VDD line
+    tr m1 [expr {$q + 1.49}] 1.05 [expr {$q + 1.79}] 2.35
+    tr m1 [expr {$xt(VDD) - 0.15}] 2.05 [expr {$q + 1.79}] 2.35
+    tc via1 $xt(VDD) 2.20 0.20
+    # P, in the well
+    set items {}
+    if {$bank eq "b"} {
+        lappend items [list c [expr {$q - 0.57}] 1.00] [list g [expr {$q - 0.35}] [expr {$q - 0.22}] 1.00]
+        set hqb 1.00
+    } else { set hqb 0.50 }
+    lappend items [list c $q $hqb] [list g [expr {$q + 0.22}] [expr {$q + 0.35}] 0.50] \
+        [list c [expr {$q + 0.57}] 0.50] [list g [expr {$q + 0.79}] [expr {$q + 1.79}] 0.15] \
+        [list c [expr {$q + 2.01}] 0.30]
+    tstrip pdiff pdc $yP $items
+    foreach net {QB VDD FAIL} { tcm m1 $xt($net) $yP 1 }
+    # the Q poly: MPR-MNRa line, MNRb, MNRc, MDT, and the bar between P and B
+    tr poly [expr {$q + 0.22}] 3.07 [expr {$q + 0.35}] 5.305
+    tr poly [expr {$q + 0.79}] 3.245 [expr {$q + 1.79}] 4.15
+    tr poly [expr {$q + 0.22}] 3.85 [expr {$q + 1.79}] 4.15
+    tcm pc [expr {$q + 1.60}] 4.00
+    tr m1 [expr {$q + 1.45}] 3.85 [expr {$xt(Q2) + 0.15}] 4.15
+    tc via1 $xt(Q2) 4.00 0.20
+    # the well and its tie
+    tr nwell 0 2.40 [expr {$q + 2.47}] 4.54
+    tr nsd [expr {$q + 0.42}] 2.70 [expr {$q + 0.92}] 3.00
+    tc nsc [expr {$q + 0.67}] 2.85 0.16
+    tr m1 [expr {$q + 0.42}] 2.70 [expr {$q + 0.82}] 3.65
+    if {$bank eq "b"} {
+        # MLB: gate pad on VDD, source joined down T2 to the VDD line
+        tr poly [expr {$q - 0.435}] 4.07 [expr {$q - 0.135}] 4.37
+        tcm pc [expr {$q - 0.285}] 4.22
+        tr m1 [expr {$q - 0.72}] 3.35 [expr {$q - 0.42}] 4.37
+        tr m1 [expr {$q - 0.72}] 4.07 [expr {$q - 0.135}] 4.37
+        tr m1 [expr {$q - 0.72}] 2.53 [expr {$q - 0.42}] 3.65
+        tr m1 [expr {$q - 0.72}] 2.53 [expr {$q + 0.72}] 2.83
+    }
+    # B: QB's pull-down stack and MNL
+    tstrip ndiff ndc $yB [list [list c $q 0.30] [list g [expr {$q + 0.22}] [expr {$q + 0.35}] 0.15] \
+        [list g [expr {$q + 0.53}] [expr {$q + 0.66}] 0.15] [list g [expr {$q + 0.84}] [expr {$q + 0.97}] 0.15] \
+        [list c [expr {$q + 1.19}] 0.40] [list g [expr {$q + 1.41}] [expr {$q + 1.54}] 0.40] \
+        [list c [expr {$q + 1.76}] 0.40]]
+    tr poly [expr {$q + 0.53}] 3.85 [expr {$q + 0.66}] $yB
+    tr poly [expr {$q + 0.84}] 3.85 [expr {$q + 0.97}] $yB
+    tcm m1 $xt(QB) $yB 1
+    tcm m1 $xt(VSL) $yB 1
+    # MNL's pad (QB) above, on the QB bar; B's Q down to the Q bar's Metal1
+    tr poly [expr {$q + 1.325}] 5.38 [expr {$q + 1.625}] 5.68
+    tcm pc [expr {$q + 1.475}] 5.53
+    tr m1 [expr {$q - 0.15}] 4.90 [expr {$q + 0.15}] 5.68
+    tr m1 [expr {$q - 0.15}] 5.38 [expr {$q + 1.625}] 5.68
+    tr m1 [expr {$q + 1.61}] 3.85 [expr {$q + 1.91}] 5.20
+    # R: MRQ (Q, VDD) and MRW (QB, VSL) under one FOOT gate, its pad on the FOOT line
+    set yr0 5.75 ; set yrg 6.09 ; set yr1 6.56
+    set xw0 [expr {$q + 0.93}]
+    set xw1 [expr {$xw0 + $Wrw}]
+    tr ndiff [expr {$xt(Q) - $Wrq / 2.0}] $yr0 [expr {$xt(Q) + $Wrq / 2.0}] $yr1
+    tr ndiff $xw0 $yr0 $xw1 $yr1
+    tr poly [expr {$xt(FOOT) - 0.15}] $yrg [expr {$xw1 + 0.18}] [expr {$yrg + $Lrw}]
+    tr poly [expr {$xt(FOOT) - 0.15}] [expr {$yrg + $Lrw / 2.0 - 0.15}] [expr {$xt(FOOT) + 0.15}] [expr {$yrg + $Lrw / 2.0 + 0.15}]
+    tcm pc $xt(FOOT) [expr {$yrg + $Lrw / 2.0}] 1
+    set ylo 5.90 ; set yhi 6.41
+    tcm ndc $xt(Q) $ylo 1
+    tcm ndc $xt(Q) $yhi
+    tr m1 [expr {$xt(Q) - 0.15}] 6.26 [expr {$xt(VDD) + 0.15}] 6.56
+    tc via1 $xt(VDD) $yhi 0.20
+    for {set x [expr {$xt(VSL)}]} {$x < $xw1 - 0.2} {set x [expr {$x + 0.5}]} {
+        tc ndc $x $ylo 0.16
+        tc ndc $x $yhi 0.16
+    }
+    tr m1 [expr {$xt(VSL) - 0.15}] 5.38 [expr {$q + 1.625}] 6.05
+    tr m1 [expr {$xt(VSL) - 0.15}] 5.75 [expr {$xw1 - 0.09}] 6.05
+    tr m1 [expr {$xt(VSL) - 0.15}] 6.26 [expr {$xw1 - 0.09}] 6.56
+    tc via1 $xt(VSL) $yhi 0.20
+}
+
+# ---- the ring ---------------------------------------------------------------------------------------
+# Rows 0 and 9 are dummies end to end; rows 1-8 hold a dummy at each end and the four tile pairs.
+# Every row has a dummy tie at both ends. Contact rows face the tiles, as in the array.
+proc ring_x {k} { global xR Wtie Wcell; return [expr {$xR + $Wtie + ($k + 0.5) * $Wcell}] }
+set xtieL [expr {$xR + $Wtie / 2.0}]
+set xtieR [expr {$xring1 - $Wtie / 2.0}]
+for {set row 0} {$row < $nrow} {incr row} {
+    set flip [expr {1 - $row % 2}]
+    set y0 [expr {$yR + ($row + $flip) * $Hcell}]
+    if {$row == 0 || $row == $nrow - 1} { set ks {0 1 2 3 4 5} } else { set ks {0 5} }
+    foreach k $ks { place ladder_bitcell [ring_x $k] $y0 $flip }
+    place ladder_tie $xtieL $y0 $flip
+    place ladder_tie $xtieR $y0 $flip
+}
+set yR1 [expr {$yR + $nrow * $Hcell}]
+# the outer rows' well ties sit on the ring's edge: close the well over them, and end the tie lines
+r nwell $xR [expr {$yR - 0.55}] $xring1 $yR
+r nwell $xR $yR1 $xring1 [expr {$yR1 + 0.55}]
+foreach x [list $xtieL $xtieR] {
+    r m2 [expr {$x - 0.15}] [expr {$yR - 0.20}] [expr {$x + 0.15}] $yR
+    r m2 [expr {$x - 0.15}] $yR1 [expr {$x + 0.15}] [expr {$yR1 + 0.20}]
+}
+# the side dummies' wells end at the tiles: carry them on past their load diffusion (NW.c)
+set xin0 [expr {$xR + $Wtie + $Wcell}]
+set xin1 [expr {$xring1 - $Wtie - $Wcell}]
+for {set k 1} {$k < $nrow - 1} {incr k 2} {
+    set yc [expr {$yR + ($k + 1) * $Hcell}]
+    set dy [expr {$Hcell - $nw0}]
+    r nwell $xin0 [expr {$yc - $dy}] [expr {$xin0 + 0.25}] [expr {$yc + $dy}]
+    r nwell [expr {$xin1 - 0.25}] [expr {$yc - $dy}] $xin1 [expr {$yc + $dy}]
+}
+# the outer rows' bitlines, tied on Metal3 bars to the tie columns
+foreach {yv} [list [expr {$yR + 0.25}] [expr {$yR1 - 0.25}]] {
+    r m3 [expr {$xtieL - 0.15}] [expr {$yv - 0.15}] [expr {$xtieR + 0.15}] [expr {$yv + 0.15}]
+    foreach x [list $xtieL $xtieR] { c via2 $x $yv $via }
+    for {set k 0} {$k < $ncol} {incr k} {
+        foreach s {-1 1} { c via2 [expr {[ring_x $k] + $s * (-$xqn)}] $yv $via }
+    }
+}
+
+# the tiles: bank a mirrored on the left, bank b on the right; tile t holds cell t
+set xM [expr {$xR + $Wtie + $ncol / 2.0 * $Wcell}]
+set yT0 [expr {$yR + $Hcell}]
+set TX $xM
+for {set t 0} {$t < 4} {incr t} {
+    set TY [expr {$yT0 + $t * $Ht}]
+    foreach {bank TS} {a -1 b 1} { tile $bank }
+}
+# bank lines, through all four tiles
+foreach {bank s} {a -1 b 1} {
+    foreach net {FOOT VDD VSL FAIL VSS} {
+        set x [expr {$xM + $s * $xt($net)}]
+        r m2 [expr {$x - 0.10}] [expr {$yT0 + 0.40}] [expr {$x + 0.10}] [expr {$yT0 + 4 * $Ht - 0.40}]
+    }
+}
+
+# ---- tracks on Metal3 -------------------------------------------------------------------------------
+# Q and QB of each cell run from its load to its tile in the ring rows' free band (between the
+# dummies' VSL rails); the buses cross at the middle tile boundary.
+set yq_off(a) 2.75 ; set yqb_off(a) 3.25
+set yq_off(b) 3.75 ; set yqb_off(b) 4.25
+proc track {y x0 x1} { r m3 [expr {$x0 - 0.15}] [expr {$y - 0.10}] [expr {$x1 + 0.15}] [expr {$y + 0.10}] }
+set j 0
+foreach {bank s} {a -1 b 1} {
+    for {set t 0} {$t < 4} {incr t} {
+        set ty [expr {$yT0 + $t * $Ht}]
+        set yq [expr {$ty + $yq_off($bank)}]
+        set yqb [expr {$ty + $yqb_off($bank)}]
+        lassign [load_cell $j $yq $yqb] xq xp
+        # Q: both of the tile's Q lines; QB: its QB line
+        set x1 [expr {$xM + $s * $xt(Q)}]
+        set x2 [expr {$xM + $s * $xt(Q2)}]
+        r m2 [expr {$x1 - 0.10}] [expr {$yq - 0.15}] [expr {$x1 + 0.10}] [expr {$ty + 6.05}]
+        r m2 [expr {$x2 - 0.10}] [expr {$ty + 1.05}] [expr {$x2 + 0.10}] [expr {max($yq, $ty + 4.00) + 0.15}]
+        foreach x [list $x1 $x2] { c via2 $x $yq $via }
+        track $yq $xq [expr {max($x1, $x2)}]
+        set x [expr {$xM + $s * $xt(QB)}]
+        r m2 [expr {$x - 0.10}] [expr {$ty + 1.05}] [expr {$x + 0.10}] [expr {max($yqb, $ty + 5.05) + 0.15}]
+        c via2 $x $yqb $via
+        track $yqb $xp $x
+        net_label x${bank}_q$t m2 [expr {$x2 - 0.10}] [expr {$ty + 1.50}] [expr {$x2 + 0.10}] [expr {$ty + 1.60}]
+        net_label x${bank}_qb$t m2 [expr {$x - 0.10}] [expr {$ty + 2.50}] [expr {$x + 0.10}] [expr {$ty + 2.60}]
+        incr j
+    }
+}
+# buses: net, the left lines it lands on, the bank lines it lands on
+set bus [list \
+    FOOT   [list $xf $xr_s]                  {a b} \
+    VSL    [list $xv]                        {a b} \
+    VSS    [list $xvss $xr_s $xtieL]         {a b} \
+    VDD    [list $xd]                        {a b} \
+    FAIL_A [list $xline(FAIL_A) $xr_a]       {a} \
+    FAIL_B [list $xline(FAIL_B) $xr_b]       {b}]
+foreach {net lefts banks} $bus {
+    set y [expr {$ybus + $dbus($net)}]
+    set xs {}
+    foreach x $lefts { lappend xs $x; c via2 $x $y $via }
+    set l [dict get {FOOT FOOT VSL VSL VSS VSS VDD VDD FAIL_A FAIL FAIL_B FAIL} $net]
+    foreach bank $banks {
+        set s [expr {$bank eq "a" ? -1 : 1}]
+        set x [expr {$xM + $s * $xt($l)}]
+        lappend xs $x
+        c via2 $x $y $via
+    }
+    track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# ---- the load well, its tie column and the VDD rail --------------------------------------------------
+r nwell $xnw0 [expr {$yp_bot - 0.30 - $nw_pdiff}] $xnw1 [expr {$yp_top + 0.37 + $nw_pdiff + 0.10}]
+r nsd [expr {$xnt - 0.15}] $yp_bot [expr {$xnt + 0.15}] [expr {$yp_top + 0.37}]
+r m1 [expr {$xnt - 0.15}] $yp_bot [expr {$xnt + 0.15}] [expr {$yrail0 + 0.10}]
+for {set y [expr {$yp_bot + 0.3}]} {$y < $yp_top + 0.2} {set y [expr {$y + 1.0}]} { c nsc $xnt $y $cnt }
+r m1 [expr {$xd - 0.15}] $yrail0 [expr {$xnw1 - 0.20}] [expr {$yrail0 + 0.50}]
+c via1 $xd [expr {$yrail0 + 0.25}] $via
+
+# ---- write ------------------------------------------------------------------------------------------
+file mkdir [file dirname $out]
+select top cell
+puts "ladder [format %.2f $W] x [format %.2f $H] um = [format %.1f [expr {$W * $H}]] um2"
+puts "ladder bbox [box values]"
+gds write $out
+quit -noprompt
