@@ -46,7 +46,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
+# The macro bench at one corner: about 12 minutes at tt on one free core, 19 at the other processes.
+# ngspice prints nothing while it runs, so benches/progress.py, started beside signoff, says what
+# runs and how long it takes, then prints a line a minute; it ends with signoff's shell ($$).
 sim: venv netlist rtl layout
+	$(PYTHON) benches/progress.py macro --corner $(SIGNOFF_CORNER) --vdd $(VDD) --temp $(TEMP) --watch $$$$ & \
 	$(VENV_PATH) signoff sim $(CONFIG) macro --corner $(SIGNOFF_CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
 
 leak: venv netlist layout
@@ -69,7 +73,8 @@ generated: venv
 	$(PYTHON) benches/gen_stim.py deepwake > benches/inc/deepwake_stim.inc
 	$(PYTHON) benches/gen_stim.py deep > benches/inc/deep_stim.inc
 	$(PYTHON) benches/gen_stim.py drivers > benches/inc/drivers.inc
-	$(PYTHON) -c "from rhivel import ladder; print(ladder.GENERATED); print(ladder.state_lines('xm.xlad', 'L2')[0])" > benches/inc/ladder_macro.inc
+	$(PYTHON) -c "from rhivel import ladder; print(ladder.GENERATED); print(ladder.state_lines('xm.xlad', 'L2', flat=True)[0])" > benches/inc/ladder_macro.inc
+	$(PYTHON) -c "from rhivel import ladder; print(*ladder.bank_start('xlad', flat=True), sep='\n')" > benches/inc/bank_start.inc
 
 # The wake sequencer through the kit's OpenROAD flow (build/flow), judged at the slow and fast corners
 .PHONY: flow

@@ -18,8 +18,8 @@ def at(w, name, t):
     return float(np.interp(t, np.real(w["time"]), np.real(w[name])))
 
 
-def held(w, prefix, bank, k, t):
-    q, qb = (f"v({n})" for n in ladder.cell_nodes(prefix, bank, k))
+def held(w, prefix, bank, k, t, flat):
+    q, qb = (f"v({n})" for n in ladder.cell_nodes(prefix, bank, k, flat))
     return at(w, q, t) > at(w, qb, t)
 
 
@@ -27,18 +27,20 @@ def main():
     w = raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "bank.raw"))[0]
     vdd = float(os.environ["SIGNOFF_VDD"])
     prefix, errors = "xlad", []
+    # the extracted ladder is flat, the schematic's hierarchical
+    flat = f"v({ladder.cell_nodes(prefix, 'a', 0, True)[0]})" in w
     for bank in ladder.BANKS:
         fail = f"v({ladder.fail_node(prefix, bank)})"
-        if at(w, fail, DETECT_T) < HIGH * vdd or held(w, prefix, bank, 0, DETECT_T):
+        if at(w, fail, DETECT_T) < HIGH * vdd or held(w, prefix, bank, 0, DETECT_T, flat):
             errors.append(f"bank {bank}: a flipped cell does not raise FAIL asleep")
         if at(w, fail, AWAKE_T) > LOW * vdd:
             errors.append(f"bank {bank}: FAIL is not cleared awake")
         if at(w, fail, ASLEEP_T) > LOW * vdd:
             errors.append(f"bank {bank}: FAIL rises asleep under the failure level")
         for k in range(ladder.CELLS):
-            if not held(w, prefix, bank, k, AWAKE_T):
+            if not held(w, prefix, bank, k, AWAKE_T, flat):
                 errors.append(f"bank {bank}: cell {k} is not rewritten awake")
-            if not held(w, prefix, bank, k, ASLEEP_T):
+            if not held(w, prefix, bank, k, ASLEEP_T, flat):
                 errors.append(f"bank {bank}: cell {k} does not hold asleep")
         t, v = np.real(w["time"]), np.real(w[fail])
         up = np.nonzero(v > vdd / 2)[0]

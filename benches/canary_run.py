@@ -15,15 +15,12 @@ def say(text):
 
 
 def hold_snm(run, vsl, tag):
-    """An array cell's hold SNM with its VSL at `vsl`, from the curve sections above VSL (below it
-    the forced node drives the pull-down backwards and the curve is no inverter's)."""
+    """An array cell's hold SNM with its VSL at `vsl`."""
     deck = open(f"{ROOT}/benches/canary_hold.sp").read().replace("TAG", tag).splitlines()
     ngspice.run_deck(run, tag, f"canary: hold butterfly at {vsl * 1e3:.1f} mV", [f".param vsl_fail={vsl:.6g}"] + deck)
     a, b = (raw.read(os.path.join(run, f"{tag}_{s}.raw"))[0] for s in "ab")
-    ka, kb = np.real(a["v(xdut.q)"]) >= vsl, np.real(b["v(xdut.qb)"]) >= vsl
-    qa, qba = np.real(a["v(xdut.q)"])[ka], np.minimum.accumulate(np.real(a["v(xdut.qb)"])[ka])
-    qbb, qb = np.real(b["v(xdut.qb)"])[kb], np.minimum.accumulate(np.real(b["v(xdut.q)"])[kb])
-    return measure.snm(qa, qba, qbb, qb)
+    return measure.snm_above(*(np.real(w[n]) for w, n in ((a, "v(xdut.q)"), (a, "v(xdut.qb)"), (b, "v(xdut.qb)"),
+                                                          (b, "v(xdut.q)"))), vsl)
 
 
 def main():
@@ -45,7 +42,8 @@ def main():
     foot = ladder.footer_bottom(netlist)
     flat, extra = "." not in foot[0], ladder.includes(netlist, ROOT)
     levels = ladder.levels(run, flat, extra, vdd, tag="canary_levels", say=say)
-    settled, _ = ladder.trim(run, vdd, flat, extra, tag="canary_trim", say=say, every=False)
+    settled, _ = ladder.trim(run, vdd, flat, extra, tag="canary_trim", say=say, every=False,
+                             flat_ladder=ladder.is_flat(netlist))
     spacing = min(abs(fail[b] - levels[lv]) for b in ladder.BANKS for lv in ladder.LEVELS)
 
     for bank in ladder.BANKS:

@@ -22,6 +22,7 @@ VSL_MOVE_V = 0.002       # the virtual ground may drift no more than this over a
 # blocks of the macro by instance path; the longest prefix wins
 BLOCKS = {
     "xm.xcore.": "array",
+    "xm.xlad.": "ladder",
     "xm.xhdr.": "header",
     "xm.xrow.": "rowdec",
     "xm.xcol": "colper",
@@ -54,7 +55,8 @@ def say(text):
 
 # ---- the bench's schedule --------------------------------------------------------------------------
 class Schedule:
-    """Edges, windows and snapshots of one of the two benches."""
+    """Edges, windows and snapshots of one of the two benches: a snapshot is a state's window, the
+    clock stopped, at whose end the run stops to print every supply terminal."""
 
     def __init__(self, mode):
         if mode not in ("deep", "deepwake"):
@@ -77,13 +79,26 @@ class Schedule:
         return self.times[k - 1]
 
 
-def deck_lines(sched, body):
-    """The whole run, saving only the nets that the figures read."""
-    lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc", ".control", "set filetype=ascii"]
+def deck_lines(sched, body, saves, prints):
+    """The whole run, stopped at the end of each snapshot's window to print every supply terminal
+    (after a line '@state NAME') and resumed; its waveforms hold only the nets that the figures read."""
+    lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc"]
+    lines += (saves if sched.snapshots else []) + [".control", "set filetype=ascii"]
     lines += [f"save {' '.join(SAVES[k:k + 12])}" for k in range(0, len(SAVES), 12)]
     # a 0.5 ns largest step (the macro bench's 0.2 ns times its reads): these figures are levels
-    lines += [f"tran 20p {sched.stop:.6g} 0 0.5n", f"write {sched.mode}.raw", ".endc"]
+    run = f"tran 20p {sched.stop:.6g} 0 0.5n"
+    for state, (_, b) in sorted(sched.snapshots.items(), key=lambda kv: kv[1][1]):
+        lines += [f"stop when time > {b:.6g}", run, f"echo @state {state}"] + prints
+        lines += ["print time[last]", "delete all"]
+        run = "resume"
+    lines += [run, f"write {sched.mode}.raw {' '.join(SAVES)}", ".endc"]
     return lines
+
+
+def sections(log):
+    """What the run printed at each snapshot's stop, by state."""
+    parts = re.split(r"^@state (\w+)\s*$", log, flags=re.M)
+    return dict(zip(parts[1::2], parts[2::2]))
 
 
 # the sequencer's registers in a plain sleep (header on, footer off, clamps on, Q released) and
@@ -160,13 +175,13 @@ def window(w, a, b, state, why):
     return win
 
 
-def report(state, w, win, devs, probe_list, log):
-    """The supply's mean current over the window and its breakdown by block, which must add up to
-    the supply's current at the run's end."""
+def report(state, w, win, devs, probe_list, log, stop=None):
+    """The supply's mean current over the window and its breakdown by block, printed at the run's
+    end or at its stop at time `stop`, where the blocks must add up to the supply's current."""
     t = w["time"]
     mean = -np.trapezoid(w["i(vdd)"][win], t[win]) / (t[win][-1] - t[win][0])
     blocks = blocks_at(devs, probe_list, supply.read_values(log))
-    end = -float(w["i(vdd)"][-1])
+    end = -float(w["i(vdd)"][-1] if stop is None else at(w, "i(vdd)", stop))
     total = sum(blocks.values())
     if abs(total - end) > max(SUM_TOLERANCE * abs(end), SUM_FLOOR):
         raise RuntimeError(f"{state}: the blocks add up to {total * 1e9:.3f} nA, the supply gives {end * 1e9:.3f} nA")
@@ -177,22 +192,18 @@ def report(state, w, win, devs, probe_list, log):
     return mean
 
 
-def deep_current(run, sched, body, devs, probe_list, saves, prints, why, reuse):
-    """Deep sleep at the operating point, clock stopped, in a short transient of its own (the run's
-    deck up to the window's end, every supply terminal saved)."""
+def deep_current(sched, w, log, devs, probe_list, why):
+    """Deep sleep at the operating point, clock stopped: the run's own window before its first
+    edge, every supply terminal printed where the run stops at the window's end."""
     a, b = sched.snapshots["deep"]
-    if reuse:
-        log = open(os.path.join(run, "deepstate.log")).read()
-    else:
-        lines = body + [f".include {ROOT}/benches/inc/{sched.mode}_stim.inc"] + saves
-        lines += [".control", "set filetype=ascii", "save v(vdd) i(vdd) v(xm.vsl) v(xm.vddp)",
-                  f"tran 20p {b:.6g} 0 0.5n"] + prints + ["write deepstate.raw", ".endc"]
-        log = ngspice.run_deck(run, "deepstate", "deepstate: the macro in deep sleep from its operating point, clock stopped", lines)
-    w = raw.read(os.path.join(run, "deepstate.raw"))[0]
-    return report("deep", w, window(w, a, b, "deep", why), devs, probe_list, log)
+    text = sections(log).get("deep", "")
+    found = re.search(r"^time\[last\]\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise RuntimeError("the run printed nothing at the deep-sleep window's end")
+    return report("deep", w, window(w, a, b, "deep", why), devs, probe_list, text, float(found.group(1)))
 
 
-def state_current(run, netlist, body, state, why):
+def state_current(run, netlist, body, state, why, reuse):
     """A plain sleep, or the awake macro, with the clock stopped, from its operating point, with the
     state's levels checked."""
     deck = state_deck(body, state)
@@ -202,7 +213,10 @@ def state_current(run, netlist, body, state, why):
     lines = deck + saves + [".control", "set filetype=ascii",
                             "save v(vdd) i(vdd) v(xm.vddp) v(xm.vsl) v(xm.foot) v(xm.clamp) v(xm.clamp_q)",
                             f"tran 20p {STATE_WINDOW[1]:.6g} 0 0.5n"] + prints + [f"write {state}.raw", ".endc"]
-    log = ngspice.run_deck(run, state, f"{state}: the macro from its operating point, clock stopped", lines)
+    if reuse:
+        log = open(os.path.join(run, f"{state}.log")).read()
+    else:
+        log = ngspice.run_deck(run, state, f"{state}: the macro from its operating point, clock stopped", lines)
     w = raw.read(os.path.join(run, f"{state}.raw"))[0]
     vdd = float(w["v(vdd)"][0])
     win = window(w, *STATE_WINDOW, state, why)
@@ -303,8 +317,11 @@ def main(mode, reuse=False):
     probe_list = supply.probes(devs, set(RAILS))
     saves, prints = supply.print_lines(devs, probe_list)
     say(f"{mode}: {len(probe_list)} transistor terminals on VDD and VDDP")
-    if not reuse:
-        ngspice.run_deck(run, mode, f"{mode}: the macro from the deep-sleeping operating point", deck_lines(sched, body))
+    if reuse:
+        log = open(os.path.join(run, f"{mode}.log")).read()
+    else:
+        log = ngspice.run_deck(run, mode, f"{mode}: the macro from the deep-sleeping operating point",
+                               deck_lines(sched, body, saves, prints))
     w = raw.read(os.path.join(run, f"{mode}.raw"))[0]
     t = w["time"]
     vdd = float(w["v(vdd)"][0])
@@ -324,10 +341,9 @@ def main(mode, reuse=False):
 
     # currents by block, clock stopped
     if sched.snapshots:
-        i_deep = deep_current(run, sched, body, devs, probe_list, saves, prints, why, reuse)
-        i_sleep = state_current(run, netlist, body, "sleep", why) if not reuse else float("nan")
-        if not reuse:
-            state_current(run, netlist, body, "awake", why)
+        i_deep = deep_current(sched, w, log, devs, probe_list, why)
+        i_sleep = state_current(run, netlist, body, "sleep", why, reuse)
+        state_current(run, netlist, body, "awake", why, reuse)
         print(f"deep_over_sleep_pct = {100 * i_deep / i_sleep:.2f}")
         print(f"vsl_deep_mv = {at(w, 'v(xm.vsl)', 0.0) * 1e3:.2f}")
         # the reset while VDDP ramps turns the header off at once

@@ -18,11 +18,12 @@ VFOOT FOOT 0 0
 IPROBEF 0 VSLF dc 0 ac 1
 IPROBEFI 0 VSLFI dc 0 ac 1
 .option method=gear reltol=1e-4 klu
+* a largest step of 0.1 ns: at ff_hot with the ladder at L1 the solver stalled at 23 ns on larger steps
 .control
 set filetype=ascii
 * bias on: footer off
 ac lin 1 100meg 100meg
 write leak_float_on_ac.raw v(vslf) v(vslfi)
-tran 0.5n 40n
+tran 0.5n 40n 0 0.1n
 write leak_float_on.raw
 .endc

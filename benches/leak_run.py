@@ -30,7 +30,7 @@ def pattern_lines(netlist, cores, levels):
         prefix = f"{core}.xarr"
         lines += gen_array.nodeset(prefix, netlist["flat"], inverse).splitlines()
         lines += gen_array.saves(prefix, netlist["flat"]).splitlines()
-        lines += ladder.state_lines(lad, levels[inverse]) + ladder.saves(lad)
+        lines += ladder.state_lines(lad, levels[inverse], flat=netlist["flat_ladder"]) + ladder.saves(lad, netlist["flat_ladder"])
     return lines
 
 
@@ -82,7 +82,8 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     # the footer's devices on VSS (gate FOOT) and the stack's bottom diode
     footer = ladder.footer_bottom(netlist_path)
-    netlist = {"footer": footer, "clamp": ladder.stack_bottom_path(netlist_path, ROOT), "flat": "." not in footer[0]}
+    netlist = {"footer": footer, "clamp": ladder.stack_bottom_path(netlist_path, ROOT), "flat": "." not in footer[0],
+               "flat_ladder": ladder.is_flat(netlist_path)}
     print(f"leak: footer {' '.join(footer)}; stack {netlist['clamp']}", file=sys.stderr)
     extra = ladder.includes(netlist_path, ROOT)
 
@@ -90,17 +91,20 @@ def main():
     levels = {}
     for inverse in (0, 1):
         settled, vsl = ladder.trim(run, vdd, netlist["flat"], extra, tag=f"trim{inverse}", inverse=bool(inverse),
-                                   say=lambda t: print(f"leak: {t}", file=sys.stderr))
+                                   say=lambda t: print(f"leak: {t}", file=sys.stderr), flat_ladder=netlist["flat_ladder"])
         levels[inverse] = settled
         if not inverse:
             trim_figures = ladder.figures(settled, vsl)
             vsl_l0 = vsl["L0"]
 
-    # both patterns, bias on then off; then both with floating bitlines, bias on, each at its
-    # pattern's settled level
+    # both patterns, bias on at each pattern's settled level, then off with the banks rewritten as
+    # FOOT high leaves them; then both with floating bitlines, bias on
     currents, saves = current_saves(netlist, CORES)
-    ngspice.run_deck(run, "leak", "leak: array standby current",
-                     extra + pattern_lines(netlist, CORES, levels) + saves + [f".include {ROOT}/benches/leak.sp"])
+    deck = open(f"{ROOT}/benches/leak.sp").read()
+    for bias, foot, at in (("on", 0, levels), ("off", 1, {0: "L2", 1: "L2"})):
+        ngspice.run_deck(run, f"leak_{bias}", f"leak: array standby current, bias {bias}",
+                         extra + pattern_lines(netlist, CORES, at) + saves + [f".param foot={foot}"]
+                         + deck.replace("STATE", bias).splitlines())
     on, why_on = state(run, "on", vdd, netlist, currents, True, CORES)
     off, why_off = state(run, "off", vdd, netlist, currents, False, CORES)
     currents, saves = current_saves(netlist, FLOAT)

@@ -28,8 +28,6 @@ CRDY READY 0 10f
 * and VSL settle where the pull-downs and the clamp put them; the header off, so VDDP, the
 * bitlines and every register of the periphery settle where leakage puts them (no .ic there)
 .include benches/inc/checker_macro_ic.inc
-* the canary banks held: the operating point settles the ladder
-.include benches/inc/ladder_macro.inc
 .option method=gear reltol=1e-3 klu
 .control
 set filetype=ascii

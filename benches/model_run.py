@@ -119,9 +119,10 @@ def core_standby(run, netlist, vdd):
     probes.append(f"@n.xlad.{ladder.stack_bottom_path(netlist, ROOT)}.nsg13_lv_nmos[ids]")
     say(f"core: footer {len(foot)} devices on VSS and the stack's bottom diode ({'extracted' if flat else 'schematic'})")
     extra = ladder.includes(netlist, ROOT)
-    settled, levels = ladder.trim(run, vdd, flat, extra, tag="model_trim", every=False, say=say)
+    flat_ladder = ladder.is_flat(netlist)
+    settled, levels = ladder.trim(run, vdd, flat, extra, tag="model_trim", every=False, say=say, flat_ladder=flat_ladder)
     lines = extra + gen_array.nodeset("xcore.xarr", flat).splitlines() + gen_array.saves("xcore.xarr", flat).splitlines()
-    lines += ladder.state_lines("xlad", settled)
+    lines += ladder.state_lines("xlad", settled, flat=flat_ladder)
     lines += [".save v(vsl) v(foot) " + " ".join(probes), f".include {ROOT}/benches/model_core.sp"]
     ngspice.run_deck(run, "model_core", "model: the extracted core asleep", lines)
 

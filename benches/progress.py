@@ -21,9 +21,9 @@ import time
 # CPU-minutes of one bench's ngspice on one free core, and of what signoff does around it
 # (netlists, extraction of the core, the bench's post), by the corner's process
 MINUTES = {
-    # macro at tt, 1.2 V, 27 C: 11.1 and 0.2 (`make sim` on a clean export of f53d124, 2026-12-26);
-    # at ss and ff 18.4 to 19.3 in all (doc/notes.md, the W-crossings runs)
-    "macro": {"tt": (11.2, 0.3), "other": (18.5, 0.5)},
+    # macro at tt, 1.2 V, 27 C: 11.5 and 0.2, 11.7 minutes in all (`make sim` on a clean export of
+    # f53d124, 2026-12-26); at ss and ff 18.4 to 19.3 in all (doc/notes.md, the W-crossings runs)
+    "macro": {"tt": (11.5, 0.3), "other": (18.5, 0.5)},
 }
 TICK = os.sysconf("SC_CLK_TCK")
 
@@ -138,12 +138,12 @@ def main():
             return 0   # signoff has ended
         name, cpu, log = phase(descendants(a.watch))
         wall = age(watched[2])
+        spent = cpu if cpu is not None else spent
         if name == last_phase and time.time() - last_line < a.every:
             continue
         if cpu is None:
             line = f"{wall:.1f} min: {name}" + (f" (ngspice took {spent / 60:.1f} CPU-minutes)" if spent else "")
         else:
-            spent = cpu
             line = f"{wall:.1f} min: ngspice {cpu / 60:.1f}"
             if spice_min:
                 done, left = cpu / 60 / spice_min, spice_min - cpu / 60

@@ -11,23 +11,18 @@ from rhivel import ladder, measure, ngspice, raw  # noqa: E402
 
 # the cell's rail may differ from the solved VSL by no more than this
 MOVE_V = 0.005
-# how far under a bank's failure level VSL is forced to ask whether a level lies under it: one step
-# of the bank's sweep
+# how far under bank b's failure level VSL is forced to ask whether L2 lies under it: one step of
+# the bank's sweep
 GUARD_STEP_V = 0.005
 
 
 def butterfly(run, name, above=None):
-    """SNM of a butterfly; with `above`, from the curves' sections whose forced node is at or above
-    that VSL (below it the forced node drives the pull-down backwards and the curve is no
-    inverter's)."""
+    """SNM of a butterfly; with `above`, on a virtual ground raised to that level."""
     a = raw.read(os.path.join(run, f"snm_{name}_a.raw"))[0]
     b = raw.read(os.path.join(run, f"snm_{name}_b.raw"))[0]
     # sweep a forces Q and reads QB; sweep b forces QB and reads Q
-    qa, qba, qbb, qb = (np.real(w[n]) for w, n in ((a, "v(xdut.q)"), (a, "v(xdut.qb)"), (b, "v(xdut.qb)"), (b, "v(xdut.q)")))
-    if above is not None:
-        ka, kb = qa >= above, qbb >= above
-        qa, qba, qbb, qb = qa[ka], np.minimum.accumulate(qba[ka]), qbb[kb], np.minimum.accumulate(qb[kb])
-    margin = measure.snm(qa, qba, qbb, qb)
+    curves = [np.real(w[n]) for w, n in ((a, "v(xdut.q)"), (a, "v(xdut.qb)"), (b, "v(xdut.qb)"), (b, "v(xdut.q)"))]
+    margin = measure.snm(*curves) if above is None else measure.snm_above(*curves, above)
     return margin, np.concatenate([a["v(dsl)"], b["v(dsl)"]])
 
 
@@ -52,31 +47,34 @@ def main():
             return 0
         fail[bank] = level
 
-    # the sleeping core and a row reading. First, with both banks flipped, whose operating point
-    # exists at any VSL, VSL is forced just under bank b's failure level at L2, then under bank a's at
-    # L1: a level lies under the failure level where the stack and footer sink more there than the
-    # cells give. Then VSL is solved at the settled level in a deck of its own, its banks held or
-    # flipped as the level leaves them by .nodeset: a held cell above its failure level has no
-    # operating point, and the solver hunts for one.
+    # the sleeping core and a row reading. L2 holds where, with VSL forced just under bank b's
+    # failure level and both banks held, the stack and footer sink more than the cells give; then
+    # VSL is solved there in the same deck. Else L1 is solved in a deck of its own with bank b
+    # flipped, and L0 taken where L1 lies above bank a's failure level. The banks' states are set by
+    # .nodeset in each deck: a held cell above its failure level has no operating point, and the
+    # solver hunts for one.
     extra = [f".include {ROOT}/spice/core.sp"] + ladder.includes(os.environ["SIGNOFF_NETLIST"], ROOT)
 
-    def core_deck(name, level, guard, solve, read, bypb=None):
+    def core_deck(name, level, guard, read):
         failed = ladder.FAILED[level]
-        bypb = int("b" in failed) if bypb is None else bypb
         items = [f"v(x{b}.q{k})={'0' if b in failed else '{vdd}'} v(x{b}.qb{k})={'{vdd}' if b in failed else '0'}"
                  for b in ladder.BANKS for k in range(ladder.CELLS)]
-        params = f".param bypb={bypb} vforce={fail['b'] - GUARD_STEP_V:.6g} vforce1={fail['a'] - GUARD_STEP_V:.6g}"
-        flags = [".control", f"set guard = {int(guard)}", f"set solve = {int(solve)}", f"set read = {int(read)}", ".endc"]
+        pins = [f"v(x{b}.q{k})={{vdd}}" for b in ladder.BANKS for k in range(ladder.CELLS)] if guard else []
+        flags = [".control", f"set guard = {int(guard)}", "set solve = 1", f"set read = {int(read)}", ".endc"]
+        lines = [f".nodeset {' '.join(items)}", f".param bypb={int('b' in failed)} vforce={fail['b'] - GUARD_STEP_V:.6g}"]
+        lines += ([f".ic {' '.join(pins)}"] if pins else []) + flags
         return ngspice.run_deck(run, name, "snm: virtual ground on the core",
-                                extra + [f".nodeset {' '.join(items)}", params] + flags + [f".include {ROOT}/benches/snm_vsl.sp"])
+                                extra + lines + [f".include {ROOT}/benches/snm_vsl.sp"])
 
-    log = core_deck("snm_vsl_guard", "L0", True, False, False, bypb=0)
+    log = core_deck("snm_vsl", "L2", True, True)
+    vsl_read = solved(log, "vsl_op_read")
     if solved(log, "i_force_l2") >= 0:
-        settled = "L2"
+        levels, settled = {"L2": solved(log, "vsl_asleep")}, "L2"
     else:
-        settled = "L1" if solved(log, "i_force_l1") >= 0 else "L0"
-    log = core_deck("snm_vsl", settled, False, True, True)
-    levels, vsl_read = {settled: solved(log, "vsl_asleep")}, solved(log, "vsl_op_read")
+        levels = {"L1": solved(core_deck("snm_vsl_l1", "L1", False, False), "vsl_asleep")}
+        settled = "L1" if levels["L1"] < fail["a"] else "L0"
+        if settled == "L0":
+            levels["L0"], _ = ladder.forced(run, False, extra, "L0", vdd, "snm_l0")
     vsl_sleep = levels[settled]
     print(f"snm: settled at {settled}: " + ", ".join(f"{k} {v * 1e3:.1f} mV" for k, v in levels.items())
           + f"; banks fail at a {fail['a'] * 1e3:.0f}, b {fail['b'] * 1e3:.0f} mV", file=sys.stderr)
@@ -84,7 +82,7 @@ def main():
     # sweep the cell alone on that VSL
     ngspice.run_deck(run, "snm_cell", "snm: butterflies of one cell",
             [f".param vsl_sleep={vsl_sleep:.6g} vsl_read={vsl_read:.6g}", f".include {ROOT}/benches/snm_cell.sp"])
-    hold, rail_hold = butterfly(run, "hold")
+    hold, rail_hold = butterfly(run, "hold", above=vsl_sleep)
     read, rail_read = butterfly(run, "read")
 
     moved = max(np.max(np.abs(rail_hold - vsl_sleep)), np.max(np.abs(rail_read - vsl_read)))

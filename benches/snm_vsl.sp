@@ -22,36 +22,26 @@ VWL15 WL15 0 0
 VBYPA BYPA 0 0
 VBYPB BYPB 0 {bypb * vdd}
 VFORCE FVSL 0 {vforce}
-VFORCE1 FVSL1 0 {vforce1}
-RFORCE1 FVSL1 VSL 1e15
 RFORCE FVSL VSL 1e15
 .include benches/inc/checker_core.inc
 .option method=gear reltol=1e-4 klu
 .control
 if $guard = 1
   alter rforce = 1e-3
-  op
-  let i_force = (v(fvsl) - v(vsl)) / 1e-3
+  tran 1p 2p
+  let i_force = (v(fvsl)[0] - v(vsl)[0]) / 1e-3
   echo "i_force_l2 $&i_force"
-  let vddv = v(vdd)
+  let vddv = v(vdd)[0]
   set vddstr = $&vddv
   alter rforce = 1e15
   if i_force < 0
-    alter rforce1 = 1e-3
-    alter vbypb dc = $vddstr
-    op
-    let i_force = (v(fvsl1) - v(vsl)) / 1e-3
-    echo "i_force_l1 $&i_force"
-    alter rforce1 = 1e15
-    alter vbypb dc = 0
+    set solve = 0
   end
 end
 if $solve = 1
   op
   let vs = v(vsl)
   echo "vsl_asleep $&vs"
-  let vddv = v(vdd)
-  set vddstr = $&vddv
 end
 if $read = 1
   alter vbypb dc = 0

@@ -383,3 +383,104 @@ Findings of the deep-sleep work
      - low
      - Both lists name every cell that rtl/gates.py may use.
      - Fault ``seq_early_release`` caught by row ``deepwake_vddp_use``.
+
+Review of the canary ladder
+---------------------------
+
+The plan's section on the ladder was reviewed before its circuits were drawn (R19 to R23); the
+rows marked L were found while the ladder was built and measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - With L1 at 0.46 V at ff_hot, 264 cells draw 27 nA against the 20 nA goal; a single
+       12/0.13 footer sinks 6.9 to 8.1 nA at 0.46 to 0.55 V, 25 to 38% of the array's current,
+       and the window rows would judge a level they were never set for.
+     - high
+     - The footer is two 24/0.13 devices in series on FOOT (same on-resistance); L1 at 0.62 V at
+       ff_hot; the window rows judge L0, every bypass closed, printed as ``vsl_l0_mv``.
+     - Rows ``core_vsl`` and ``model_vsl_window`` on L0; ``leak.foot_share_pct``;
+       ``ladder_design`` prints the footer's off current against VSL at every corner.
+   * - R20
+     - The ladder's banks and dummy ring do not fit the core's 3,500 um2.
+     - high
+     - The ladder is a block of its own, layout/ladder.tcl, with signoff/ladder.toml (DRC, LVS,
+       extraction, area, one bench row); today's clamp moved into its stack.
+     - Rows ``core_area`` and ``ladder_area``; ``ladder_bank_states`` on the extracted block.
+   * - R21
+     - A static gate on a flipped canary's low node, which sits at VSL, draws microamperes; the
+       rewrite fault would pass unseen in the trim search.
+     - high
+     - The detector is a PMOS from VDD on each cell's high node, wired onto FAIL, which a reset
+       NMOS on FOOT clears; the rewrite fault runs on the one-bank bench.
+     - Row ``bank_states`` at every corner; fault ``bank_rewrite``.
+   * - R22
+     - A weakness that takes a fixed share of the margin fails first at ss_cold; close levels split
+       the model from the benches.
+     - high
+     - The weakness is leakage-driven: a long load against an off leaker on Q and a short leaky load
+       against a narrow pull-down stack on QB, so the banks fail first where the array's own limit
+       is lowest (sf_hot and fs_hot); every nominal failure level 30 mV or more from every level.
+     - Rows ``ladder_spacing``, ``guard_nominal``, ``bank_order`` (canary bench, every corner) and
+       the guard rows (snm bench, 50 draws a corner).
+   * - R23
+     - The trim search does not fit a start state pinned by .ic, and the CI budget has no room.
+     - high
+     - Each command bench settles the ladder on the core and ladder alone before its own deck;
+       the transient runs at ff_hot and tt only; the faults run on short benches.
+     - Rows ``ladder_settle`` and ``ladder_level_agrees``; CI budget in doc/notes.md.
+   * - L1
+     - A canary weakness made of a leaker gated by VSL fails where wanted, but a held cell then
+       draws 17 to 80 nA from VDD at L1 (a load against a half-on leaker).
+     - high
+     - Only off devices weaken the cell; the fight stays at leakage currents.
+     - ``ladder_design`` and doc/notes.md, The canary ladder.
+   * - L2
+     - A latch for FAIL, held low only by its reset device's off current, floated to 0.43 V at
+       ss_cold on the gate current of the inverter it drives and drew 18 nA.
+     - medium
+     - No latch: the flipped cell holds the state, FAIL drives only the bypass's gate, and a FAIL
+       of a few hundred mV leaves the bypass off, its source being at N1 or N2.
+     - Row ``bank_states`` (FAIL asleep printed as ``fail_*_asleep_mv``).
+   * - L3
+     - A 0.6/0.13 rewrite device left QB at 0.19 V against the on short load, and Q, behind its
+       long load, stayed low: the bank was not rewritten in a 10 ns wake.
+     - high
+     - Rewrite 2.0/0.13 on QB and an NMOS from VDD on Q, both on FOOT.
+     - Row ``bank_states`` at every corner.
+   * - L4
+     - The L1 level with two diodes in series met bank a's failure level at sf_hot (0.75 V), and
+       the ladder fell to L0 there.
+     - high
+     - L1's add-on is one diode of 0.15/100, drawn as two 0.15/50 on one gate: L1 0.52 V at
+       sf_hot.
+     - Row ``ladder_spacing``.
+   * - L5
+     - An operating point with a bank held above its failure level has no solution, and the
+       solver hunts for 15 to 30 s; per mismatch draw that would take the snm bench to 2 CPU-hours.
+     - medium
+     - The snm bench asks whether each level lies under its bank's failure level with VSL forced
+       there and both banks flipped, then solves the level with the banks as it leaves them.
+     - Row ``snm_vsl_still``; CI budget in doc/notes.md.
+   * - L6
+     - At ff_hot VSL rises 5 mV/us and bank b flips some microseconds after VSL passes its
+       failure level: VSL overshoots to 1.04 V and bank a's FAIL lifts to 0.26 V before VSL
+       falls back to L1.
+     - medium
+     - None needed at ff_hot: the array holds to 1.2 V there and bank a recovers. Where the
+       array's limit is close above L2 (sf_hot) the overshoot is not simulated; it is listed.
+     - Rows ``ladder_tr_bits`` and ``ladder_level_agrees`` at ff_hot; signoff/pending.
+   * - L7
+     - The extracted FAIL lines couple 4.4 fF: a FAIL_A swing lifts FAIL_B by 0.34 V, which only
+       its leakage pulls back.
+     - low
+     - None yet: FAIL_B rises before FAIL_A in every sleep, so the swing meets a FAIL already high;
+       a shield between the two lines is the fix when the block is next drawn.
+     - Fault ``bank_rewrite`` shows it; signoff/pending.

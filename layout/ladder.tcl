@@ -1,8 +1,7 @@
 # Rhivel ladder layout: clamp stack, canary banks a and b, and their dummy ring
 
 # Device sizes (um), as in xschem/ladder_gen.py
-set Wd 0.15 ;   set Ld 50.0        ;# stack diode: L0's and L2's three
-set Ld1 100.0                      ;# L1's diode, too long to stand: it lies along the bottom
+set Wd 0.15 ;   set Ld 50.0        ;# stack diode: L0's one, L1's two in series, L2's three
 set Wl 0.15 ;   set Ll 25.0        ;# canary load, four in series
 set Wbyp 0.30 ; set Lbyp 0.13      ;# stack bypass
 set Wrs 2.00 ;  set Lrs 0.13       ;# bank reset
@@ -172,8 +171,8 @@ c via1 0 $Hcell $via
 c via2 0 $ync $via
 
 # ---- floorplan ------------------------------------------------------------------------------------
-# x: pin lines VSS VSL VDD FOOT on the left edge, the stack's four 50 um diodes, the loads in their
-# well, the resets, the ring with the banks. L1's 100 um diode lies along the bottom edge.
+# x: pin lines VSS VSL VDD FOOT on the left edge, the stack's six 50 um diodes, the loads in their
+# well, the resets, the ring with the banks. A substrate tie strip runs along the bottom edge.
 set H 55.40                   ;# block height, under the core's 56.9
 set xp_vss {0.0 0.9}          ;# VSS line, over the substrate tie column; abuts the core's VSS line
 set xp_vsl {1.2 1.6}
@@ -188,16 +187,14 @@ set xf [expr {([lindex $xp_foot 0] + [lindex $xp_foot 1]) / 2.0}]
 # Stack: straight diodes side by side, 0.88 um apart (pad, Gat.b, endcap)
 set xs0 3.40
 set pitch_d 0.88
+set nstk 6                    ;# MD2a MD2b MD2c MD1a MD1b MD0a
 set yg0 3.85                  ;# gate bottom of the stack and the loads
 set yg1 [expr {$yg0 + $Ld}]
-# L1's diode, along the bottom over a substrate tie strip
-set yh 1.00
-set xh0 1.35                  ;# its drain (N2) contact; the source is Ld1 + 0.44 to the right
-set xh1 [expr {$xh0 + $Ld1 + 0.44}]
+set xstk1 [expr {$xs0 + ($nstk - 1) * $pitch_d + $Wd + 0.37}] ;# the last diode's gate pad edge
 # Loads: eight cells of two strips in one well, 1.24 um apart
-set xnw0 6.90                 ;# load well, NW.d from the stack's last diode
-set xnt 7.35                  ;# the well's tie column
-set xl0 8.27                  ;# first load cell's strip A
+set xnw0 [g [expr {$xstk1 + 0.34}]] ;# load well, NW.d from the stack's last diode
+set xnt [g [expr {$xnw0 + 0.45}]]   ;# the well's tie column
+set xl0 [g [expr {$xnw0 + 1.37}]]   ;# first load cell's strip A
 set pitch_l 1.24
 set ym [expr {$yg1 - $Ll - 0.09}] ;# middle of the 0.18 um slot between the two load plates
 set xnw1 [expr {$xl0 + 7 * $pitch_l + 0.66 + $nw_pdiff + 0.03}]
@@ -209,7 +206,7 @@ set yR 10.50
 set ncol 6                    ;# dummies along the top and bottom rows
 set nrow 10                   ;# rows: dummy, four tile pairs, dummy
 set xring1 [expr {$xR + 2 * $Wtie + $ncol * $Wcell}]
-set W [g [expr {max($xring1, $xh1 + 0.15) + 0.10}]]
+set W [g $xring1]
 # the buses cross the ring at the middle tile boundary, in the dummies' free band
 set ybus [expr {$yR + 5 * $Hcell - 1.30}]
 array set dbus {FOOT 0.0 VSL 0.5 VSS 1.0 VDD 1.5 FAIL_A 2.0 FAIL_B 2.5}
@@ -228,15 +225,18 @@ for {set y 0.5} {$y < $H - 0.4} {set y [expr {$y + 1.0}]} {
     c psc $xvss [expr {$y + 0.05}] $cnt
     if {int(round($y)) % 2 == 0} { c via1 $xvss [expr {$y + 0.05}] $via }
 }
-# the strip under L1's diode, LU.b along its whole length
-r psd $xtap0 0.15 [expr {$xh1 + 0.15}] 0.45
-r m1 $xtap0 0.15 [expr {$xh1 + 0.15}] 0.45
-for {set x 1.3} {$x < $xh1} {set x [expr {$x + 2.0}]} { c psc $x 0.30 $cnt }
+# the strip along the bottom edge, under the stack, the loads, the resets and the ring (LU.b)
+set xtb1 [expr {$W - $xtap0}]
+r psd $xtap0 0.15 $xtb1 0.45
+r m1 $xtap0 0.15 $xtb1 0.45
+for {set x 1.3} {$x < $xtb1 - 0.2} {set x [expr {$x + 2.0}]} { c psc $x 0.30 $cnt }
 
 # ---- stack ------------------------------------------------------------------------------------------
-# Strip k from the left: MD2a MD2b MD2c MD0a; drains alternate top, bottom, so that MD2a-MD2b and
-# MD2b-MD2c join at their ends. Gate pads on the right, beside the drain.
-proc diode {k} {
+# Strip k from the left: MD2a MD2b MD2c MD1a MD1b MD0a. Drains alternate top, bottom, so that each
+# strip joins the next at one end: MD2_1 bottom, MD2_2 top, N2 bottom, MD1_1 top, N1 bottom.
+# A diode's gate pad is on the right, beside its drain. MD1b has none: its gate is MD1a's (N2),
+# one poly bridge from MD1a's pad at the bottom.
+proc diode {k top pad} {
     global xs0 pitch_d Wd yg0 yg1 gat_ext
     set s [expr {$xs0 + $k * $pitch_d}]
     set e [expr {$s + $Wd}]
@@ -247,68 +247,51 @@ proc diode {k} {
     c ndc $cx [expr {$yg1 + 0.22}] 0.16
     c ndc $cx [expr {$yg0 - 0.22}] 0.16
     r poly [expr {$s - $gat_ext}] $yg0 [expr {$e + $gat_ext}] $yg1
-    if {$k % 2 == 0} {
-        # drain on top: pad, contact and the drain joined in one Metal1 block
-        r poly [expr {$e + 0.07}] [expr {$yg1 - 0.30}] [expr {$e + 0.37}] $yg1
-        c pc [expr {$e + 0.22}] [expr {$yg1 - 0.15}] 0.16
-        r m1 [expr {$cx - 0.15}] [expr {$yg1 - 0.30}] [expr {$e + 0.37}] [expr {$yg1 + 0.37}]
+    # the contacts' Metal1; the drain's reaches over the gate pad
+    set xm [expr {$pad ? $e + 0.37 : $cx + 0.15}]
+    if {$top} {
+        r m1 [expr {$cx - 0.15}] [expr {$yg1 - ($pad ? 0.30 : -0.07)}] $xm [expr {$yg1 + 0.37}]
         r m1 [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] [expr {$cx + 0.15}] [expr {$yg0 - 0.07}]
+        set y0 [expr {$yg1 - 0.30}]
     } else {
-        r poly [expr {$e + 0.07}] $yg0 [expr {$e + 0.37}] [expr {$yg0 + 0.30}]
-        c pc [expr {$e + 0.22}] [expr {$yg0 + 0.15}] 0.16
-        r m1 [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] [expr {$e + 0.37}] [expr {$yg0 + 0.30}]
+        r m1 [expr {$cx - 0.15}] [expr {$yg0 - 0.37}] $xm [expr {$yg0 + ($pad ? 0.30 : -0.07)}]
         r m1 [expr {$cx - 0.15}] [expr {$yg1 + 0.07}] [expr {$cx + 0.15}] [expr {$yg1 + 0.37}]
+        set y0 $yg0
+    }
+    if {$pad} {
+        r poly [expr {$e + 0.07}] $y0 [expr {$e + 0.37}] [expr {$y0 + 0.30}]
+        c pc [expr {$e + 0.22}] [expr {$y0 + 0.15}] 0.16
     }
     return $cx
 }
-for {set k 0} {$k < 4} {incr k} { set cd($k) [diode $k] }
-# MD2_1 joins 0-1 at the bottom, MD2_2 1-2 on top; MD2c's source is N2, MD0a's drain N1
-r m1 $cd(1) [expr {$yg1 + 0.07}] $cd(2) [expr {$yg1 + 0.37}]
-r m1 $cd(0) [expr {$yg0 - 0.37}] $cd(1) [expr {$yg0 - 0.07}]
+foreach {k top pad} {0 1 1  1 0 1  2 1 1  3 0 1  4 1 0  5 0 1} { set cd($k) [diode $k $top $pad] }
+# MD1b's gate: a poly bridge from MD1a's pad, Gat.b wide, so that both gates are on N2
+r poly [expr {$cd(3) + $Wd / 2.0 + 0.37}] $yg0 [expr {$cd(4) - $Wd / 2.0 - $gat_ext}] [expr {$yg0 + 0.30}]
+# the joins: MD2_1 and N2 at the bottom, MD2_2 and MD1_1 on top, N1 at the bottom
+foreach {a b} {0 1  2 3  4 5} {
+    r m1 $cd($a) [expr {$yg0 - 0.37}] $cd($b) [expr {$yg0 - 0.07}]
+}
+foreach {a b} {1 2  3 4} {
+    r m1 $cd($a) [expr {$yg1 + 0.07}] $cd($b) [expr {$yg1 + 0.37}]
+}
 # VSL onto MD2a's drain, from the VSL line
 set ytop [expr {$yg1 + 0.22}]
 r m1 [expr {$xv - 0.15}] [expr {$ytop - 0.15}] $cd(0) [expr {$ytop + 0.15}]
 c via1 $xv $ytop $via
 # MD0a's source to VSS, over the stack on Metal3
-c via1 $cd(3) $ytop $via
-r m2 [expr {$cd(3) - 0.19}] [expr {$ytop - 0.19}] [expr {$cd(3) + 0.19}] [expr {$ytop + 0.19}]
-c via2 $cd(3) $ytop $via
-r m3 [expr {$xvss - 0.15}] [expr {$ytop - 0.15}] [expr {$cd(3) + 0.15}] [expr {$ytop + 0.15}]
+c via1 $cd(5) $ytop $via
+r m2 [expr {$cd(5) - 0.19}] [expr {$ytop - 0.19}] [expr {$cd(5) + 0.19}] [expr {$ytop + 0.19}]
+c via2 $cd(5) $ytop $via
+r m3 [expr {$xvss - 0.15}] [expr {$ytop - 0.15}] [expr {$cd(5) + 0.15}] [expr {$ytop + 0.15}]
 c via2 $xvss $ytop $via
 
-# L1's diode MD1a, N2 to N1: drain and gate pad at the left end, source at the right end
-set hh [expr {$Wd / 2.0}]
-r ndiff $xh0 [expr {$yh - $hh}] $xh1 [expr {$yh + $hh}]
-foreach x [list $xh0 $xh1] {
-    r ndiff [expr {$x - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.15}] [expr {$yh + 0.15}]
-    c ndc $x $yh 0.16
-}
-r poly [expr {$xh0 + 0.22}] [expr {$yh - $hh - $gat_ext}] [expr {$xh1 - 0.22}] [expr {$yh + $hh + $gat_ext}]
-r poly [expr {$xh0 + 0.22}] [expr {$yh + 0.145}] [expr {$xh0 + 0.52}] [expr {$yh + 0.445}]
-c pc [expr {$xh0 + 0.37}] [expr {$yh + 0.295}] 0.16
-r m1 [expr {$xh0 - 0.15}] [expr {$yh - 0.15}] [expr {$xh0 + 0.52}] [expr {$yh + 0.445}]
-# N2: up and over to MD2c's source; N1: back along the diode on Metal3, up to MD0a's drain
-set yn2 1.80
-r m1 [expr {$xh0 + 0.22}] [expr {$yh + 0.145}] [expr {$xh0 + 0.52}] [expr {$yn2 + 0.15}]
-r m1 [expr {$xh0 + 0.22}] [expr {$yn2 - 0.15}] [expr {$cd(2) + 0.15}] [expr {$yn2 + 0.15}]
-r m1 [expr {$cd(2) - 0.15}] [expr {$yn2 - 0.15}] [expr {$cd(2) + 0.15}] [expr {$yg0 - 0.07}]
-set xn1 6.60
-foreach x [list $xh1 $xn1] {
-    r m1 [expr {$x - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.15}] [expr {$yh + 0.15}]
-    c via1 $x $yh $via
-    r m2 [expr {$x - 0.19}] [expr {$yh - 0.19}] [expr {$x + 0.19}] [expr {$yh + 0.19}]
-    c via2 $x $yh $via
-}
-r m3 [expr {$xn1 - 0.15}] [expr {$yh - 0.15}] [expr {$xh1 + 0.15}] [expr {$yh + 0.15}]
-r m1 [expr {$xn1 - 0.15}] [expr {$yh - 0.15}] [expr {$xn1 + 0.15}] [expr {$yg0 + 0.30}]
-r m1 $cd(3) [expr {$yg0 - 0.37}] [expr {$xn1 + 0.15}] [expr {$yg0 + 0.30}]
-
 # ---- bypasses under the stack --------------------------------------------------------------------
-# One strip, W 0.30: VSL | MB2 (FAIL_B) | N2 | MB1 (FAIL_A) | N1; pads above, clear of the VSL strap
+# One strip, W 0.30: VSL | MB2 (FAIL_B) | N2 | MB1 (FAIL_A) | N1; pads above, clear of the VSL strap.
+# N2 and N1 rise to the stack's bottom joins under MD2c and MD1b.
 set yb 2.60
 set xb_vsl 4.50
 set xb_n2 $cd(2)
-set xb_n1 $xn1
+set xb_n1 $cd(4)
 set hb [expr {$Wbyp / 2.0}]
 r ndiff [expr {$xb_vsl - 0.15}] [expr {$yb - $hb}] [expr {$xb_n1 + 0.15}] [expr {$yb + $hb}]
 foreach x [list $xb_vsl $xb_n2 $xb_n1] { c ndc $x $yb 0.16 }
@@ -323,6 +306,9 @@ foreach {gx net} [list [expr {$xb_vsl + 0.19}] FAIL_B 5.90 FAIL_A] {
 }
 r m1 [expr {$xv - 0.15}] [expr {$yb - 0.15}] [expr {$xb_vsl + 0.15}] [expr {$yb + 0.15}]
 c via1 $xv $yb $via
+foreach x [list $xb_n2 $xb_n1] {
+    r m1 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yg0 - 0.07}]
+}
 net_label FAIL_A m2 [expr {$xline(FAIL_A) - 0.10}] 5.0 [expr {$xline(FAIL_A) + 0.10}] 5.1
 net_label FAIL_B m2 [expr {$xline(FAIL_B) - 0.10}] 5.0 [expr {$xline(FAIL_B) + 0.10}] 5.1
 

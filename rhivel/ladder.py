@@ -17,16 +17,27 @@ class LadderError(RuntimeError):
     """The trim search cannot settle the ladder."""
 
 
-def cell_nodes(prefix, bank, k):
-    """The held-high node Q and held-low node QB of canary cell k of a bank in the ladder at `prefix`."""
-    return f"{prefix}.x{bank}.q{k}", f"{prefix}.x{bank}.qb{k}"
+def cell_nodes(prefix, bank, k, flat=False):
+    """The held-high node Q and held-low node QB of canary cell k of a bank in the ladder at `prefix`.
+    The extracted ladder is flat, its nets named after the schematic's path: xa_q0 for xa.q0."""
+    sep = "_" if flat else "."
+    return f"{prefix}.x{bank}{sep}q{k}", f"{prefix}.x{bank}{sep}qb{k}"
+
+
+def is_flat(netlist_path):
+    """Whether the ladder that a deck on this netlist holds is the extracted one: the netlist's own
+    ladder with no bank instances in it. A netlist without a ladder leaves the deck spice/ladder.sp."""
+    cells = ngspice.subckts(open(netlist_path).read())
+    if "ladder" not in cells:
+        return False
+    return not any(words[0].lower() in ("xa", "xb") for words in cells["ladder"][1])
 
 
 def fail_node(prefix, bank):
     return f"{prefix}.fail_{bank}"
 
 
-def state_lines(prefix, level, card=".nodeset"):
+def state_lines(prefix, level, card=".nodeset", flat=False):
     """The banks' cells and FAIL nets of the ladder at `prefix` as the level leaves them: held
     (Q at VDD) below it, flipped above it."""
     failed = FAILED[level]
@@ -34,36 +45,51 @@ def state_lines(prefix, level, card=".nodeset"):
     for bank in BANKS:
         flip = bank in failed
         for k in range(CELLS):
-            q, qb = cell_nodes(prefix, bank, k)
+            q, qb = cell_nodes(prefix, bank, k, flat)
             items += [f"v({q})={'0' if flip else '{vdd}'}", f"v({qb})={'{vdd}' if flip else '0'}"]
         items.append(f"v({fail_node(prefix, bank)})={'{vdd}' if flip else '0'}")
     return [f"{card} " + " ".join(items)]
 
 
-def saves(prefix):
+def ic_lines(prefix, level, flat=False):
+    """A start state that pins the banks as the level leaves them, by .ic on each cell's high node
+    and on FAIL where high: as the macro benches pin the array's 1-nodes (an .ic at a low node holds
+    it under VSL)."""
+    failed = FAILED[level]
+    items = []
+    for bank in BANKS:
+        for k in range(CELLS):
+            q, qb = cell_nodes(prefix, bank, k, flat)
+            items.append(f"v({qb if bank in failed else q})={{vdd}}")
+        if bank in failed:
+            items.append(f"v({fail_node(prefix, bank)})={{vdd}}")
+    return [".ic " + " ".join(items)]
+
+
+def saves(prefix, flat=False):
     nets = [fail_node(prefix, b) for b in BANKS]
-    nets += [n for b in BANKS for k in range(CELLS) for n in cell_nodes(prefix, b, k)]
+    nets += [n for b in BANKS for k in range(CELLS) for n in cell_nodes(prefix, b, k, flat)]
     return [".save " + " ".join(f"v({n})" for n in nets)]
 
 
-def bank_held(values, prefix, bank, vdd, vsl):
+def bank_held(values, prefix, bank, vdd, vsl, flat=False):
     """Every cell of the bank keeps Q above QB by half its rail."""
     for k in range(CELLS):
-        q, qb = cell_nodes(prefix, bank, k)
+        q, qb = cell_nodes(prefix, bank, k, flat)
         if values[q] - values[qb] < (vdd - vsl) / 2:
             return False
     return True
 
 
-def trim_deck(core_line, ladder_line, flat, level, inverse=False):
+def trim_deck(core_line, ladder_line, flat, level, inverse=False, flat_ladder=False):
     """One operating point of the core and ladder asleep at `level`: FOOT low, wordlines low,
     bitlines at VDD, the pattern and the banks seeded by .nodeset."""
     prefix = "xlad"
     lines = [core_line, ladder_line, "VDD VDD 0 {vdd}", "VFOOT FOOT 0 0"]
     lines += gen_array.nodeset("xcore.xarr", flat, inverse).splitlines()
-    lines += state_lines(prefix, level)
+    lines += state_lines(prefix, level, flat=flat_ladder)
     probes = ["v(vsl)"] + [f"v({fail_node(prefix, b)})" for b in BANKS]
-    probes += [f"v({n})" for b in BANKS for k in range(CELLS) for n in cell_nodes(prefix, b, k)]
+    probes += [f"v({n})" for b in BANKS for k in range(CELLS) for n in cell_nodes(prefix, b, k, flat_ladder)]
     lines += [".option method=gear reltol=1e-4 klu", ".control", "op"]
     lines += [f"print {p}" for p in probes]
     return lines + [".endc"], probes
@@ -73,7 +99,7 @@ CORE_ASLEEP = ("Xcore " + " ".join(["VDD"] * 32) + " " + " ".join(["0"] * 16) + 
 LADDER = "Xlad VDD VSL FOOT 0 ladder"
 
 
-def trim(run, vdd, flat, extra, tag="trim", inverse=False, say=print, every=True):
+def trim(run, vdd, flat, extra, tag="trim", inverse=False, say=print, every=True, flat_ladder=False):
     """The trim search: L2 with every bank held; down one level while the guarding bank's cells no
     longer hold. Returns the settled level and the VSL of each level solved; with `every`, all
     three are solved, so that L0, the level of the window rows, is always there."""
@@ -81,7 +107,7 @@ def trim(run, vdd, flat, extra, tag="trim", inverse=False, say=print, every=True
     for level in reversed(LEVELS):
         if not every and any(held.values()):
             break
-        lines, probes = trim_deck(CORE_ASLEEP, LADDER, flat, level, inverse)
+        lines, probes = trim_deck(CORE_ASLEEP, LADDER, flat, level, inverse, flat_ladder)
         log = ngspice.run_deck(run, f"{tag}_{level.lower()}", f"{tag}: core and ladder asleep at {level}", extra + lines)
         values = {}
         for p in probes:
@@ -91,7 +117,7 @@ def trim(run, vdd, flat, extra, tag="trim", inverse=False, say=print, every=True
             values[p[2:-1]] = float(found.group(1))
         vsl[level] = values["vsl"]
         guard = {"L2": "b", "L1": "a"}.get(level)
-        held[level] = guard is None or bank_held(values, "xlad", guard, vdd, vsl[level])
+        held[level] = guard is None or bank_held(values, "xlad", guard, vdd, vsl[level], flat_ladder)
         say(f"{tag}: {level} VSL {vsl[level] * 1e3:.1f} mV, "
             + ", ".join(f"bank {b} FAIL {values[fail_node('xlad', b)]:.3f} V" for b in BANKS)
             + ("" if guard is None else f", bank {guard} {'holds' if held[level] else 'flipped'}"))
@@ -134,11 +160,14 @@ LEAVES = ("stack", "canary_a", "canary_b")
 
 
 def includes(netlist_path, root):
-    """The ladder's SPICE level, and each of its leaves that the sign-off's netlist does not hold
-    (a configuration of the core alone lists no ladder) from the project's own netlists."""
+    """Nothing where the sign-off's netlist holds the ladder; else the ladder's SPICE level and each
+    of its leaves that the netlist does not hold (a configuration of the core alone lists no ladder)
+    from the project's own netlists."""
     have = ngspice.subckts(open(netlist_path).read())
+    if "ladder" in have:
+        return []
     lines = [f".include {root}/spice/ladder.sp"]
-    for leaf in LEAVES:
+    for leaf in LEAVES + ("bitcell",):
         if leaf not in have:
             path = f"{root}/build/xschem/{leaf}.spice"
             if not os.path.isfile(path):
@@ -148,10 +177,23 @@ def includes(netlist_path, root):
 
 
 def stack_bottom_path(netlist_path, root):
-    """stack_bottom from the sign-off's netlist, or from the project's stack netlist where the
-    sign-off's holds no ladder."""
-    have = ngspice.subckts(open(netlist_path).read())
-    return stack_bottom(netlist_path if "stack" in have else f"{root}/build/xschem/stack.spice")
+    """Probe path below the ladder instance of the stack's bottom diode: the one NMOS with a
+    channel end on VSS and its gate on its other end, in the stack leaf or, in the extracted
+    ladder, among the ladder's own devices (its dummies have every terminal on VSS, its leakers
+    their gates on VSS)."""
+    cells = ngspice.subckts(open(netlist_path).read())
+    if "ladder" in cells and is_flat(netlist_path):
+        found = []
+        for words in cells["ladder"][1]:
+            model = [w for w in words if "=" not in w][-1].lower()
+            d, g, src = (w.upper() for w in words[1:4])
+            other = src if d == "VSS" else d if src == "VSS" else None
+            if model == "sg13_lv_nmos" and other and other != "VSS" and g == other:
+                found.append(words[0].lower())
+        if len(found) != 1:
+            raise LadderError(f"the extracted ladder has {len(found)} diodes on VSS, one expected")
+        return found[0]
+    return stack_bottom(netlist_path if "stack" in cells else f"{root}/build/xschem/stack.spice")
 
 
 def bank_sweep(run, root, vdd, bank, state, tag="bank"):
@@ -218,14 +260,16 @@ def levels(run, flat, extra, vdd, tag="levels", say=print):
     return out
 
 
-def trim_forced(run, flat, extra, vdd, tag="trim", say=print):
-    """The trim search on the stack and banks as separate leaves with the bypasses forced: from L2
-    down while the guarding bank does not hold. A forced bypass leaves no loop for the operating
-    point to close, so it converges where the ladder's own loop can take the solver many steps."""
-    vsl = {}
-    for level in reversed(LEVELS):
-        vsl[level], holds = forced(run, flat, extra, level, vdd, tag)
-        say(f"{tag}: {level} VSL {vsl[level] * 1e3:.1f} mV" + ("" if level == "L0" else f", {'holds' if holds else 'flipped'}"))
-        if holds:
-            return level, vsl
-    raise LadderError("no level holds")
+def bank_start(prefix, flat):
+    """The bank bench's start: cell 0 of each bank flipped by .ic, as after a failure, the others
+    held and FAIL low by .nodeset."""
+    ic, ns = [], []
+    for bank in BANKS:
+        q, qb = cell_nodes(prefix, bank, 0, flat)
+        ic += [f"v({q})=0", f"v({qb})={{vdd}}"]
+        for k in range(1, CELLS):
+            q, qb = cell_nodes(prefix, bank, k, flat)
+            ns += [f"v({q})={{vdd}}", f"v({qb})=0.3"]
+        ns.append(f"v({fail_node(prefix, bank)})=0")
+    return ["* GENERATED by rhivel/ladder.py (make generated): the bank bench's start state -- do not edit.",
+            ".ic " + " ".join(ic), ".nodeset " + " ".join(ns)]

@@ -53,6 +53,18 @@ def snm(x_a, y_a, y_b, x_b):
     return min(lobe_1, lobe_2) / s2
 
 
+def snm_above(x_a, y_a, y_b, x_b, floor):
+    """SNM of a butterfly whose cell sits on a raised virtual ground `floor`: only the points whose
+    forced node is at or above it count (below it the forced node drives the pull-down backwards
+    and the curve is no inverter's), and each output is taken as its running minimum, because the
+    on devices' gate current lifts it by up to 2 mV near VSL at ss_cold."""
+    x_a, y_a, y_b, x_b = (np.asarray(v, dtype=float) for v in (x_a, y_a, y_b, x_b))
+    ka, kb = x_a >= floor, y_b >= floor
+    if ka.sum() < 3 or kb.sum() < 3:
+        raise MeasureError(f"fewer than three points above {floor:.3f} V")
+    return snm(x_a[ka], np.minimum.accumulate(y_a[ka]), y_b[kb], np.minimum.accumulate(x_b[kb]))
+
+
 # ---------------------------------------------------------------------------------------------
 # Write margin: where a stored 1 on Q is written to 0 by a DC sweep
 # ---------------------------------------------------------------------------------------------

@@ -225,3 +225,21 @@ def test_write_garbled_sweep_is_refused(bad):
         q = ["high"] * bl.size
     with pytest.raises(measure.MeasureError):
         measure.bitline_write_level(bl, q, qb, V)
+
+
+# ---- SNM on a raised virtual ground -----------------------------------------------------------
+def test_snm_above_counts_only_the_points_above_the_floor():
+    # two ideal inverters between 0.5 and 1.0 V, with a curve section below the floor that rises
+    # (the forced node driving its pull-down backwards): the margin is the square of the part above
+    x = np.linspace(0.0, 1.0, 201)
+    up = np.where(x < 0.5, x, np.where(x < 0.75, 1.0, 0.5))
+    margin = measure.snm_above(x, up, x, up, 0.5)
+    assert margin == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.snm(x, up, x, up)
+
+
+def test_snm_above_refuses_a_floor_above_the_sweep():
+    x = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.snm_above(x, 1.0 - x, x, 1.0 - x, 0.95)

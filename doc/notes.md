@@ -1131,6 +1131,125 @@ gated blocks draw from VDDP (the gated control 45.8 nA, the other blocks about n
 12 nA more than in sleep because its bitlines float at 137 to 141 mV and the stored 1s leak into
 them through the access devices.
 
+## The canary ladder
+
+The diode clamp alone is sized for the worst corner, so most of the hold margin above its level is
+never used. The ladder (spice/ladder.sp, drawn as layout/ladder.tcl) stacks two add-on levels on
+today's clamp, each with an NMOS bypass, and gives each add-on a bank of four canary cells that
+close its bypass when any of them flips. Bank b guards L2 and is the weaker; bank a guards L1. The
+banks are rewritten while FOOT is high, so every sleep starts at L2 and falls at most twice.
+
+### Measured first
+
+Run: `signoff sim signoff/rhivel.toml ladder_design --corner C` at each corner (benches/
+ladder_design.py on the schematic leaves): one held cell's current into VSL (bitlines at VDD), the
+hold SNM of 40 mismatch draws of the cell on a raised VSL, the stacked footer's off current, the
+levels with the bypasses forced, and each bank's failure level (its first cell to flip in a DC sweep
+of VSL, bank alone). The weakness and the stack were chosen with the same decks in scratch form;
+the table is the committed bench's at the final sizes.
+
+One cell's sleep current (pA) against VSL:
+
+| VSL (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 0 | 76.2 | 3.47 | 4,107 | 143 | 1,254 |
+| 0.22 | 9.32 | 0.972 | 229 | 20.0 | 57.8 |
+| 0.44 | 3.14 | 0.234 | 108 | 13.0 | 22.2 |
+| 0.66 | 1.06 | 0.029 | 61.2 | 10.5 | 8.88 |
+| 0.88 | 0.454 | 0.002 | 41.8 | 9.74 | 3.55 |
+
+The hold SNM of 40 draws, mean / sigma (mV):
+
+| VSL (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 0 | 429 / 10.7 | 453 / 8.6 | 385 / 11.5 | 404 / 9.6 | 356 / 11.1 |
+| 0.30 | 372 / 6.7 | 345 / 3.6 | 354 / 10.0 | 317 / 4.3 | 300 / 8.2 |
+| 0.60 | 250 / 3.7 | 193 / 4.5 | 283 / 5.1 | 165 / 5.6 | 186 / 4.8 |
+| 0.75 | 175 / 4.0 | 133 / 3.7 | 220 / 3.9 | 85 / 6.0 | 117 / 4.0 |
+| 0.90 | 100 / 4.6 | 119 / 6.2 | 147 / 4.6 | 8 / 4.9 | 47 / 3.4 |
+
+So the array's own limit, where mean - 4 sigma falls to 90 mV, is near 0.90 V at tt, 0.97 at
+ff_hot, 0.70 at sf_hot and 0.76 at fs_hot: the slow NMOS against the fast PMOS sets it at sf_hot,
+and ss_cold flattens above 0.8 V on the on devices' gate current. A plain cell flips, in the same DC
+sweep, at 1.12 V at tt, 1.21 at ff_hot, 0.93 at sf_hot and 1.01 at fs_hot (none at ss_cold), about
+0.24 V above where its margin reaches 90 mV at every corner. The canary must fail about that much
+earlier, tracking the corners the same way.
+
+The stacked footer's off current (nA) at VSL 0.2 / 0.4 / 0.6 V: 0.093 / 0.109 / 0.121 at tt,
+0.0007 / 0.0010 / 0.0013 at ss_cold, 3.81 / 4.41 / 4.83 at ff_hot, 0.217 / 0.252 / 0.276 at sf_hot,
+1.68 / 1.95 / 2.14 at fs_hot. The single 12/0.13 footer it replaces leaked 6.9 and 8.1 nA at 0.46
+and 0.55 V at ff_hot.
+
+### The weakness
+
+Three families were swept, each on one cell of the bitcell's devices in a DC sweep of VSL, at the
+five corners (scratch decks, this session's, on the kit's corner models; failure level in V):
+
+| weakness | tt | ss_cold | ff_hot | sf_hot | fs_hot | held cell's current |
+|---|---|---|---|---|---|---|
+| none (the array's cell) | 1.118 | none | 1.208 | 0.927 | 1.012 | leakage |
+| NMOS 0.15/100 from Q to VSS, gate on VSL | 0.751 | 0.599 | 0.923 | 0.705 | 0.643 | 17 to 80 nA at L1 |
+| off PMOS 16/0.13 from VDD to QB | 0.927 | 0.829 | 1.009 | 0.730 | 0.859 | 43 nA at ff_hot |
+| long load 0.15/100 on Q, off NMOS 0.15/0.13 on Q, short load 0.5/0.13 and 3 x 0.15/0.13 pull-down on QB | 0.919 | 0.817 | 0.985 | 0.745 | 0.743 | 0.03 to 1.7 nA |
+
+A leaker gated by VSL fails early but fights the load at near-threshold currents, tens of
+nanoamperes a cell, more than the array at L1. Leakers that are off cost their own leakage and
+shift the failure level about 35 mV for each fourfold width, too little. The chosen cell weakens
+both nodes: Q's long load against an off NMOS to VSS tracks fs_hot, QB's narrow pull-down against a
+short leaky load tracks sf_hot, so the banks fail 0.2 to 0.3 V below the array's cell at every
+corner, with leakage currents only. Bank b adds a 1.0/0.13 PMOS leaker on QB and a 0.5/0.13 NMOS on
+Q, which put it 30 to 35 mV under bank a.
+
+### Levels and failure levels
+
+From the same run (mV); the levels are VSL with the bypasses forced, each bank as the level
+leaves it:
+
+| | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| L0 | 196 | 192 | 339 | 234 | 242 |
+| L1 | 404 | 405 | 622 | 534 | 412 |
+| L2 | 748 | 677 | 1,189 | 961 | 623 |
+| bank b fails | 890 | 790 | 955 | 715 | 715 |
+| bank a fails | 920 | 820 | 985 | 750 | 745 |
+| settled | L2 | L2 | L1 | L1 | L2 |
+
+Every failure level is 94 mV or more from every level (canary bench). L1 with two diodes in series
+sat at 0.75 V at sf_hot, on bank a's failure level, and the ladder fell to L0 there; L1's add-on is
+one 0.15/100 diode, drawn as two 0.15/50 on one gate.
+
+### Design failures (cause; fix)
+
+- A latch for FAIL, held low only by its reset device's off current, floated to 0.43 V at ss_cold
+  on the gate current of its own inverter and drew 18 nA. The flipped cell itself now holds the
+  state; FAIL drives only the bypass's gate, which stays off with FAIL up to some hundred mV
+  because its source sits at N1 or N2.
+- A 0.6/0.13 rewrite device left a flipped cell's QB at 0.19 V against the on short load, and Q,
+  behind its long load, never rose in a 10 ns wake. The rewrite on QB is 2.0/0.13 and an NMOS from
+  VDD lifts Q, both on FOOT (bank bench).
+- An operating point with a bank held above its failure level has no solution: the solver hunts
+  through gmin and source stepping for 15 to 30 s. The snm bench, which settles the ladder for each
+  of its 250 draws, asks instead whether each level lies under its bank's failure level with VSL
+  forced there and both banks flipped, then solves the settled level with the banks as it leaves
+  them: two core decks a draw.
+- An .ic on a canary's low node pins it at VSS, under VSL, and pulls VSL down with it; only the high
+  nodes are pinned (benches/macro_run.py).
+- The ladder transient stalled at ff_hot as VSL passed 1.03 V (timestep too small on an array node)
+  with its largest step at a 200th of the run; at a 2000th it runs through.
+- In the macro bench, the banks seeded by .nodeset alone came up flipped in the operating point that
+  the array's .ic sets, and the macro slept at L0. The macro bench is now a command: the trim search
+  runs first and its level is pinned by .ic on the banks' high nodes.
+
+### Open
+
+- The bank's current asleep is 7 nA (bank a) and 15 nA (bank b) at ff_hot at VSL 0.6 V, against the
+  plan's 2 nA (one attempt; the weakness is made of leakage, and what shifts the failure level is
+  that leakage).
+- Bank b flips some microseconds after VSL passes its failure level at ff_hot: VSL overshoots to
+  1.04 V and bank a's FAIL lifts to 0.26 V before VSL falls to L1. At sf_hot, where L2 lies above the
+  array's own limit, the overshoot is not simulated (the transient runs at ff_hot and tt).
+- The FAIL lines of the drawn ladder couple 4.4 fF; a FAIL_A swing lifts FAIL_B by 0.34 V.
+
 ## CI budget, measured
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone of 3d4f31d with an
