@@ -73,7 +73,7 @@ generated: venv
 	$(PYTHON) benches/gen_stim.py deepwake > benches/inc/deepwake_stim.inc
 	$(PYTHON) benches/gen_stim.py deep > benches/inc/deep_stim.inc
 	$(PYTHON) benches/gen_stim.py drivers > benches/inc/drivers.inc
-	$(PYTHON) -c "from rhivel import ladder; print(ladder.GENERATED); print(ladder.state_lines('xm.xlad', 'L2', flat=True)[0])" > benches/inc/ladder_macro.inc
+	$(PYTHON) -c "from rhivel import ladder; print(ladder.GENERATED); print(ladder.ic_lines('xm.xlad', 'L2', flat=True)[0])" > benches/inc/ladder_power.inc
 	$(PYTHON) -c "from rhivel import ladder; print(*ladder.bank_start('xlad', flat=True), sep='\n')" > benches/inc/bank_start.inc
 
 # The wake sequencer through the kit's OpenROAD flow (build/flow), judged at the slow and fast corners

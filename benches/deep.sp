@@ -28,7 +28,5 @@ CRDY READY 0 10f
 * pull-downs and the clamp put them. The header is off: VDDP, the bitlines and the periphery's
 * nodes settle where leakage puts them, seeded by .nodeset, never held by .ic.
 .include benches/inc/checker_macro_ic.inc
-* the canary banks held: the operating point settles the ladder
-.include benches/inc/ladder_macro.inc
 .nodeset v(xm.vddp)=0.2
 .option method=gear reltol=1e-3 klu

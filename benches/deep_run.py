@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from rhivel import measure, ngspice, raw, supply  # noqa: E402
+from rhivel import ladder, measure, ngspice, raw, supply  # noqa: E402
 from rhivel import sequence as S  # noqa: E402
 from rhivel.gen_array import COLS, ROWS  # noqa: E402
 
@@ -129,6 +129,9 @@ def state_deck(body, state):
     always-on domain; VDDP's nodes are left free)."""
     out, skip = [], False
     for line in body:
+        # the canary banks: asleep as the trim search left them, awake held, as FOOT rewrites them
+        if line.startswith(".ic v(xm.xlad.") and state == "awake":
+            line = ladder.ic_lines("xm.xlad", "L2", flat="xm.xlad.xa_" in line)[0]
         if skip and line.startswith("+"):
             continue
         skip = bool(COSIM.search(line))
@@ -313,6 +316,15 @@ def main(mode, reuse=False):
         body = open(os.path.join(run, f"{mode}.sp")).read().splitlines()
     else:
         body = ngspice.inline("benches/deep.sp", ROOT, drop=ngspice.subckts(netlist))
+        # the ladder's level, settled on the core and ladder alone, pinned beside the array's 1-nodes
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        foot = ladder.footer_bottom(netlist_path)
+        settled, levels = ladder.trim(run, float(os.environ["SIGNOFF_VDD"]), "." not in foot[0],
+                                      ladder.includes(netlist_path, ROOT), tag=f"{mode}_trim", every=False,
+                                      say=say, flat_ladder=ladder.is_flat(netlist_path))
+        print(f"ladder_level = {ladder.LEVELS.index(settled)}")
+        body += ["* the canary banks as the trim search left them"]
+        body += ladder.ic_lines("xm.xlad", settled, ladder.is_flat(netlist_path))
     devs = supply.devices(netlist + "\n" + "\n".join(body), supply.top_line(body, "Xm"))
     probe_list = supply.probes(devs, set(RAILS))
     saves, prints = supply.print_lines(devs, probe_list)

@@ -27,8 +27,8 @@ CRDY READY 0 10f
 * reset, which is deep sleep: the checkerboard in the array by .ic on its 1-nodes; the periphery
 * where leakage puts it with the header off. The idle edges before edge 1 wake the macro.
 .include benches/inc/checker_macro_ic.inc
-* the canary banks held: the operating point settles the ladder
-.include benches/inc/ladder_macro.inc
+* the canary banks held, L2: the bench runs at tt, where the trim search settles the ladder there
+.include benches/inc/ladder_power.inc
 .option method=gear reltol=1e-3 klu
 .control
 set filetype=ascii

@@ -203,8 +203,8 @@ def butterflies():
 
 # ---- standby current and ratio ---------------------------------------------------------------------
 def fit_at(process, vdd, temp):
-    """The model's cell and generator fits at one process, supply and temperature, with the cell
-    run's transistor points and the generator's swept sink current."""
+    """The model's cell, footer, stack and bank fits at one process, supply and temperature, with
+    the cell run's transistor points and the ladder settled."""
     run = os.path.join(OUT, f"standby_{process}_{vdd:g}_{temp:g}")
     os.makedirs(run, exist_ok=True)
     header = os.path.join(run, "header.spice")
@@ -212,41 +212,47 @@ def fit_at(process, vdd, temp):
         f.write(f"* {process} {vdd:g} V {temp:g} C\n.lib {KIT_LIB} mos_{process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
     netlist = os.path.join(run, "cells.spice")
     with open(netlist, "w") as f:
-        for cell in ("bitcell", "sbgen"):
+        for cell in ("bitcell", "sbgen", "stack", "canary_a", "canary_b"):
             f.write(open(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")).read() + "\n")
     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = header, netlist
     model_run.ngspice.spiceinit(run, ROOT)
     say(f"standby fits at {process}, {vdd:g} V, {temp:g} C")
     cell, lo, hi = model_run.cell_terms(run, vdd)
-    clamp, footer_off, footer_on = model_run.generator(run, netlist, temp)
+    footer_off, _ = model_run.footer(run, temp)
+    stacks = model_run.stack(run, vdd)
+    banks, fail = model_run.banks(run, vdd)
     log = open(os.path.join(run, "model_cell.log")).read()
-    tags = (0, 110, 220, 330, 440, 550)
-    found = model.figures(log, [f"{n}_{t}" for t in tags for n in ("vsl", "itot")])
-    points = np.array([found[f"vsl_{t}"] for t in tags]), np.array([found[f"itot_{t}"] for t in tags])
-    state = model.standby(cell, clamp, footer_off, footer_on, lo, hi)
-    return cell, clamp, footer_off, points, state
+    tags = [t for t in (0, 110, 220, 330, 440, 550, 660, 770, 880) if f"itot_{t} =" in log]
+    found = model.figures(log, [f"{n}_{t}" for t in tags for n in ("vsl", "itot", "held")])
+    keep = [t for t in tags if found[f"held_{t}"] > (vdd - found[f"vsl_{t}"]) / 2]
+    points = np.array([found[f"vsl_{t}"] for t in keep]), np.array([found[f"itot_{t}"] for t in keep])
+    array = lambda v: model.CELLS * cell(v)  # noqa: E731
+    level, levels = model.settle(array, banks, stacks, footer_off, fail, lo, hi)
+    return cell, stacks, footer_off, points, (level, levels[level]), hi
 
 
 def standby():
     fig, (current, ratio) = plt.subplots(1, 2, figsize=(8, 3.8))
-    v = np.linspace(0.0, 0.55, 56)
     for process, vdd, temp in STANDBY:
-        cell, clamp, footer_off, (pv, pi), state = fit_at(process, vdd, temp)
+        cell, stacks, footer_off, (pv, pi), (level, vsl), hi = fit_at(process, vdd, temp)
+        v = np.linspace(0.0, hi, 60)
         label = f"{process} {vdd:g} V {temp:g} C"
         line, = current.semilogy(v * 1e3, model.CELLS * cell(v) * 1e9, label=label)
         current.semilogy(pv * 1e3, model.CELLS * pi * 1e9, "o", color=line.get_color(), ms=4)
-        current.semilogy(v[1:] * 1e3, (clamp(v[1:]) + footer_off(v[1:])) * 1e9, "--", color=line.get_color(), lw=0.8)
-        current.plot(state["vsl_on"] * 1e3, state["i_on"] * 1e9, "s", color=line.get_color(), mfc="none", ms=7)
+        for name in ("L0", "L1", "L2"):
+            sink = [stacks[name](x) + footer_off(x) for x in v[1:]]
+            current.semilogy(v[1:] * 1e3, np.array(sink) * 1e9, "--", color=line.get_color(), lw=0.6)
+        current.plot(vsl * 1e3, model.CELLS * cell(vsl) * 1e9, "s", color=line.get_color(), mfc="none", ms=7)
         ratio.plot(v * 1e3, cell(0.0) / cell(v), color=line.get_color(), label=label)
         ratio.plot(pv * 1e3, pi[0] / pi, "o", color=line.get_color(), ms=4)
-        ratio.plot(state["vsl_on"] * 1e3, state["ratio"], "s", color=line.get_color(), mfc="none", ms=7)
-    current.set_title("Array current (lines model, dots transistors;\ndashed clamp and footer, square VSL asleep)", fontsize=8)
+        ratio.plot(vsl * 1e3, cell(0.0) / cell(vsl), "s", color=line.get_color(), mfc="none", ms=7)
+    current.set_title("Array current (lines model, dots transistors; dashed the\nstack at L0, L1, L2 with the footer; square the settled level)", fontsize=8)
     current.set_xlabel("VSL (mV)")
     current.set_ylabel("256 cells (nA)")
     current.legend(fontsize=7)
     ratio.axhline(4, color="grey", lw=0.8)
-    ratio.axhline(8, color="grey", lw=0.8, ls=":")
-    ratio.set_title("Standby ratio, bias off over bias on\n(limit 4, stretch 8)", fontsize=8)
+    ratio.axhline(10, color="grey", lw=0.8, ls=":")
+    ratio.set_title("One cell's standby ratio, bias off over bias on\n(limit 4, goal 10)", fontsize=8)
     ratio.set_xlabel("VSL (mV)")
     ratio.set_ylabel("ratio")
     ratio.set_yscale("log")

@@ -453,8 +453,10 @@ rows marked L were found while the ladder was built and measured.
      - A 0.6/0.13 rewrite device left QB at 0.19 V against the on short load, and Q, behind its
        long load, stayed low: the bank was not rewritten in a 10 ns wake.
      - high
-     - Rewrite 2.0/0.13 on QB and an NMOS from VDD on Q, both on FOOT.
-     - Row ``bank_states`` at every corner.
+     - Rewrite 2.0/0.13 on QB on FOOT and a PMOS 0.30/0.13 from VDD on Q on FOOT_N (an NMOS there
+       stopped a threshold short of VDD and left the short load fighting the rewrite for 150 ns
+       after every wake).
+     - Row ``bank_states`` at every corner; ``power.i_vdd_ua`` and the deep bench's wake energy.
    * - L4
      - The L1 level with two diodes in series met bank a's failure level at sf_hot (0.75 V), and
        the ladder fell to L0 there.

@@ -38,7 +38,7 @@ DEEP = [
 ]
 # the supply current of each state, clock stopped, and its breakdown by block (deep bench)
 STATES = (("awake", "Awake, clock stopped"), ("sleep", "Sleep, clock stopped"), ("deep", "Deep sleep, clock stopped"))
-BLOCKS = (("array", "array with footer and clamp"), ("rowdec", "row decoder"), ("colper", "16 column peripheries"),
+BLOCKS = (("array", "array with footer"), ("ladder", "ladder, stack and canary banks"), ("rowdec", "row decoder"), ("colper", "16 column peripheries"),
           ("senseamp", "16 sense amplifiers"), ("control", "control, gated part"),
           ("header", "header, its own gate and junction currents"), ("aonreg", "SLEEP and DSLP registers"),
           ("aonclk", "always-on clock buffer and tie"), ("seqcells", "sequencer's cells"),
@@ -48,12 +48,29 @@ STANDBY = [
     ("leak", "i_on_na", "Array, bias on (nA)", "extracted"),
     ("leak", "i_off_na", "Array, bias off (nA)", "extracted"),
     ("leak", "ratio", "Ratio, bias off over bias on", "extracted"),
-    ("leak", "vsl_mv", "VSL asleep (mV)", "extracted"),
+    ("leak", "vsl_mv", "VSL asleep, the ladder's settled level (mV)", "extracted"),
+    ("leak", "ladder_level", "Settled level (0, 1 or 2)", "extracted"),
+    ("leak", "vsl_l0_mv", "VSL at L0, every bypass closed (mV)", "extracted"),
     ("leak", "bits_lost", "Bits lost asleep, both patterns", "extracted"),
     ("model", "i_on_na", "Array, bias on (nA)", "model"),
     ("model", "ratio", "Ratio, bias off over bias on", "model"),
     ("model", "vsl_mv", "VSL asleep (mV)", "model"),
     ("model", "err_pct", "Model against the extracted core, bias on (%)", "model"),
+]
+
+
+LADDER = [
+    ("canary", "vsl_l0_mv", "L0, today's clamp (mV)", "schematic"),
+    ("canary", "vsl_l1_mv", "L1 (mV)", "schematic"),
+    ("canary", "vsl_l2_mv", "L2 (mV)", "schematic"),
+    ("canary", "fail_b_mv", "Bank b's failure level (mV)", "schematic"),
+    ("canary", "fail_a_mv", "Bank a's failure level (mV)", "schematic"),
+    ("canary", "guard_nominal_mv", "An array cell's hold SNM at the higher failure level (mV)", "schematic"),
+    ("canary", "spacing_mv", "Least distance from a failure level to a level (mV)", "schematic"),
+    ("canary", "ladder_level", "Settled level (0, 1 or 2)", "extracted"),
+    ("leak", "i_on_na", "Array and banks, bias on, at the settled level (nA)", "extracted"),
+    ("leak", "ratio", "Ratio at the settled level", "extracted"),
+    ("model", "vsl_mv", "Model's settled level (mV)", "model"),
 ]
 
 
@@ -150,7 +167,14 @@ def margins(spec):
         mean = values[(f"hold_snm_mean_{corner}", corner)][0]
         sigma = values[(f"hold_snm_sigma_{corner}", corner)][0]
         hold.append(f"{mean:.1f} / {sigma:.2f} / {mean - 4 * sigma:.1f}")
-    lines.append("| Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | " + " | ".join(hold) + " |")
+    lines.append("| Hold SNM at the settled level, mean / sigma / mean - 4 sigma (mV) | schematic | " + " | ".join(hold) + " |")
+    guard = []
+    for corner in CORNERS:
+        mean = values[(f"guard_mean_{corner}", corner)][0]
+        sigma = values[(f"guard_sigma_{corner}", corner)][0]
+        guard.append(f"{mean:.1f} / {sigma:.2f} / {mean - 4 * sigma:.1f}")
+    lines.append("| Hold SNM at the banks' higher failure level (guard), mean / sigma / mean - 4 sigma (mV) | schematic | "
+                 + " | ".join(guard) + " |")
     # the read row holds mean - 3 sigma and mean + 3 sigma: the lower is the margin
     read = [f"{min(values[('read_snm', corner)]):.1f}" for corner in CORNERS]
     lines.append("| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | " + " | ".join(read) + " |")
@@ -164,6 +188,8 @@ def main():
     print(table(TIMING, spec))
     print("\n### Standby\n")
     print(table(STANDBY, spec))
+    print("\n### Ladder\n")
+    print(table(LADDER, spec))
     print("\n### Deep sleep\n")
     print(table(DEEP, spec))
     print("\n### Supply current by state\n")

@@ -6,7 +6,9 @@ set Wl 0.15 ;   set Ll 25.0        ;# canary load, four in series
 set Wbyp 0.30 ; set Lbyp 0.13      ;# stack bypass
 set Wrs 2.00 ;  set Lrs 0.13       ;# bank reset
 set Wrw 2.00 ;  set Lrw 0.13       ;# canary rewrite of QB, gate on FOOT
-set Wrq 0.30                       ;# canary rewrite of Q, on the same gate
+set Wrq 0.30                       ;# canary rewrite of Q, a PMOS, gate on FOOT_N
+set Wfp 0.30 ; set Lfp 0.50       ;# FOOT_N inverter: long PMOS, FOOT_N rises slowly
+set Wfn 0.15 ; set Lfn 0.13       ;# and its NMOS
 # the canary cell's other devices are drawn at their sizes in the tile below
 
 # Bitcell sizes, as layout/core.tcl draws the array's cell (the ring's dummies)
@@ -379,7 +381,8 @@ proc load_cell {j yq yqb} {
 #   A (NMOS, y 1.20): QB | MAR (VSS) | VDD | MAL (VSS) | Q | MLQ (VSS) | VSS
 #   P (PMOS, y 3.50): [VDD | MLB (VDD) |] QB | MPR (Q) | VDD | MDT (Q) | FAIL
 #   B (NMOS, y 5.05): QB | MNRa | MNRb | MNRc (Q) | VSL | MNL (QB) | Q
-#   R (NMOS, y 6.15): MRQ (Q below, VDD above) and MRW (QB below, VSL above) under one FOOT gate
+#   R (y 5.4-6.6): MRQ (PMOS, Q below, VDD above, gate FOOT_N) in the P row's well carried up;
+#     MRW (NMOS, QB below, VSL above) under FOOT, its gate on a poly bar to the middle FOOT line
 # MPR's gate runs on as MNRa's, and a poly bar joins all Q gates between P and B.
 set Wt [expr {2 * $Wcell}]
 set Ht [expr {2 * $Hcell}]
@@ -419,7 +422,7 @@ proc tstrip {diff cont y items} {
     }
 }
 # lines of the tile, x: bus lines run through the bank's four tiles, Q and QB stay in the tile
-set xt(FOOT) [expr {$q - 1.70}]
+set xt(FN)   [expr {$q - 1.70}]   ;# the bank's FOOT_N; FOOT runs on the middle line, x = 0
 set xt(Q)    [expr {$q - 1.14}]
 set xt(QB)   $q
 set xt(VDD)  [expr {$q + 0.57}]
@@ -428,7 +431,7 @@ set xt(FAIL) [expr {$q + 2.01}]
 set xt(Q2)   [expr {$q + 3.28}]
 set xt(VSS)  [expr {$q + 3.85}]
 proc tile {bank} {
-    global q xt Wrw Lrw Wrq
+    global q xt Wrw Lrw Wrq nw_pdiff
     set yA 1.20 ; set yP 3.50 ; set yB 5.05
     set wlq [expr {$bank eq "b" ? 0.50 : 0.15}]
     set hlq [expr {max(0.30, $wlq)}]
@@ -496,20 +499,30 @@ proc tile {bank} {
     tr m1 [expr {$q - 0.15}] 4.90 [expr {$q + 0.15}] 5.68
     tr m1 [expr {$q - 0.15}] 5.38 [expr {$q + 1.625}] 5.68
     tr m1 [expr {$q + 1.61}] 3.85 [expr {$q + 1.91}] 5.20
-    # R: MRQ (Q, VDD) and MRW (QB, VSL) under one FOOT gate, its pad on the FOOT line
+    # R: MRW (QB, VSL) under FOOT; its gate turns up at the left end onto a poly bar over MRQ
+    # to a FOOT pad on the middle line (the bar stays 0.08 from the top dummies' diffusion)
     set yr0 5.75 ; set yrg 6.09 ; set yr1 6.56
     set xw0 [expr {$q + 0.93}]
     set xw1 [expr {$xw0 + $Wrw}]
-    tr ndiff [expr {$xt(Q) - $Wrq / 2.0}] $yr0 [expr {$xt(Q) + $Wrq / 2.0}] $yr1
     tr ndiff $xw0 $yr0 $xw1 $yr1
-    tr poly [expr {$xt(FOOT) - 0.15}] $yrg [expr {$xw1 + 0.18}] [expr {$yrg + $Lrw}]
-    tr poly [expr {$xt(FOOT) - 0.15}] [expr {$yrg + $Lrw / 2.0 - 0.15}] [expr {$xt(FOOT) + 0.15}] [expr {$yrg + $Lrw / 2.0 + 0.15}]
-    tcm pc $xt(FOOT) [expr {$yrg + $Lrw / 2.0}] 1
+    tr poly [expr {$xw0 - 0.38}] $yrg [expr {$xw1 + 0.18}] [expr {$yrg + $Lrw}]
+    tr poly [expr {$xw0 - 0.38}] $yrg [expr {$xw0 - 0.18}] 6.60
+    tr poly -0.15 6.40 [expr {$xw0 - 0.18}] 6.60
+    tr poly -0.15 6.35 0.15 6.65
+    tcm pc 0 6.50 1
+    # MRQ (Q, VDD) under FOOT_N, its pad on the bank's FOOT_N line; 0.35 lower than MRW so that
+    # its well ends NW.d short of the top dummies' diffusion
+    set yq0 5.40 ; set yqg 5.74 ; set yq1 6.21
+    tr pdiff [expr {$xt(Q) - $Wrq / 2.0}] $yq0 [expr {$xt(Q) + $Wrq / 2.0}] $yq1
+    tr poly [expr {$xt(FN) - 0.15}] $yqg [expr {$xt(Q) + $Wrq / 2.0 + 0.18}] [expr {$yqg + $Lrw}]
+    tr poly [expr {$xt(FN) - 0.15}] [expr {$yqg + $Lrw / 2.0 - 0.15}] [expr {$xt(FN) + 0.15}] [expr {$yqg + $Lrw / 2.0 + 0.15}]
+    tcm pc $xt(FN) [expr {$yqg + $Lrw / 2.0}] 1
+    tcm pdc $xt(Q) 5.55 1
+    tcm pdc $xt(Q) 6.06
+    tr m1 [expr {$xt(Q) - 0.15}] 5.91 [expr {$xt(VDD) + 0.15}] 6.21
+    tc via1 $xt(VDD) 6.06 0.20
+    tr nwell 0 4.50 [expr {$xt(Q) + $Wrq / 2.0 + $nw_pdiff}] [expr {$yq1 + $nw_pdiff}]
     set ylo 5.90 ; set yhi 6.41
-    tcm ndc $xt(Q) $ylo 1
-    tcm ndc $xt(Q) $yhi
-    tr m1 [expr {$xt(Q) - 0.15}] 6.26 [expr {$xt(VDD) + 0.15}] 6.56
-    tc via1 $xt(VDD) $yhi 0.20
     for {set x [expr {$xt(VSL)}]} {$x < $xw1 - 0.2} {set x [expr {$x + 0.5}]} {
         tc ndc $x $ylo 0.16
         tc ndc $x $yhi 0.16
@@ -568,12 +581,44 @@ for {set t 0} {$t < 4} {incr t} {
     set TY [expr {$yT0 + $t * $Ht}]
     foreach {bank TS} {a -1 b 1} { tile $bank }
 }
-# bank lines, through all four tiles
+# bank lines, through all four tiles; FOOT_N's and the middle FOOT line run on up through the
+# top dummies (clear of their bitlines) to the FOOT_N inverters
+set yfn 47.00 ; set yfg 47.70 ; set yfp 48.90
 foreach {bank s} {a -1 b 1} {
-    foreach net {FOOT VDD VSL FAIL VSS} {
+    foreach net {FN VDD VSL FAIL VSS} {
         set x [expr {$xM + $s * $xt($net)}]
-        r m2 [expr {$x - 0.10}] [expr {$yT0 + 0.40}] [expr {$x + 0.10}] [expr {$yT0 + 4 * $Ht - 0.40}]
+        set y1 [expr {$net eq "FN" ? $yfn + 0.15 : $yT0 + 4 * $Ht - 0.40}]
+        r m2 [expr {$x - 0.10}] [expr {$yT0 + 0.40}] [expr {$x + 0.10}] $y1
     }
+}
+r m2 [expr {$xM - 0.10}] [expr {$yT0 + 0.40}] [expr {$xM + 0.10}] [expr {$yfg + 0.15}]
+
+# ---- FOOT_N inverters, above the ring ------------------------------------------------------------
+# One a bank, in the tiles' x (bank b right of the middle line, bank a mirrored): MFN over the top
+# dummies, MFP in a VDD well NW.b1 above the ring's, both drains on the bank's FOOT_N line, both
+# gates on a poly bar to a FOOT pad on the middle line. VSS drops to the top dummies' rail (a VSS
+# net), VDD rises to the rail along the top.
+set TX $xM ; set TY 0.0
+foreach TS {-1 1} {
+    tstrip ndiff ndc $yfn [list [list c 1.10 0.30] [list g 1.32 [expr {1.32 + $Lfn}] $Wfn] [list c [expr {1.54 + $Lfn}] 0.30]]
+    tstrip pdiff pdc $yfp [list [list c 1.10 0.30] [list g 1.32 [expr {1.32 + $Lfp}] $Wfp] [list c [expr {1.54 + $Lfp}] 0.30]]
+    tr poly 1.32 $yfn [expr {1.32 + $Lfn}] [expr {$yfg + 0.15}]
+    tr poly 1.32 [expr {$yfg - 0.15}] [expr {1.32 + $Lfp}] $yfp
+    tr poly -0.15 [expr {$yfg - 0.15}] [expr {1.32 + $Lfn}] [expr {$yfg + 0.15}]
+    tcm pc 0 $yfg 1
+    # FOOT_N: both drains, over to the line
+    tr m1 0.95 [expr {$yfn - 0.15}] 1.25 [expr {$yfp + 0.15}]
+    tr m1 [expr {$xt(FN) - 0.15}] [expr {$yfn - 0.15}] 1.25 [expr {$yfn + 0.15}]
+    tc via1 $xt(FN) $yfn 0.20
+    # VSS down onto the top dummies' rail and their middle strap
+    set xs [expr {1.54 + $Lfn}]
+    tr m1 [expr {$xs - 0.15}] [expr {$yR + $nrow * $Hcell - 0.10}] [expr {$xs + 0.15}] [expr {$yfn + 0.15}]
+    # VDD: the well tie above MFP's source, up to the rail
+    set xs [expr {1.54 + $Lfp}]
+    tr m1 [expr {$xs - 0.15}] [expr {$yfp - 0.15}] [expr {$xs + 0.15}] [expr {$yrail0 + 0.10}]
+    tr nsd [expr {$xs - 0.15}] [expr {$yfp + 0.50}] [expr {$xs + 0.15}] [expr {$yfp + 0.95}]
+    tc nsc $xs [expr {$yfp + 0.725}] $cnt
+    tr nwell 0 [expr {$yfp - 0.50}] [expr {$xs + 0.51}] [expr {$yfp + 1.30}]
 }
 
 # ---- tracks on Metal3 -------------------------------------------------------------------------------
@@ -605,9 +650,9 @@ foreach {bank s} {a -1 b 1} {
         incr j
     }
 }
-# buses: net, the left lines it lands on, the bank lines it lands on
+# buses: net, the left lines it lands on, the bank lines it lands on (FOOT: the middle line)
 set bus [list \
-    FOOT   [list $xf $xr_s]                  {a b} \
+    FOOT   [list $xf $xr_s $xM]              {} \
     VSL    [list $xv]                        {a b} \
     VSS    [list $xvss $xr_s $xtieL]         {a b} \
     VDD    [list $xd]                        {a b} \
@@ -617,7 +662,7 @@ foreach {net lefts banks} $bus {
     set y [expr {$ybus + $dbus($net)}]
     set xs {}
     foreach x $lefts { lappend xs $x; c via2 $x $y $via }
-    set l [dict get {FOOT FOOT VSL VSL VSS VSS VDD VDD FAIL_A FAIL FAIL_B FAIL} $net]
+    set l [dict get {FOOT {} VSL VSL VSS VSS VDD VDD FAIL_A FAIL FAIL_B FAIL} $net]
     foreach bank $banks {
         set s [expr {$bank eq "a" ? -1 : 1}]
         set x [expr {$xM + $s * $xt($l)}]
@@ -633,6 +678,8 @@ r nsd [expr {$xnt - 0.15}] $yp_bot [expr {$xnt + 0.15}] [expr {$yp_top + 0.37}]
 r m1 [expr {$xnt - 0.15}] $yp_bot [expr {$xnt + 0.15}] [expr {$yrail0 + 0.10}]
 for {set y [expr {$yp_bot + 0.3}]} {$y < $yp_top + 0.2} {set y [expr {$y + 1.0}]} { c nsc $xnt $y $cnt }
 r m1 [expr {$xd - 0.15}] $yrail0 [expr {$xnw1 - 0.20}] [expr {$yrail0 + 0.50}]
+# on along the top edge to the FOOT_N inverters' sources
+r m1 [expr {$xnw1 - 0.25}] $yrail0 [expr {$xM + 1.54 + $Lfp + 0.15}] [expr {$yrail0 + 0.50}]
 c via1 $xd [expr {$yrail0 + 0.25}] $via
 
 # ---- write ------------------------------------------------------------------------------------------

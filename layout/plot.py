@@ -1,4 +1,4 @@
-"""Rhivel core layout plots."""
+"""Rhivel layout plots: the core, its bitcell and the ladder."""
 import os
 import sys
 
@@ -6,6 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/layout/core.gds"
+LADDER = "build/layout/ladder.gds"
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 # Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3, NWell, pSD
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
@@ -41,6 +42,9 @@ def main():
     cell = layout.cell("bitcell").dbbox().enlarged(0.2, 0.2)
     plot(gds, "core", core, "doc/core_layout.png", 900, int(900 * core.height() / core.width()))
     plot(gds, "bitcell", cell, "doc/bitcell_layout.png", 600, int(600 * cell.height() / cell.width()))
+    _, layout = view_of(LADDER, "ladder")
+    ladder = layout.cell("ladder").dbbox().enlarged(0.5, 0.5)
+    plot(LADDER, "ladder", ladder, "doc/ladder_layout.png", 500, int(500 * ladder.height() / ladder.width()))
     return 0
 
 

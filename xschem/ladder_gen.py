@@ -26,7 +26,9 @@ BANK = {
     "pd_qb_n": 3,
     "access": (0.15, 1.20),
     "rewrite": (2.00, 0.13),
-    "rewrite_q": (0.30, 0.13),
+    "rewrite_q": (0.30, 0.13),  # PMOS, on FOOT_N
+    "foot_n_p": (0.30, 0.50),
+    "foot_n_n": (0.15, 0.13),
     "detect": (0.15, 1.00),
     "reset": (2.00, 0.13),
 }
@@ -151,20 +153,24 @@ def bank(tag):
         if "leak_qb" in leak:
             dev("p", f"MLB{c}", x + 150, y + 1050, qb, "VDD", "VDD", leak["leak_qb"])
         dev("n", f"MRW{c}", x, y + 1200, qb, "FOOT", "VSL", z["rewrite"])
-        dev("n", f"MRQ{c}", x, y + 1350, "VDD", "FOOT", q, z["rewrite_q"])
+        dev("p", f"MRQ{c}", x, y + 1350, q, "FOOT_N", "VDD", z["rewrite_q"])
         dev("p", f"MDT{c}", x + 150, y + 1200, "FAIL", q, "VDD", z["detect"])
         x += 400
     text("leakers: " + ", ".join(f"{k} {fmt(v[0])}/{fmt(v[1])}" for k, v in leak.items()) +
          " (off, gates on their own sources). Rewrite\n"
          f"{fmt(z['rewrite'][0])}/{fmt(z['rewrite'][1])} returned to VSL, not VSS: off in sleep under a negative Vgs, it adds no sink.\n"
          "It must pull a flipped QB under the pull-down's threshold against the on short load, four times its\n"
-         f"W/L. Q's rewrite {fmt(z['rewrite_q'][0])}/{fmt(z['rewrite_q'][1])} from VDD lifts Q within a nanosecond, which the long load\n"
-         "alone takes microseconds for; asleep its gate is at VSS under a source at Q, far off.\n"
+         f"W/L. Q's rewrite, PMOS {fmt(z['rewrite_q'][0])}/{fmt(z['rewrite_q'][1])} from VDD on FOOT_N, takes Q to VDD within a\n"
+         "nanosecond, so the short load turns off at once: an NMOS there stopped a threshold short of VDD and\n"
+         "left the short load and the rewrite device fighting for 150 ns after every wake.\n"
          f"Detector {fmt(z['detect'][0])}/{fmt(z['detect'][1])}: off while Q is at VDD; the four are wired onto FAIL.", -300, 650)
     # reset and hold of FAIL
     x, y = 1400, -300
     dev("n", "MRS", x, y, "FAIL", "FOOT", "VSS", z["reset"])
-    text(f"reset {fmt(z['reset'][0])}/{fmt(z['reset'][1])} on FOOT: clears FAIL awake; asleep its off current, ten times\n"
+    dev("p", "MFP", x + 200, y - 150, "FOOT_N", "FOOT", "VDD", z["foot_n_p"])
+    dev("n", "MFN", x + 200, y, "FOOT_N", "FOOT", "VSS", z["foot_n_n"])
+    text(f"FOOT_N inverter {fmt(z['foot_n_p'][0])}/{fmt(z['foot_n_p'][1])} and {fmt(z['foot_n_n'][0])}/{fmt(z['foot_n_n'][1])} for Q's rewrite devices: on VDD, like the bank.\n"
+         f"reset {fmt(z['reset'][0])}/{fmt(z['reset'][1])} on FOOT: clears FAIL awake; asleep its off current, ten times\n"
          "the detectors', keeps FAIL within a few tens of mV of VSS, far under the bypass's source at N1 or N2.\n"
          "A flipped cell's Q sits near VSL, 0.3 V or more under VDD, so its detector's current rises a\n"
          "thousandfold and FAIL rises; as the bypass closes and VSL falls, the detector turns on harder.", x, y + 150)

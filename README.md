@@ -2,13 +2,16 @@
 
 Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.08 to
 1.32 V, 0 to 70 C) for the always-on data memory of a battery-powered SoC. In sleep its array's
-virtual ground VSL rises to the level that a diode-connected NMOS clamp holds, cutting the array's
-standby current with every bit retained; a shared NMOS footer pulls VSL down before the first
-access after wake. In deep sleep a PMOS header also switches off the periphery's rail VDDP, and
+virtual ground VSL rises to the level that a stack of diode-connected NMOS clamps holds, cutting
+the array's standby current with every bit retained; a shared NMOS footer pulls VSL down before the
+first access after wake. Two banks of canary cells, made weaker than every array cell by their
+leakage, set how much of the stack is used: each sleep starts at the top level, and a bank whose
+cell flips closes a bypass, so VSL falls to the next level down and rests at the highest one that
+this die, at its supply and temperature, still holds. In deep sleep a PMOS header also switches off the periphery's rail VDDP, and
 clamps hold every wordline and Q low, so only the array and a small always-on control draw
-current. It is transistor-level IP: xschem leaf cells, SPICE levels above them, a core (array,
-footer and clamp) drawn in Magic under the kit's ordinary logic rules, plain ngspice benches, and a
-sign-off by `signoff`.
+current. It is transistor-level IP: xschem leaf cells, SPICE levels above them, a core (array and
+footer) and a ladder (clamp stack and canary banks) drawn in Magic under the kit's ordinary logic
+rules, plain ngspice benches, and a sign-off by `signoff`.
 
 ## Block diagram
 
@@ -25,11 +28,11 @@ sign-off by `signoff`.
  |   access decision, WLEN/SAE delays                     |    |
  +--+--------+---------+---------+---------+-------------+    |
    aq,wlen  pre_n     wen,dq   blsel_n,sae                     |
- +--v------+ +------------------------------------+           |
- | rowdec  | | core (spice/core.sp), drawn, VDD   |           |
- | NAND2+  |=| array 16x16 bitcells  VSL -> sbgen |           |
- | INV pre,| |  (spice/array.sp)     footer, clamp|           |
- | NAND3,  | +---------+--------------------------+           |
+ +--v------+ +------------------------------------+ +------+   |
+ | rowdec  | | core (spice/core.sp), drawn, VDD   | |ladder|   |
+ | NAND2+  |=| array 16x16 bitcells  VSL -> sbgen |=|stack,|   |
+ | INV pre,| |  (spice/array.sp)     footer       | |banks |   |
+ | NAND3,  | +---------+--------------------------+ +------+   |
  | INV drv,|   +-------v-------------------------------+      |
  | clamps  |   | colper x16: precharge, equalise, write |      |
  +---------+   | senseamp x16: PMOS isolation, latch,   |------+
@@ -39,10 +42,11 @@ sign-off by `signoff`.
 
 One word a row, no column mux. Row 15 (far end of the bitlines) and column 15 (far end of the
 wordlines) are the critical row and column. The leaf cells are xschem schematics (xschem/bitcell,
-rowdec, colper, senseamp, sbgen, header). Above them are spice/array.sp (a row of 16 cells and an
-array of 16 rows), core.sp, ctrl.sp, aon.sp and rhivel.sp (the macro). The row decoder, column
-periphery, sense amplifiers and ctrl run from VDDP; their PMOS wells stay on VDD. layout/core.tcl draws the core, and every
-bench that holds the core simulates its extraction.
+rowdec, colper, senseamp, sbgen, header, and the ladder's stack, canary_a and canary_b, written by
+xschem/ladder_gen.py). Above them are spice/array.sp (a row of 16 cells and an array of 16 rows),
+core.sp, ladder.sp, ctrl.sp, aon.sp and rhivel.sp (the macro). The row decoder, column
+periphery, sense amplifiers and ctrl run from VDDP; their PMOS wells stay on VDD. layout/core.tcl draws the core and
+layout/ladder.tcl the ladder, and every bench that holds either simulates its extraction.
 
 ## Pins and cycle
 
@@ -79,8 +83,18 @@ to the pins, the cycle and the modes.
 | bitcell | load PMOS | 0.15/1.0 |
 | bitcell | pull-down NMOS (source on VSL) | 0.40/0.13 |
 | bitcell | access NMOS | 0.15/1.2 |
-| sbgen | footer NMOS | 12/0.13 in 8 fingers of 1.5 |
-| sbgen | clamp NMOS, diode-connected | 0.15/50 |
+| sbgen | footer, two NMOS in series on FOOT | 24/0.13 each, 16 fingers of 1.5 |
+| stack | L0 diode (today's clamp), N1 to VSS | 0.15/50 |
+| stack | L1 diode, N2 to N1, two on one gate | 0.15/50 each |
+| stack | L2 diodes, VSL to N2, three in series | 0.15/50 each |
+| stack | bypasses across L1's and L2's diodes | 0.30/0.13 |
+| canary bank, a cell | load on Q, four in series | 0.15/25 each |
+| canary bank, a cell | load on QB; pull-down on QB, three in series | 0.50/0.13; 0.15/0.13 each |
+| canary bank, a cell | off leaker Q to VSS, bank a / bank b | 0.15/0.13 / 0.50/0.13 |
+| canary bank b, a cell | off PMOS leaker VDD to QB | 1.0/0.13 |
+| canary bank, a cell | rewrite on QB (to VSL), on Q (from VDD), gates on FOOT | 2.0/0.13, 0.30/0.13 |
+| canary bank, a cell | detector PMOS, VDD to FAIL, gate Q | 0.15/1.0 |
+| canary bank | FAIL reset NMOS, gate FOOT | 2.0/0.13 |
 | header | weak leg PMOS (on first at a deep wake) | 14/0.20 in 2 fingers |
 | header | strong leg PMOS | 48/0.30 in 8 fingers |
 | rowdec | wordline clamp NMOS, one a row | 0.50/0.13 |
@@ -94,9 +108,13 @@ which inflates the standby ratio (doc/notes.md, The sizing round).
 ## Stability and start-up
 
 The design holds no feedback amplifier and no self-biased block that could fail to start. The
-sense amplifier is a latch, reset in every low phase. The clamp is a diode-connected transistor
-whose operating point is the single crossing of its current with the array's leakage, and the
-leak and macro benches start each sleep phase from that operating point. The header is a switch
+sense amplifier is a latch, reset in every low phase. Each level of the clamp stack is a chain of
+diode-connected transistors whose operating point is the single crossing of its current with the
+array's leakage. The ladder's only loop runs from a canary cell's flip to its bypass, and it can
+only lower VSL: a random state at power-up closes bypasses, never opens one. A level above a held
+bank's failure level has no operating point with that bank held, so every bench that starts asleep
+first settles the ladder by a trim search on the core and ladder alone (the top level with every
+bank held, then down while a bank's cell no longer holds) and pins that state in its start. The header is a switch
 driven from the always-on control; at power-up RST_N holds the macro in deep sleep, and every
 bench starts from that operating point and wakes by the clocked sequence.
 
@@ -312,10 +330,15 @@ make sim CORNER=ss VDD=1.08 TEMP=0        # the same at the ss process, 1.08 V, 
 make leak CORNER=ff VDD=1.32 TEMP=70      # array standby current with bias on and off, and the ratio
 make yield VSL=0.30 BITS=8192             # expected failing bits of a bank from the model (CORNER, TEMP optional)
 make flow                                 # the wake sequencer through the kit's OpenROAD flow, build/flow
-make layout                               # the core's GDS, build/layout/core.gds
+make layout                               # the core's and the ladder's GDS, build/layout/core.gds and ladder.gds
 make plots                                # doc/*.png: layout plots and the datasheet's curves
 make test                                 # known-answer tests, the sign-off of every configuration, the pending list
 ```
+
+`make sim` takes about 12 minutes at tt on one free core (about 19 at the ss and ff processes), nearly
+all of it one ngspice transient that prints nothing; benches/progress.py, started beside signoff by
+the target, first says what runs and how long it takes, then prints a line a minute with ngspice's
+CPU time against that, and ends with signoff.
 
 One bench at one corner runs through the sign-off command, for example the deep-sleep bench:
 `signoff sim signoff/rhivel.toml deep --corner tt --out build/deep_tt` (with build/venv/bin first
@@ -328,8 +351,9 @@ draws of the cell at the corner and prints the bank's expected failing bits and 
 a VSL outside the fitted 0 to 0.6 V, a BITS that is not a whole number of one or more, or an
 unknown CORNER stops it with an error. The Makefile makes a virtual environment, build/venv, with
 the Python packages that the project imports (pytest, NumPy, matplotlib, KLayout), and runs the tests, the
-benches and `make plots` from it. The macro bench names the extracted core's storage nodes in its start state, so
-it runs on the drawn core, not with `--schematic`.
+benches and `make plots` from it. The macro bench names the extracted core's and ladder's storage
+nodes in its start state, and so does the bank bench, so they run on the drawn blocks, not with
+`--schematic`.
 
 ## Sign-off
 
@@ -337,7 +361,9 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 `signoff run` on each configuration in signoff/: rhivel.toml judges every locked row of the
 specification (signoff/rhivel.limits.toml, a copy of the locked file) at its corners and mismatch
 samples, the project's own rows and the planted faults; core.toml signs the drawn core off alone
-(DRC in the kit's KLayout deck, LVS, extraction, its area and the leak bench on the core alone). The last line of
+(DRC in the kit's KLayout deck, LVS, extraction, its area and the leak bench on the core with the
+ladder's schematic leaves), and ladder.toml the drawn ladder (DRC, LVS, extraction, its area and the
+bank bench on the extracted block). The last line of
 each run is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason and best figure; the list also holds every part
 of the specification not built yet.
@@ -346,11 +372,11 @@ of the specification not built yet.
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and symbols (rowdec.sch is written by rowdec_gen.py) |
+| xschem/ | leaf schematics and symbols (rowdec.sch is written by rowdec_gen.py; stack.sch, canary_a.sch and canary_b.sch by ladder_gen.py) |
 | spice/ | the levels above the leaves |
-| layout/ | core.tcl (Magic), rules.py (the two kit rules), plot.py |
+| layout/ | core.tcl and ladder.tcl (Magic), rules.py (the two kit rules), plot.py |
 | benches/ | decks, post scripts and command benches; inc/ holds generated stimuli and start states (`make generated`) |
-| rhivel/ | Python: measurements, the leakage and retention model, raw reader, ngspice runner, sequences, start-state writer |
+| rhivel/ | Python: measurements, the leakage and retention model, raw reader, ngspice runner, sequences, start-state writer, the ladder's trim search (ladder.py) |
 | rtl/ | the wake sequencer (SystemVerilog) and gates.py, which maps it onto the kit's cells and proves the two equal |
 | tb/ | the wake sequencer's testbench and reset test (bench `seq`, benches/seq_run.py) |
 | flow/ | the wake sequencer through the kit's OpenROAD flow (bench `flow`, flow/flow.py) |

@@ -1015,13 +1015,14 @@ SLEEP high and expects deep sleep, then the weak leg alone, then awake.
 
 ### The deep bench
 
-From the operating point with RST_N low and DSLP high, which is the deep-sleeping state, the
-bench first runs three short transients with the clock stopped, each with every transistor
-terminal on VDD and VDDP printed at its end and summed by block: deep sleep (the run's own deck to
-29 ns, mean current over 10 to 29 ns), then sleep and awake (60 ns, mean over 40 to 60 ns), where
-the sequencer's cells drive its nets with their registers set by `.ic` (nodes of the gated rail
-free). Then the whole run, edge 1
-at 50 ns after an idle edge at 30 ns, RST_N released at 45 ns:
+From the operating point with RST_N low and DSLP high, which is the deep-sleeping state, with the
+canary banks pinned as the trim search settles the ladder on the core and ladder alone, the bench
+stops the whole run at 29 ns to print every transistor terminal on VDD and VDDP, summed by block
+(deep sleep, mean current over 10 to 29 ns), then resumes it; sleep and awake are two short
+transients of their own (60 ns, mean over 40 to 60 ns), where the sequencer's cells drive its nets
+with their registers set by `.ic` (nodes of the gated rail free), the banks as the trim search left
+them asleep and held awake. The whole run has edge 1 at 50 ns after an idle edge at 30 ns, RST_N
+released at 45 ns:
 
 | edges | operation |
 |---|---|
@@ -1225,8 +1226,14 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
   state; FAIL drives only the bypass's gate, which stays off with FAIL up to some hundred mV
   because its source sits at N1 or N2.
 - A 0.6/0.13 rewrite device left a flipped cell's QB at 0.19 V against the on short load, and Q,
-  behind its long load, never rose in a 10 ns wake. The rewrite on QB is 2.0/0.13 and an NMOS from
-  VDD lifts Q, both on FOOT (bank bench).
+  behind its long load, never rose in a 10 ns wake. The rewrite on QB became 2.0/0.13, with an NMOS
+  from VDD on Q, both on FOOT (bank bench).
+- That NMOS lifts Q only to a threshold under VDD, where the short load on QB stays on against the
+  rewrite device: after every wake a flipped bank drew microamperes for a few hundred nanoseconds
+  (0.76 uA at tt and 3.2 uA at ff_hot 300 ns after the edge, a 130 to 190 ns time constant, seen in
+  a deep-bench run), and the power bench read 129.9 uA at tt against 120.0 when it started with the
+  banks flipped. Q's rewrite is now a PMOS 0.30/0.13 on FOOT_N, from a small inverter in each bank,
+  which takes Q to VDD; its off current on Q in sleep raises the failure levels by 5 to 25 mV.
 - An operating point with a bank held above its failure level has no solution: the solver hunts
   through gmin and source stepping for 15 to 30 s. The snm bench, which settles the ladder for each
   of its 250 draws, asks instead whether each level lies under its bank's failure level with VSL
@@ -1239,6 +1246,15 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
 - In the macro bench, the banks seeded by .nodeset alone came up flipped in the operating point that
   the array's .ic sets, and the macro slept at L0. The macro bench is now a command: the trim search
   runs first and its level is pinned by .ic on the banks' high nodes.
+
+- Sleep and awake were to come from the clocked run's own states rather than from decks of their
+  own. With the clock stopped for 300 ns after an idle edge and after a plain sleep entry, VSL had
+  reached 40 mV at tt and 123 mV at ff_hot (194 and 337 mV settled, before the ladder) and still rose
+  2 to 3 mV in 20 ns; awake, the canary cells that the wake rewrites drew 0.76 uA at tt and 3.2 uA at
+  ff_hot 300 ns after the edge, falling with a 130 to 190 ns time constant; and the run took 836 CPU-s
+  at tt against 832. Neither state settles in a window a simulation can afford, so sleep and awake
+  keep their own operating points; deep sleep is printed at a stop in the run itself (26 CPU-s less
+  at tt, every figure equal).
 
 ### Open
 
