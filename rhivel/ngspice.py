@@ -47,40 +47,17 @@ def subckts(text):
     return out
 
 
-def find_nmos(netlist_path, top, ends):
-    """(probe path below an instance of `top`, gate net) of every NMOS whose channel joins the two
-    named ports of `top`. The extracted core is flat, renumbers its devices and may swap drain and
-    source, so they are found by their terminals, in the extracted core and in the schematic's
-    hierarchy alike."""
+def find_nmos_touching(netlist_path, top, port):
+    """(probe path below an instance of `top`, gate net) of every NMOS of `top` with a channel end on
+    the named port. An extracted block is flat, renumbers its devices and may swap drain and source,
+    so they are found by their terminals, in an extracted block and in the schematic's hierarchy
+    alike."""
     cells = subckts(open(netlist_path).read())
     found = []
 
     def walk(name, nets, path):
         for words in cells[name][1]:
             # the subcircuit's name is the last word that is no parameter
-            model = [w for w in words if "=" not in w][-1].lower()
-            if model == "sg13_lv_nmos":
-                d, g, src = (nets.get(n) for n in words[1:4])
-                if {d, src} == set(ends):
-                    found.append((path + words[0].lower(), g))
-            elif model in cells:
-                inner = dict(zip(cells[model][0], (nets.get(n) for n in words[1:])))
-                walk(model, inner, path + words[0].lower() + ".")
-
-    walk(top, {p: p for p in cells[top][0]}, "")
-    if not found:
-        raise RuntimeError(f"no NMOS joins {ends[0]} and {ends[1]} in {top}")
-    return found
-
-
-def find_nmos_touching(netlist_path, top, port):
-    """(probe path below an instance of `top`, gate net) of every NMOS of `top` with a channel end on
-    the named port, in the extracted core and in the schematic's hierarchy alike."""
-    cells = subckts(open(netlist_path).read())
-    found = []
-
-    def walk(name, nets, path):
-        for words in cells[name][1]:
             model = [w for w in words if "=" not in w][-1].lower()
             if model == "sg13_lv_nmos":
                 d, g, src = (nets.get(n) for n in words[1:4])
@@ -94,17 +71,6 @@ def find_nmos_touching(netlist_path, top, port):
         raise RuntimeError(f"no subcircuit {top} in {netlist_path}")
     walk(top, {p: p for p in cells[top][0]}, "")
     return found
-
-
-def footer_and_clamp(netlist_path, top):
-    """The footer's devices (gate FOOT) and the clamp's (any other gate) among the NMOS from VSL to
-    VSS of `top`; both must be there."""
-    sinks = find_nmos(netlist_path, top, ends=("VSL", "VSS"))
-    footer = [d for d, gate in sinks if gate == "FOOT"]
-    clamp = [d for d, gate in sinks if gate != "FOOT"]
-    if not footer or not clamp:
-        raise RuntimeError(f"{top} has no footer or no clamp between VSL and VSS: {sinks}")
-    return footer, clamp
 
 
 def inline(path, root, drop=()):

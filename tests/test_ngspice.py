@@ -1,4 +1,4 @@
-"""Tests of the footer and clamp finder in rhivel/ngspice.py."""
+"""Tests of the NMOS finder in rhivel/ngspice.py."""
 from pathlib import Path
 
 import pytest
@@ -41,15 +41,21 @@ def write(name, text):
 
 
 def test_flat_core_either_channel_order():
-    found = ngspice.find_nmos(write("core_flat", FLAT), "core", ends=("VSL", "VSS"))
+    found = ngspice.find_nmos_touching(write("core_flat", FLAT), "core", "VSS")
     assert found == [("x7", "FOOT"), ("x9", "FOOT"), ("x12", "VSL")]
 
 
 def test_schematic_hierarchy():
-    found = ngspice.find_nmos(write("core_hierarchy", HIERARCHY), "core", ends=("VSL", "VSS"))
+    found = ngspice.find_nmos_touching(write("core_hierarchy", HIERARCHY), "core", "VSS")
     assert found == [("xsb.xmf", "FOOT"), ("xsb.xmc", "VSL")]
 
 
-def test_no_device_fails():
+def test_another_port():
+    found = ngspice.find_nmos_touching(write("core_hierarchy", HIERARCHY), "core", "VSL")
+    # a gate on a net inside a subcircuit, no port of `top`, has no name at the top
+    assert found == [("xarr.xmn", None), ("xsb.xmf", "FOOT"), ("xsb.xmc", "VSL")]
+
+
+def test_no_subcircuit_fails():
     with pytest.raises(RuntimeError):
-        ngspice.find_nmos(write("core_no_sink", HIERARCHY), "core", ends=("VDD", "VSS"))
+        ngspice.find_nmos_touching(write("core_no_top", HIERARCHY), "ladder", "VSS")

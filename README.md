@@ -120,15 +120,22 @@ bench starts from that operating point and wakes by the clocked sequence.
 
 ## Layout
 
-The core measures 59.6 um x 57.6 um, 3,434.7 um2 (signoff's `core.area_um2`, from signoff/core.toml;
-the area budget is 3,500 um2). The bitcell is tiled at 3.39 um x 3.50 um, 11.9 um2 (layout/core.tcl's
-own print), over the 10 um2 budget because of the 1.2 um access devices.
-doc/core_layout.png and doc/bitcell_layout.png are written by layout/plot.py from
-build/layout/core.gds (`make plots`).
+The core measures 60.2 um x 56.9 um, 3,424.9 um2 (signoff's `core.area_um2`, from signoff/core.toml;
+the area budget is 3,500 um2): the array, its tie columns, the VSL spine and the stacked footer in 16
+fingers along it. The bitcell is tiled at 3.39 um x 3.50 um, 11.9 um2 (layout/core.tcl's own
+print), over the 10 um2 budget because of the 1.2 um access devices. The ladder is a block of its
+own, 43.6 um x 55.4 um, 2,415.4 um2 (`ladder.area_um2`, signoff/ladder.toml): the six 50 um stack
+diodes standing side by side, the canary cells' long loads, and the two banks in a ring of 28 dummy
+bitcells whose every terminal is on VSS; its VSS, VSL, VDD and FOOT pins run the full height of its
+left edge, to abut the core's VSL spine. doc/core_layout.png, doc/bitcell_layout.png and
+doc/ladder_layout.png are written by layout/plot.py from build/layout/core.gds and ladder.gds
+(`make plots`).
 
 ![core](doc/core_layout.png)
 
 ![bitcell](doc/bitcell_layout.png)
+
+![ladder](doc/ladder_layout.png)
 
 ## Results
 
@@ -309,8 +316,11 @@ violation.
 Each block's shortest bench was also run once at the crossings that the ranges allow (ss 1.08 V at
 0 and 70 C, ff at 1.08 V and 70 C and at 1.32 V and 0 C, and the passives against the transistors):
 no block stopped working and no row was missed. The slowest read was 2.919 ns at ss, 1.08 V, 70 C
-(doc/notes.md, Crossings). Those runs predate the wake sequencer and deep sleep and were not
-repeated with them.
+(doc/notes.md, Crossings). Those runs predate the wake sequencer, deep sleep and the ladder. The
+deep and deepwake benches, which hold the sequencer, deep sleep and the ladder, were run at the
+three crossings beyond the corners: every deep-sleep row met, wake in 3 cycles, no bit lost, deep
+sleep 3.6 to 155 nA (doc/notes.md, Deep sleep at the crossings). The macro bench was not rerun at
+the crossings with the sequencer and the ladder.
 
 Planted faults in rhivel.toml, all caught in the run: halved_margin and swapped_edge (known-answer
 tests), model_halved_term and model_swapped_sign (the model's tests), ic_pattern (the leak bench

@@ -2,8 +2,10 @@
 
 Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 for the always-on memory of a
 battery-powered SoC. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C, at 50 MHz. While
-it sleeps, the array's virtual ground VSL rises to the level that a diode-connected clamp holds,
-which cuts the array's standby current and keeps every bit. A shared footer pulls VSL back down
+it sleeps, the array's virtual ground VSL rises to the level that a stack of diode-connected
+clamps holds, which cuts the array's standby current and keeps every bit. Two banks of canary cells,
+weaker than every array cell, choose how much of the stack each die uses at its own supply and
+temperature. A shared footer pulls VSL back down
 before the first access after wake. In deep sleep a header also switches off the periphery's rail
 VDDP, while clamps hold every wordline and Q low. A small sequencer in synthesisable
 SystemVerilog orders the footer, the header, the clamps, the precharge and READY.
@@ -28,10 +30,10 @@ SIGNOFF PASS), printed by doc/tables.py from its run folders.
  |   WLEN/SAE delays                                       |    |
  +--+--------+---------+---------+---------+--------------+    |
    aq,wlen  pre_n     wen,dq   blsel_n,sae                      |
- +--v------+ +------------------------------------+           |
- | row     | | core (drawn): 16 x 16 bitcells,    |           |
- | decoder |=| VSL -> footer and clamp; on VDD    |           |
- | + clamps| +---------+--------------------------+           |
+ +--v------+ +------------------------------------+ +------+    |
+ | row     | | core (drawn): 16 x 16 bitcells,    | |ladder|    |
+ | decoder |=| VSL -> footer; on VDD              |=|banks |    |
+ | + clamps| +---------+--------------------------+ +------+    |
  +---------+   +-------v-------------------------------+      |
                | 16 x column periphery: precharge,     |      |
                |   equalise, write drivers             |      |
@@ -258,6 +260,42 @@ is most of a cell's current; the specification binds it at ff, 1.32 V, 70 C. The
 current at ss_cold is 18% high for the same reason (gate tunnelling is not one exponential in VSL),
 so its ratio there reads 3.8.
 
+## The canary ladder
+
+The clamp is a stack: today's diode (level L0) and two add-on groups above it, each with an NMOS
+bypass across it. Each add-on has a bank of four canary cells on the array's VDD and VSL, built of
+the bitcell's devices and made weaker than every array cell by their leakage: a long load and an
+off leaker on the high node, a short load against a narrow pull-down on the low node. A detector
+PMOS on each cell's high node raises the bank's FAIL when any cell flips, and FAIL closes that
+add-on's bypass, so VSL falls to the next level down. Bank b, the weaker, guards L2 and bank a
+guards L1. While the macro is awake (FOOT high) every canary cell is rewritten and FAIL cleared, so
+each sleep starts at L2 and settles at the highest level that no bank rejects. A random state at
+power-up can only close bypasses, never open one.
+
+LADDER_TABLE
+
+Where a bank guards a level, its failure level lies 94 mV or more above it; bank b, the weaker,
+fails 25 to 35 mV below bank a. At ss_cold, tt and fs_hot the ladder rests at L2; at ff_hot and
+sf_hot bank b fails and it rests at L1. An array cell's hold SNM with mismatch at the banks'
+failure levels is the guard, in Margins.
+
+One cell's sleep current (pA) at L0 and at the settled level, and a cell of the kit macros'
+proportions (every device at L 0.13 um, NMOS 0.30 um and PMOS 0.15 um wide) with no bias, from the
+design runs `signoff sim signoff/rhivel.toml ladder_design --corner C` and `kit_cell --corner C`:
+
+| cell | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| kit proportions, no bias | 20.6 | 0.99 | 1,062 | 105 | 221 |
+| this cell at L0 | 10.6 | 1.13 | 142 | 18.5 | 52.3 |
+| this cell at the settled level | 0.73 | 0.026 | 63.9 | 11.4 | 10.4 |
+
+In a larger bank the banks and their detectors stay as they are, so the array's current scales with
+the last row: against the plain cell it is 9 times lower at sf_hot and 17 to 38 times lower at the
+other corners, where L0 alone was 0.9 to 7 times lower. Awake, each bank's cells sit at the full
+supply; the deep bench's awake breakdown gives the ladder's share. After a sleep at ff_hot or sf_hot,
+where bank b has flipped, the wake rewrites it within a few nanoseconds. VSL comes down from the
+settled level to under 30 mV by the first access's edge (Timing).
+
 ## Deep sleep
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
@@ -303,9 +341,10 @@ may sit and still flip it with the bitline at 0 V.
 
 ## Area
 
-The core (array, footer and clamp) is drawn: 59.6 um x 57.6 um, 3,434.7 um2, with the bitcell at
-3.39 um x 3.50 um. The periphery is not drawn. The wake sequencer, through the kit's OpenROAD flow,
-takes 26 cells and 324.78 um2 of cell area.
+The core (array and footer) is drawn: 60.2 um x 56.9 um, 3,424.9 um2, with the bitcell at 3.39 um x
+3.50 um. The ladder (clamp stack, two canary banks in a ring of dummy cells) is drawn as a block of
+its own beside the core's VSL spine: 43.6 um x 55.4 um, 2,415.4 um2. The periphery is not drawn. The
+wake sequencer, through the kit's OpenROAD flow, takes 26 cells and 324.78 um2 of cell area.
 
 ## Curves
 

@@ -1013,6 +1013,24 @@ The testbench (tb/wake_seq_tb.sv) adds every mode change, SLEEP and DSLP moving 
 after either edge, reset in deep sleep and during a wake; the reset test starts with DSLP low and
 SLEEP high and expects deep sleep, then the weak leg alone, then awake.
 
+### Deep sleep at the crossings
+
+The deep and deepwake benches, with the ladder, once each at the crossings that the specification's
+ranges allow beyond the five corners (`signoff sim signoff/rhivel.toml deep --corner ss_cold --at
+temp=70`, `--corner ff_hot --at vdd=1.08`, `--corner ff_hot --at temp=0`, and the same for
+deepwake; design runs on the tree of this issue's work, with the ladder drawn). The design holds no
+kit passive, so the passives crossing equals ff_hot and ss_cold. No block stopped and every
+deep-sleep row was met; only the plan's 100 nA goal (a stretch row) is missed at ff 1.08 V 70 C.
+
+| crossing | level | deep (nA) | deep / sleep (%) | wake (cycles) | VSL at the first access (mV) | highest WL clamped (%) | lowest VDDP in use (%) | VDDP drop (mV) | bits lost |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 70 C | L2 | 3.60 | 28.5 | 3 | 0.148 | 1.11 | 91.0 | 13.7 | 0 |
+| ff, 1.08 V, 70 C | L1 | 155.2 | 19.3 | 3 | 0.289 | 0.92 | 92.1 | 12.2 | 0 |
+| ff, 1.32 V, 0 C | L2 | 18.3 | 15.7 | 3 | 0.267 | 0.96 | 93.2 | 10.8 | 0 |
+
+The deepwake bench met its three rows at all three (highest wordline 0.92 to 1.11% of VDD, VDDP at
+use 91.1 to 93.2%).
+
 ### The deep bench
 
 From the operating point with RST_N low and DSLP high, which is the deep-sleeping state, with the
@@ -1228,12 +1246,13 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
 - A 0.6/0.13 rewrite device left a flipped cell's QB at 0.19 V against the on short load, and Q,
   behind its long load, never rose in a 10 ns wake. The rewrite on QB became 2.0/0.13, with an NMOS
   from VDD on Q, both on FOOT (bank bench).
-- That NMOS lifts Q only to a threshold under VDD, where the short load on QB stays on against the
-  rewrite device: after every wake a flipped bank drew microamperes for a few hundred nanoseconds
-  (0.76 uA at tt and 3.2 uA at ff_hot 300 ns after the edge, a 130 to 190 ns time constant, seen in
-  a deep-bench run), and the power bench read 129.9 uA at tt against 120.0 when it started with the
-  banks flipped. Q's rewrite is now a PMOS 0.30/0.13 on FOOT_N, from a small inverter in each bank,
-  which takes Q to VDD; its off current on Q in sleep raises the failure levels by 5 to 25 mV.
+- That NMOS lifts Q only to a threshold under VDD, where the short load on QB stays half on
+  against the rewrite device while the macro is awake: a flipped bank drew microamperes after the
+  wake (0.76 uA at tt and 3.2 uA at ff_hot 300 ns after the edge, a 130 to 190 ns time constant, in
+  a deep-bench run), and the power bench read 129.2 uA at tt even with the banks held, against
+  120.0 uA with a single diode in the ladder's place (design runs at tt, same core). Q's rewrite is
+  now a PMOS 0.30/0.13 on FOOT_N, from a small inverter in each bank, which takes Q to VDD: 121.9 uA
+  (design run at tt). Its off current on Q in sleep raises the failure levels by 5 to 25 mV.
 - An operating point with a bank held above its failure level has no solution: the solver hunts
   through gmin and source stepping for 15 to 30 s. The snm bench, which settles the ladder for each
   of its 250 draws, asks instead whether each level lies under its bank's failure level with VSL
