@@ -7,13 +7,10 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from rhivel import ladder, measure, ngspice, raw  # noqa: E402
+from rhivel import gen_array, ladder, measure, ngspice, raw  # noqa: E402
 
 # the cell's rail may differ from the solved VSL by no more than this
 MOVE_V = 0.005
-# how far under bank b's failure level VSL is forced to ask whether L2 lies under it: one step of
-# the bank's sweep
-GUARD_STEP_V = 0.005
 
 
 def butterfly(run, name, above=None):
@@ -47,34 +44,32 @@ def main():
             return 0
         fail[bank] = level
 
-    # the sleeping core and a row reading. L2 holds where, with VSL forced just under bank b's
-    # failure level and both banks held, the stack and footer sink more than the cells give; then
-    # VSL is solved there in the same deck. Else L1 is solved in a deck of its own with bank b
-    # flipped, and L0 taken where L1 lies above bank a's failure level. The banks' states are set by
-    # .nodeset in each deck: a held cell above its failure level has no operating point, and the
-    # solver hunts for one.
+    # the sleeping core and a row reading. L2 with both banks held settles where it lies under bank
+    # b's failure level, else L1 with bank b flipped where it lies under bank a's, else L0; each
+    # level is solved with its banks as it leaves them, and the failure levels are this draw's
+    # (the banks alone)
     extra = [f".include {ROOT}/spice/core.sp"] + ladder.includes(os.environ["SIGNOFF_NETLIST"], ROOT)
 
-    def core_deck(name, level, guard, read):
+    def solve(level, read):
         failed = ladder.FAILED[level]
-        items = [f"v(x{b}.q{k})={'0' if b in failed else '{vdd}'} v(x{b}.qb{k})={'{vdd}' if b in failed else '0'}"
-                 for b in ladder.BANKS for k in range(ladder.CELLS)]
-        pins = [f"v(x{b}.q{k})={{vdd}}" for b in ladder.BANKS for k in range(ladder.CELLS)] if guard else []
-        flags = [".control", f"set guard = {int(guard)}", "set solve = 1", f"set read = {int(read)}", ".endc"]
-        lines = [f".nodeset {' '.join(items)}", f".param bypb={int('b' in failed)} vforce={fail['b'] - GUARD_STEP_V:.6g}"]
-        lines += ([f".ic {' '.join(pins)}"] if pins else []) + flags
-        return ngspice.run_deck(run, name, "snm: virtual ground on the core",
-                                extra + lines + [f".include {ROOT}/benches/snm_vsl.sp"])
+        pins = ".ic " + " ".join(f"v(x{b}.{'qb' if b in failed else 'q'}{k})={{vdd}}"
+                                 for b in ladder.BANKS for k in range(ladder.CELLS))
+        lines = [f".param bypb={int('b' in failed)}", pins] + gen_array.ic_ones("xcore.xarr").splitlines()
+        lines += [".control", f"set read = {int(read)}", ".endc", f".include {ROOT}/benches/snm_vsl.sp"]
+        log = ngspice.run_deck(run, f"snm_vsl_{level.lower()}", f"snm: virtual ground on the core at {level}", extra + lines)
+        return solved(log, "vsl_asleep"), (solved(log, "vsl_op_read") if read else None)
 
-    log = core_deck("snm_vsl", "L2", True, True)
-    vsl_read = solved(log, "vsl_op_read")
-    if solved(log, "i_force_l2") >= 0:
-        levels, settled = {"L2": solved(log, "vsl_asleep")}, "L2"
-    else:
-        levels = {"L1": solved(core_deck("snm_vsl_l1", "L1", False, False), "vsl_asleep")}
-        settled = "L1" if levels["L1"] < fail["a"] else "L0"
-        if settled == "L0":
+    levels = {}
+    levels["L2"], vsl_read = solve("L2", True)
+    settled = "L2"
+    if levels["L2"] >= fail["b"]:
+        # L1 from an op seeded by .nodeset, both banks' states existing there: a pinned operating
+        # point with bank b flipped can take the solver to source stepping and a wrong solution
+        levels["L1"], _ = ladder.forced(run, False, extra, "L1", vdd, "snm_l1")
+        settled = "L1"
+        if levels["L1"] >= fail["a"]:
             levels["L0"], _ = ladder.forced(run, False, extra, "L0", vdd, "snm_l0")
+            settled = "L0"
     vsl_sleep = levels[settled]
     print(f"snm: settled at {settled}: " + ", ".join(f"{k} {v * 1e3:.1f} mV" for k, v in levels.items())
           + f"; banks fail at a {fail['a'] * 1e3:.0f}, b {fail['b'] * 1e3:.0f} mV", file=sys.stderr)
