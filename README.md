@@ -139,77 +139,78 @@ doc/ladder_layout.png are written by layout/plot.py from build/layout/core.gds a
 
 ## Results
 
-From `bash .ci/run` (which runs `make test`) in a clean clone of commit 3d4f31d with an empty HOME,
+From `bash .ci/run` (which runs `make test`) in a clean clone of commit e38a27e with an empty HOME,
 the system PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) and a copy of the
-lock beside it, 2026-12-25: core.toml SIGNOFF PASS, rhivel.toml SIGNOFF PASS, exit 0, 29.3
-minutes and 173.9 CPU-minutes on 8 cores (doc/notes.md, CI budget). The same run on c69668d (the
-sequencer's unknown-output count shared by the macro and deep benches, no other change) gave the
-same table and per-corner figures in 31.9 minutes and 193.3 CPU-minutes: every line ran 4 to 22%
-slower on the same machine, so the 180 CPU-minute budget is met in one of the two runs and missed
-by 13 CPU-minutes in the other. Every row of the specification
-is built and met at its corners, and so is every deep-sleep row; signoff/pending holds the canary
-cell (later work of the specification), the row decoder bench's listed miss, and the plan's 100 nA
-goal for deep sleep (a stretch row: 190.0 nA at ff_hot against the 200 nA row, which is met).
+lock beside it, 2026-12-26: core.toml and ladder.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN (what
+failed is on signoff/pending: the guard's goal at sf_hot and the clamp_gate fault), exit 0, CI_WALL
+minutes and CI_CPU CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
+is built and met at its corners at the ladder's settled level, and so is every deep-sleep row.
+signoff/pending holds, besides those two, the ladder's misses (the banks' current asleep, bank b's
+bypass time at sf_hot in a design run, the FAIL lines' coupling, the banks' order over mismatch,
+the 20 nA goal), the CI budget, the row decoder bench's listed miss and the 100 nA goal for deep
+sleep.
 
-Each row says where its figure comes from. "Extracted" rows run the drawn core's extraction
-(capacitance only) with the periphery (row decoder, column periphery, sense amplifiers, control,
-header, always-on control) as schematics and kit cells, which is why signoff prints "met on the
-schematic" for the macro's rows; the leak rows hold the extracted core alone, and signoff prints
-"met". The SNM and write-margin rows run schematics with mismatch, as the specification asks. The
-model row compares the model, fitted on the schematic cell and source-bias generator, with the
-extracted core. The table is signoff's own (build/signoff/rhivel/spec/table.md of that run;
-"Worst" is the worst corner's figure):
+Each row says where its figure comes from. "Extracted" rows run the drawn core's and ladder's
+extractions (capacitance only) with the periphery (row decoder, column periphery, sense amplifiers,
+control, header, always-on control) as schematics and kit cells, which is why signoff prints "met
+on the schematic" for the macro's rows; the leak rows hold the extracted core and ladder alone, and
+signoff prints "met". The SNM, guard and write-margin rows run schematics with mismatch, as the
+specification asks. The model row compares the model, fitted on the schematic cell, footer, stack
+and banks, with the extracted core and ladder. The table is signoff's own
+(build/signoff/rhivel/spec/table.md of that run; "Worst" is the worst corner's figure):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and its inverse written and read at 50 MHz after sleep and wake, critical row and column (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 3.0353 | ns | ss_cold | 1.5223 | 3.0353 | met on the schematic |
-| Array standby current with bias off over bias on, ff, 1.32 V, 70 C (extracted) | at least 4 | 27.658 |  | ff_hot | 27.658 | 27.658 | met |
+| Read access, clock to valid data, at the worst corner (extracted) | at most 5 | 3.036 | ns | ss_cold | 1.5223 | 3.036 | met on the schematic |
+| Array standby current with bias off over bias on, ff, 1.32 V, 70 C (extracted) | at least 4 | 50.632 |  | ff_hot | 50.632 | 50.632 | met |
 | Bits lost while the array sleeps at its clamp level | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, tt (schematic) | at least 60 | 396.3 | mV | tt, mean of 50 samples | 396.3 | 396.3 | met on the schematic |
-| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, tt; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.1349 | mV | tt, sigma of 50 samples | 7.1349 | 7.1349 | met on the schematic |
-| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ss_cold (schematic) | at least 60 | 392.1 | mV | ss_cold, mean of 50 samples | 392.1 | 392.1 | met on the schematic |
-| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ss_cold; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 5.146 | mV | ss_cold, sigma of 50 samples | 5.146 | 5.146 | met on the schematic |
-| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ff_hot (schematic) | at least 60 | 345.08 | mV | ff_hot, mean of 50 samples | 345.08 | 345.08 | met on the schematic |
-| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ff_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.755 | mV | ff_hot, sigma of 50 samples | 7.755 | 7.755 | met on the schematic |
-| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, sf_hot (schematic) | at least 60 | 342.57 | mV | sf_hot, mean of 50 samples | 342.57 | 342.57 | met on the schematic |
-| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, sf_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 5.9278 | mV | sf_hot, sigma of 50 samples | 5.9278 | 5.9278 | met on the schematic |
-| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, fs_hot (schematic) | at least 60 | 310.46 | mV | fs_hot, mean of 50 samples | 310.46 | 310.46 | met on the schematic |
-| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, fs_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.1267 | mV | fs_hot, sigma of 50 samples | 7.1267 | 7.1267 | met on the schematic |
-| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic) | at least 80 | 228.57 | mV | fs_hot, 3sigma of 50 samples | 228.57 | 336.91 | met on the schematic |
-| Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.169 | mV | ff_hot | 0.07 | 0.169 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, tt (schematic) | at least 60 | 173.44 | mV | tt, mean of 50 samples | 173.44 | 173.44 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, tt; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 5.5974 | mV | tt, sigma of 50 samples | 5.5974 | 5.5974 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ss_cold (schematic) | at least 60 | 155.48 | mV | ss_cold, mean of 50 samples | 155.48 | 155.48 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ss_cold; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 3.947 | mV | ss_cold, sigma of 50 samples | 3.947 | 3.947 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, ff_hot (schematic) | at least 60 | 260.78 | mV | ff_hot, mean of 50 samples | 260.78 | 260.78 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, ff_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 6.2317 | mV | ff_hot, sigma of 50 samples | 6.2317 | 6.2317 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, sf_hot (schematic) | at least 60 | 183.93 | mV | sf_hot, mean of 50 samples | 183.93 | 183.93 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, sf_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 9.8585 | mV | sf_hot, sigma of 50 samples | 9.8585 | 9.8585 | met on the schematic |
+| Sleep hold SNM at the clamp level, mean of 50 mismatch samples, fs_hot (schematic) | at least 60 | 167.32 | mV | fs_hot, mean of 50 samples | 167.32 | 167.32 | met on the schematic |
+| Sleep hold SNM at the clamp level, sigma of 50 mismatch samples, fs_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 5.6793 | mV | fs_hot, sigma of 50 samples | 5.6793 | 5.6793 | met on the schematic |
+| Read SNM with the footer's drop, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic) | at least 80 | 228.59 | mV | fs_hot, 3sigma of 50 samples | 228.59 | 336.91 | met on the schematic |
+| Virtual ground at the clock edge that launches the first read after wake (extracted) | at most 30 | 0.444 | mV | ff_hot | 0.217 | 0.444 | met on the schematic |
 | Wrong bits in the first read after wake (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Rising clock edges from the release of SLEEP to the one that launches that first correct read (extracted) | at most 3 | 2 | cycles | tt | 2 | 2 | met on the schematic |
-| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 120.01 | uA | tt | 120.01 | 120.01 | met on the schematic |
-| Python model against transistors on array standby current, same corner | at most 25 | 3.405 | % | ss_cold | 0.839 | 3.405 | met on the schematic |
+| Supply current on alternating reads and writes at 50 MHz, typical, 1.2 V, 27 C (schematic) | at most 160 | 121.89 | uA | tt | 121.89 | 121.89 | met on the schematic |
+| Python model against transistors on array standby current, same corner | at most 25 | 9.752 | % | ss_cold | 0.941 | 9.752 | met on the schematic |
 | Checkerboard and its inverse written and read through sleep and wake at typical (extracted) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Self-checking bench of the wake sequencer: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wake sequencer through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wake sequencer through the kit's OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1704 | ns | tt | 0.1704 | 0.1704 | met |
-| Array standby current with bias off over bias on, ff, 1.32 V, 70 C, stretch | at least 8 | 27.658 |  | ff_hot | 27.658 | 27.658 | met (stretch) |
-| Array standby current with bias on, ff, 1.32 V, 70 C, stretch | at most 60 | 37.965 | nA | ff_hot | 37.965 | 37.965 | met (stretch) |
+| Array standby current with bias off over bias on, ff, 1.32 V, 70 C, stretch | at least 8 | 50.632 |  | ff_hot | 50.632 | 50.632 | met (stretch) |
+| Array standby current with bias on, ff, 1.32 V, 70 C, stretch | at most 60 | 22.704 | nA | ff_hot | 22.704 | 22.704 | met (stretch) |
+| N+ areas of the drawn ladder with a part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Spaces of the drawn ladder beside wide Metal1 to Metal5 and TopMetal2 lines below the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The macro bench starts in reset, which is deep sleep, and is in sleep after deep sleep before edge 1: FOOT low, the header on, the clamps on, Q low, VDDP at 90% of VDD or more | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Each standby state is what the figures need: FOOT as intended and VSL steady | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The cell under test sits within 5 mV of the VSL solved on the whole core through every butterfly sweep | at most 5 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
 | The co-simulated wake sequencer's outputs at a known level before every clock edge after RST_N is released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| FOOT stays high and the precharge hold off until the hold-limit read's wordline is below 10% of VDD | at least 0 | 18.736 | ns | ss_cold | 18.736 | 19.495 | met on the schematic |
-| Whole macro in deep sleep, clock stopped, from its operating point (extracted core) | at most 200 | 190.04 | nA | ff_hot | 190.04 | 190.04 | met on the schematic |
-| Whole macro in deep sleep, clock stopped, the plan's goal (extracted core) | at most 100 | 190.04 | nA | ff_hot | 190.04 | 190.04 | missed on the schematic (stretch) |
-| Deep sleep's current as a share of sleep's, both with the clock stopped from their operating points: below 100, below sleep's (extracted core) | at most 100 | 24.38 | % | ss_cold | 18.87 | 24.38 | met on the schematic |
+| FOOT stays high and the precharge hold off until the hold-limit read's wordline is below 10% of VDD | at least 0 | 18.735 | ns | ss_cold | 18.735 | 19.495 | met on the schematic |
+| Whole macro in deep sleep, clock stopped, from its operating point (extracted core) | at most 200 | 182.31 | nA | ff_hot | 182.31 | 182.31 | met on the schematic |
+| Whole macro in deep sleep, clock stopped, the plan's goal (extracted core) | at most 100 | 182.31 | nA | ff_hot | 182.31 | 182.31 | missed on the schematic (stretch) |
+| Deep sleep's current as a share of sleep's, both with the clock stopped from their operating points: below 100, below sleep's (extracted core) | at most 100 | 20 | % | sf_hot | 15.47 | 20 | met on the schematic |
 | The deep-sleep bench's states are what its figures need: deep sleep, a plain sleep and the awake macro steady at their operating points, RST_N turning the header off | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong bits read after a wake from deep sleep, deep entry at a read's hold limit, a write presented with DSLP high, a reset in deep sleep and in a wake's VDDP ramp (extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Highest wordline, as a share of VDD, while the wordline clamps are on and until the edge after their release (extracted core) | at most 5 | 1.252 | % | ss_cold | 0.917 | 1.252 | met on the schematic |
-| Highest Q, as a share of VDD, while the output clamps are on, from 1 ns after each clamping edge (a high Q falls in about 0.5 ns; extracted core) | at most 5 | 2.634 | % | sf_hot | 1.416 | 2.634 | met on the schematic |
+| Highest wordline, as a share of VDD, while the wordline clamps are on and until the edge after their release (extracted core) | at most 5 | 1.266 | % | ss_cold | 0.912 | 1.266 | met on the schematic |
+| Highest Q, as a share of VDD, while the output clamps are on, from 1 ns after each clamping edge (a high Q falls in about 0.5 ns; extracted core) | at most 5 | 2.628 | % | sf_hot | 1.414 | 2.628 | met on the schematic |
 | Lowest VDDP, as a share of VDD, at each release of the wordline clamps and at each accepted access's edge (extracted core) | at least 90 | 91.06 | % | fs_hot | 91.06 | 92.69 | met on the schematic |
 | VDDP's drop under an access, averaged over the high phase, the largest of the deep-sleep bench's accesses (extracted core) | at most 30 | 12.008 | mV | ss_cold | 12.008 | 12.008 | met on the schematic |
 | The co-simulated wake sequencer's outputs at a known level before every clock edge after RST_N is released, deep-sleep bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Rising clock edges from DSLP and SLEEP low to the one that launches the first correct read after deep sleep (extracted core) | at most 4 | 3 | cycles | tt | 3 | 3 | met on the schematic |
-| Virtual ground at the edge that launches the first read after deep sleep (extracted core) | at most 30 | 0.057 | mV | ff_hot | 0 | 0.057 | met on the schematic |
+| Virtual ground at the edge that launches the first read after deep sleep (extracted core) | at most 30 | 0.356 | mV | ff_hot | 0.162 | 0.356 | met on the schematic |
 | Wrong bits in the first read after deep sleep (extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | The deep-wake bench starts in deep sleep: FOOT low, both header legs off, the sequencer's outputs at 0, Q low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest wordline, as a share of VDD, in deep sleep and through the wake until the edge after the clamps' release (extracted core) | at most 5 | 1.025 | % | tt | 1.025 | 1.025 | met on the schematic |
-| Lowest VDDP, as a share of VDD, at the release of the wordline clamps and at each accepted access's edge after deep sleep (extracted core) | at least 90 | 92.32 | % | tt | 92.32 | 92.32 | met on the schematic |
+| Highest wordline, as a share of VDD, in deep sleep and through the wake until the edge after the clamps' release (extracted core) | at most 5 | 1.027 | % | tt | 1.027 | 1.027 | met on the schematic |
+| Lowest VDDP, as a share of VDD, at the release of the wordline clamps and at each accepted access's edge after deep sleep (extracted core) | at least 90 | 92.31 | % | tt | 92.31 | 92.31 | met on the schematic |
 | Q holds through every write and every edge with no access | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | A write presented together with SLEEP high is discarded: the row reads its old word after wake | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the supply-current bench returns its word, so the current is a working macro's | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
@@ -218,6 +219,27 @@ extracted core. The table is signoff's own (build/signoff/rhivel/spec/table.md o
 | Spaces of the drawn core beside wide Metal1 to Metal5 and TopMetal2 lines below the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Bitline level that writes a stored 1, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic); above 100 mV, the level the write drivers pull BL below | at least 100 | 335.07 | mV | sf_hot, 3sigma of 50 samples | 335.07 | 490.73 | met on the schematic |
 | Wordline margin below VDD that writes a stored 1, mean - 3 sigma of 50 mismatch samples, at the worst corner (schematic); above 0, since the wordline reaches VDD | at least 0 | 349.18 | mV | ss_cold, 3sigma of 50 samples | 349.18 | 649.16 | met on the schematic |
+| An array cell's hold SNM, no mismatch, at each canary bank's nominal failure level: the least of the two (schematic banks and cell) | at least 60 | 91.27 | mV | tt | 91.27 | 130.78 | met on the schematic |
+| Every bank's nominal failure level at least 30 mV from every level of the ladder on the extracted core, so that the benches and the model settle alike | at least 30 | 97.5 | mV | fs_hot | 97.5 | 188.4 | met on the schematic |
+| Bank b, guarding L2, fails first: bank a's failure level above bank b's | at least 0 | 25 | mV | ss_cold | 25 | 35 | met on the schematic |
+| The canary banks alone: a flipped cell raises FAIL asleep, FOOT high rewrites every cell and clears FAIL, and the banks hold at 0.3 V (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| VSL after sleep entry on the extracted core and ladder within 10 mV of the trim search's level | at most 10 | 0.63 | mV | tt | 0 | 0.63 | met on the schematic |
+| The level the transient settles at is the trim search's: the banks that flip are the ones the trim search found failed | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| From the first cell of bank b flipping to its bypass closed (FAIL_B past half the supply), extracted ladder | at most 10 | 1.3568 | us | ff_hot | 1.3568 | 1.3568 | met on the schematic |
+| The checkerboard kept through sleep entry, VSL's overshoot while bank b flips and the fall to L1 | at most 0 | 0 | bits | ff_hot | 0 | 0 | met on the schematic |
+| Array standby current with bias off over bias on at the ladder's settled level, every corner (extracted) | at least 4 | 10.834 |  | sf_hot | 10.834 | 215.69 | met |
+| Array standby ratio at the settled level, the plan's goal of 10 at every corner (extracted) | at least 10 | 10.834 |  | sf_hot | 10.834 | 215.69 | met (stretch) |
+| Array standby current with bias on at the settled level, ff_hot, the plan's goal (extracted) | at most 20 | 22.704 | nA | ff_hot | 22.704 | 22.704 | missed (stretch) |
+| An array cell's hold SNM at the lower of the canary banks' failure levels, each of the same draw, mean of 50 mismatch samples, tt (schematic) | at least 60 | 97.957 | mV | tt, mean of 50 samples | 97.957 | 97.957 | met on the schematic |
+| The same hold SNM, sigma of 50 mismatch samples, tt; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 7.2997 | mV | tt, sigma of 50 samples | 7.2997 | 7.2997 | met on the schematic |
+| An array cell's hold SNM at the lower of the canary banks' failure levels, each of the same draw, mean of 50 mismatch samples, ss_cold (schematic) | at least 60 | 126.36 | mV | ss_cold, mean of 50 samples | 126.36 | 126.36 | met on the schematic |
+| The same hold SNM, sigma of 50 mismatch samples, ss_cold; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 4.5285 | mV | ss_cold, sigma of 50 samples | 4.5285 | 4.5285 | met on the schematic |
+| An array cell's hold SNM at the lower of the canary banks' failure levels, each of the same draw, mean of 50 mismatch samples, ff_hot (schematic) | at least 60 | 110.4 | mV | ff_hot, mean of 50 samples | 110.4 | 110.4 | met on the schematic |
+| The same hold SNM, sigma of 50 mismatch samples, ff_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 10.122 | mV | ff_hot, sigma of 50 samples | 10.122 | 10.122 | met on the schematic |
+| An array cell's hold SNM at the lower of the canary banks' failure levels, each of the same draw, mean of 50 mismatch samples, sf_hot (schematic) | at least 60 | 97.501 | mV | sf_hot, mean of 50 samples | 97.501 | 97.501 | met on the schematic |
+| The same hold SNM, sigma of 50 mismatch samples, sf_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 9.658 | mV | sf_hot, sigma of 50 samples | 9.658 | 9.658 | met on the schematic |
+| An array cell's hold SNM at the lower of the canary banks' failure levels, each of the same draw, mean of 50 mismatch samples, fs_hot (schematic) | at least 60 | 129.68 | mV | fs_hot, mean of 50 samples | 129.68 | 129.68 | met on the schematic |
+| The same hold SNM, sigma of 50 mismatch samples, fs_hot; 150 mV is what mean - 4 sigma >= 60 mV allows below half the rail | at most 150 | 6.6279 | mV | fs_hot, sigma of 50 samples | 6.6279 | 6.6279 | met on the schematic |
 | The model's sleeping VSL lies in the ff_hot design window, 0.30 to 0.55 V (mV outside it) | at most 0 | 0 | mV | ff_hot | 0 | 0 | met on the schematic |
 
 Per corner, from the same run's bench output (post.log and command.log of each run, printed by
@@ -227,91 +249,121 @@ Timing:
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Read access, clock to Q (ns) | extracted | 2.011 | 3.035 | 1.522 | 2.573 | 2.568 |
+| Read access, clock to Q (ns) | extracted | 2.011 | 3.036 | 1.522 | 2.573 | 2.568 |
 | Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
-| VSL at the first read's edge (mV) | extracted | 0.087 | 0.07 | 0.169 | 0.088 | 0.094 |
-| Smallest bitline split at SAE (mV) | extracted | 390.3 | 379.9 | 385.6 | 317.5 | 380.6 |
-| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.74 | 19.5 | 18.99 | 18.99 |
+| VSL at the first read's edge (mV) | extracted | 0.266 | 0.217 | 0.444 | 0.286 | 0.231 |
+| Smallest bitline split at SAE (mV) | extracted | 389.1 | 379.4 | 385 | 316.9 | 379.8 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.73 | 19.5 | 18.99 | 18.99 |
 | Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
 | Wake from deep sleep, DSLP and SLEEP low to first accepted read (cycles) | extracted | 3 | 3 | 3 | 3 | 3 |
-| VSL at the first read's edge after deep sleep (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| VSL at the first read's edge after deep sleep (mV) | extracted | 0.199 | 0.162 | 0.356 | 0.219 | 0.174 |
 | VDDP at that edge (% of VDD) | extracted | 100 | 100 | 99.99 | 100 | 100 |
 
 Standby current (the ratio row binds at ff_hot only):
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Whole macro asleep, clock stopped (nA) | extracted | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
-| Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
-| Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
-| Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
-| VSL asleep (mV) | extracted | 193 | 189.5 | 336.4 | 232 | 241.9 |
+| Whole macro asleep, clock stopped (nA) | extracted | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
+| Array, bias on (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Array, bias off (nA) | extracted | 30.19 | 2.859 | 1150 | 54.21 | 337.3 |
+| Ratio, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| VSL asleep, the ladder's settled level (mV) | extracted | 746 | 673.2 | 641.9 | 555.4 | 622.6 |
+| Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
+| VSL at L0, every bypass closed (mV) | extracted | 195.9 | 190.8 | 354.5 | 254.8 | 242.7 |
 | Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
-| Array, bias on (nA) | model | 2.67 | 0.2716 | 38.36 | 4.927 | 13.39 |
-| Ratio, bias off over bias on | model | 7.522 | 3.845 | 27.27 | 7.459 | 23.89 |
-| VSL asleep (mV) | model | 194.5 | 188.8 | 337.3 | 232.6 | 242 |
-| Model against the extracted core, bias on (%) | model | 1.61 | 3.405 | 1.053 | 1.118 | 0.839 |
+| Array, bias on (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
+| Ratio, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
+| VSL asleep (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
+| Model against the extracted core, bias on (%) | model | 5.306 | 9.752 | 1.008 | 0.941 | 2.892 |
+
+The canary ladder:
+
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| L0, today's clamp (mV) | schematic | 196 | 191 | 354.6 | 254.9 | 242.8 |
+| L1 (mV) | schematic | 403.7 | 403.8 | 642 | 555.5 | 412.6 |
+| L2 (mV) | schematic | 745.9 | 673.1 | 1198 | 964.6 | 622.5 |
+| Bank b's failure level (mV) | schematic | 895 | 795 | 975 | 720 | 720 |
+| Bank a's failure level (mV) | schematic | 930 | 820 | 1010 | 750 | 750 |
+| An array cell's hold SNM at the higher failure level (mV) | schematic | 91.27 | 130.8 | 98.01 | 92.26 | 122.5 |
+| Least distance from a failure level to a level (mV) | schematic | 149.1 | 121.9 | 188.4 | 164.5 | 97.5 |
+| Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
+| Array and banks, bias on, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Ratio at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Model's settled level (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 
 Deep sleep:
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| VDDP in deep sleep (mV) | extracted | 18.86 | 54.86 | 18.79 | 59.48 | 14.7 |
-| Bitlines in deep sleep, lowest (mV) | extracted | 114.2 | 106.8 | 136.9 | 98.01 | 145.8 |
-| Bitlines in deep sleep, highest (mV) | extracted | 116.2 | 115 | 138.2 | 104 | 146.6 |
-| VSL in deep sleep (mV) | extracted | 190.8 | 189.4 | 313.9 | 221.8 | 231.6 |
-| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 61.62 | 56.03 | 66.66 | 55.66 | 53.54 |
-| Highest wordline while clamped (% of VDD) | extracted | 1.025 | 1.252 | 0.961 | 1.031 | 0.917 |
-| Highest Q while clamped (% of VDD) | extracted | 1.856 | 1.484 | 2.083 | 2.634 | 1.416 |
-| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.32 | 91.17 | 92.69 | 91.88 | 91.06 |
-| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.61 |
+| VDDP in deep sleep (mV) | extracted | 18.96 | 54.93 | 18.87 | 59.31 | 14.83 |
+| Bitlines in deep sleep, lowest (mV) | extracted | 116 | 109.3 | 137.7 | 99.01 | 147.3 |
+| Bitlines in deep sleep, highest (mV) | extracted | 118.1 | 117.6 | 138.9 | 104.8 | 148.1 |
+| VSL in deep sleep (mV) | extracted | 709.7 | 669 | 565.5 | 515.9 | 524.7 |
+| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 107.8 | 171.3 | 61.73 | 68.02 | 56.43 |
+| Highest wordline while clamped (% of VDD) | extracted | 1.027 | 1.266 | 0.937 | 1.007 | 0.912 |
+| Highest Q while clamped (% of VDD) | extracted | 1.854 | 1.483 | 2.08 | 2.628 | 1.414 |
+| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.31 | 91.17 | 92.69 | 91.88 | 91.06 |
+| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.62 |
 | Wrong bits in the deep bench's reads | extracted | 0 | 0 | 0 | 0 | 0 |
-| Energy of a deep entry, 2 cycles (pJ) | extracted | 2.959 | 2.307 | 3.831 | 2.387 | 2.38 |
-| Energy of a deep wake to the first accepted edge (pJ) | extracted | 4.155 | 3.165 | 5.399 | 3.416 | 3.397 |
-| Break-even time of deep sleep against sleep (us) | extracted | 233.3 | 2907 | 8.555 | 31.43 | 45.36 |
+| Energy of a deep entry, 2 cycles (pJ) | extracted | 3.068 | 2.394 | 3.966 | 2.476 | 2.464 |
+| Energy of a deep wake to the first accepted edge (pJ) | extracted | 5.498 | 4.246 | 6.847 | 4.439 | 4.18 |
+| Break-even time of deep sleep against sleep (us) | extracted | 281.5 | 3751 | 9.994 | 36.94 | 52.57 |
 
 Supply current by state, clock stopped (the breakdowns are in doc/datasheet.md):
 
 | state, whole macro (nA) | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|
-| Awake, clock stopped | 49.56 | 2.929 | 2022 | 244.9 | 459.4 |
-| Sleep, clock stopped | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
-| Deep sleep, clock stopped | 7.087 | 0.562 | 190 | 42.74 | 32.46 |
+| Awake, clock stopped | 60.62 | 4.94 | 2128 | 263.1 | 477.2 |
+| Sleep, clock stopped | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
+| Deep sleep, clock stopped | 5.057 | 0.3 | 182.3 | 43.35 | 24.27 |
 
 Margins, schematic cell with mismatch, 50 samples a corner:
 
 | figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
-| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
+| Hold SNM at the settled level, mean / sigma / mean - 4 sigma (mV) | schematic | 173.4 / 5.60 / 151.1 | 155.5 / 3.95 / 139.7 | 260.8 / 6.23 / 235.9 | 183.9 / 9.86 / 144.5 | 167.3 / 5.68 / 144.6 |
+| Hold SNM at the banks' higher failure level (guard), mean / sigma / mean - 4 sigma (mV) | schematic | 98.0 / 7.30 / 68.8 | 126.4 / 4.53 / 108.2 | 110.4 / 10.12 / 69.9 | 97.5 / 9.66 / 58.9 | 129.7 / 6.63 / 103.2 |
+| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.3 | 272.7 | 261.9 | 265.9 | 228.6 |
 | Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV) | schematic | 453.5 / 12.39 / 416.4 | 374.5 / 12.36 / 337.4 | 441.1 / 15.08 / 395.9 | 373.7 / 12.89 / 335.1 | 451.7 / 12.36 / 414.6 |
 | Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV) | schematic | 495.7 / 13.43 / 455.3 | 386.7 / 12.51 / 349.2 | 603.7 / 15.14 / 558.3 | 396.7 / 13.38 / 356.5 | 513.9 / 12.73 / 475.7 |
 
-Read the ratio with care. Against the first cut (i_on 56.65 nA, i_off 267.6 nA at ff_hot), the
-sleeping current fell 1.5 times, and the rest of the rise comes from a larger bias-off current:
-the 1.2 um access devices leak more with the bias off. At the first cut's bias-off current the new
-i_on would give a ratio near 7 (doc/notes.md, The sizing round). The ratio is also low when cold
-(3.14 at ss_cold, where gate tunnelling is most of a cell's bias-off current), so the fourfold cut
-holds where the row binds it, at ff, 1.32 V, 70 C, and not at every corner. In sleep the whole
-macro draws far more than its array at the hot corners (1,007 nA against 38 nA at ff_hot):
-the periphery is not source-biased. Deep sleep switches it off: 190.0 nA at ff_hot, 19% of
-sleep's.
+The ladder settles at L2 at tt, ss_cold and fs_hot (746, 673 and 623 mV) and at L1 at ff_hot and
+sf_hot (642 and 555 mV), where bank b fails; the array's standby ratio at the settled level is 10.8
+(sf_hot) to 216 (ss_cold), at least the plan's goal of 10 at every corner, against 3.1 to 27.7 with
+today's clamp alone. At ff_hot the ratio is 50.6 and the array with the banks draws 22.7 nA (the
+plan's goal, 20 nA, is a stretch row). The ratio's bias-off current grows with the long access
+devices (doc/notes.md, The sizing round); against a cell of the kit macros' proportions with no bias,
+the biased cell at the settled level draws 9 times less at sf_hot and 17 to 38 times less at the
+other corners (doc/datasheet.md, The canary ladder). The model settles at the core's level at every
+corner and agrees within 9.8% on the array's current. In sleep the whole macro draws far more than
+its array at the hot corners (1,002 nA against 22.7 nA at ff_hot): the periphery is not
+source-biased. Deep sleep switches it off: 182.3 nA at ff_hot, 18% of sleep's.
 
-Supply current at tt, 1.2 V, 27 C, with the extracted core: 120.0 uA on alternating reads and
-writes at 50 MHz (limit 160 uA).
+The ladder transient on the extracted core and ladder, sleep entry from awake: at ff_hot VSL rises
+past bank b's failure level to 1.05 V, bank b flips at 111 us and closes its bypass 1.4 us later,
+and VSL settles at 641.9 mV against the trim search's 641.9 mV; at tt it settles at L2, 745.4 mV
+against 746.0 mV; no bit lost. The canary banks alone (bank bench, every corner, and on the drawn
+block in signoff/ladder.toml): a flipped cell raises FAIL asleep, FOOT rewrites every cell and clears
+FAIL, the banks hold at 0.3 V. A design run at sf_hot, outside the rows' corners, shows bank b's
+bypass closing 37 us after its flip there and VSL settling at L0; it stands in signoff/pending.
+
+Supply current at tt, 1.2 V, 27 C, with the extracted core and ladder: 121.9 uA on alternating
+reads and writes at 50 MHz (limit 160 uA; 120.0 uA before the ladder).
 
 The wake sequencer: its testbench and reset test give 0 failures and 0 unknown outputs (2958
 checks); through the kit's OpenROAD flow it is routed with 0 DRC, antenna or unrouted violations,
-26 cells and 324.78 um2, with worst slack +0.170 ns (hold at the fast corner; setup +8.465 ns slow,
-+8.782 ns fast; 5% derates). In every macro and deep run its outputs were at a known level before
-every clock edge, and in the macro runs FOOT fell 18.7 ns or more after the hold-limit read's
-wordline.
+26 cells and 324.78 um2, with worst slack +0.170 ns (hold at the fast corner; 5% derates). In every
+macro and deep run its outputs were at a known level before every clock edge, and in the macro runs
+FOOT fell 18.7 ns or more after the hold-limit read's wordline.
 
 The drawn core alone (signoff/core.toml): DRC 0 errors in the kit's KLayout deck, LVS match,
-extraction, area 3,434.7 um2 (budget 3,500), no bit lost asleep at tt, ss_cold and ff_hot, VSL
-inside each corner's design window; its two layout faults caught (LVS and DRC). The rule script on
-the core: farthest N+ point 12.8 um from a substrate tie (LU.b, 20 um), no wide-metal spacing
-violation.
+extraction, area 3,424.9 um2 (budget 3,500), no bit lost asleep at tt, ss_cold and ff_hot, L0 inside
+each corner's design window; its two layout faults caught (LVS and DRC). The drawn ladder alone
+(signoff/ladder.toml): DRC 0 errors, LVS match (302 devices), area 2,415.4 um2, the bank bench met
+at tt, ss_cold and ff_hot; its two layout faults caught (DRC and LVS). The rule script: on the core,
+farthest N+ point 12.8 um from a substrate tie (LU.b, 20 um); on the ladder 9.8 um; no wide-metal
+spacing violation on either.
 
 Each block's shortest bench was also run once at the crossings that the ranges allow (ss 1.08 V at
 0 and 70 C, ff at 1.08 V and 70 C and at 1.32 V and 0 C, and the passives against the transistors):
@@ -322,15 +374,16 @@ three crossings beyond the corners: every deep-sleep row met, wake in 3 cycles, 
 sleep 3.6 to 155 nA (doc/notes.md, Deep sleep at the crossings). The macro bench was not rerun at
 the crossings with the sequencer and the ladder.
 
-Planted faults in rhivel.toml, all caught in the run: halved_margin and swapped_edge (known-answer
-tests), model_halved_term and model_swapped_sign (the model's tests), ic_pattern (the leak bench
-refuses a pattern set by .ic on every node), clamp_gate (the clamp's gate on VSS in the schematic
-and the layout: bits lost, row `retained`), clamp_short (the clamp 5 um long in the schematic and
-the layout: the model's VSL at ff_hot under its window, row `model_vsl_window`), seq_sync_reset (the
-sequencer's reset left out of its flip-flops' event lists: row `seq_unknowns`), seq_early_release
-(the clamps, FOOT and READY released at the same edge as the header turns on: VDDP far below 90%
-at the release, row `deepwake_vddp_use`), wl15_clamp (row 15's wordline clamp left out of the row
-decoder: WL15 above 5% of VDD in deep sleep, row `deepwake_wordlines`).
+Planted faults in rhivel.toml: halved_margin and swapped_edge (known-answer tests),
+model_halved_term and model_swapped_sign (the model's tests), ic_pattern (the leak bench refuses a
+pattern set by .ic on every node), clamp_short (the stack's bottom diode 5 um long: the model's L0 at
+ff_hot under its window, row `model_vsl_window`), seq_sync_reset (row `seq_unknowns`),
+seq_early_release (row `deepwake_vddp_use`), wl15_clamp (row 15's wordline clamp left out: row
+`deepwake_wordlines`), ladder_weak_b (bank b's two leakers left out, schematic and layout, LVS clean:
+bank b holds above bank a, row `bank_order`) and bank_rewrite (bank a's rewrite device on Q: the
+wake writes the bank into the failed state, row `bank_states`) are caught in the run. clamp_gate
+(the stack's bottom diode's gate on VSS) is a listed miss: its patch reaches the stack's schematic
+only, and every bench that judges its row simulates the drawn ladder (signoff/pending).
 
 ## Use
 

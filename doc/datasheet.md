@@ -13,8 +13,9 @@ SystemVerilog orders the footer, the header, the clamps, the precharge and READY
 Every figure below names where it comes from: **extracted** (the drawn core's extraction,
 capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
 **model** (the Python model of leakage and retention, fitted at the same corner). The per-corner
-tables are from the clean-clone CI run of commit 3d4f31d (`bash .ci/run`, 2026-12-25; both configurations
-SIGNOFF PASS), printed by doc/tables.py from its run folders.
+tables are from the clean-clone CI run of commit e38a27e (`bash .ci/run`, 2026-12-26; core.toml and
+ladder.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN with its misses on the pending list), printed by
+doc/tables.py from its run folders.
 
 ## Block diagram
 
@@ -137,11 +138,11 @@ the first falling edge and READY rises at the second.
 
 | state | current | from |
 |---|---|---|
-| Active, alternating reads and writes at 50 MHz, new address and data each cycle, tt | 120.0 uA (2.9 pJ a cycle); at most 160 uA | extracted core, power bench |
-| Awake, clock stopped, whole macro | 2.93 nA (ss_cold) to 2,022 nA (ff_hot) | extracted core, deep bench |
-| Sleep, clock stopped, whole macro | 2.31 nA (ss_cold) to 1,007 nA (ff_hot) | extracted core, deep bench |
-| Deep sleep, clock stopped, whole macro | 0.56 nA (ss_cold) to 190.0 nA (ff_hot); at most 200 nA at ff_hot | extracted core, deep bench |
-| Asleep, array alone (bias on) | 0.28 nA (ss_cold) to 38 nA (ff_hot) | extracted core, leak bench |
+| Active, alternating reads and writes at 50 MHz, new address and data each cycle, tt | 121.9 uA (2.9 pJ a cycle); at most 160 uA | extracted core, power bench |
+| Awake, clock stopped, whole macro | 4.94 nA (ss_cold) to 2,128 nA (ff_hot) | extracted core and ladder, deep bench |
+| Sleep, clock stopped, whole macro | 1.94 nA (ss_cold) to 1,002 nA (ff_hot) | extracted core and ladder, deep bench |
+| Deep sleep, clock stopped, whole macro | 0.30 nA (ss_cold) to 182.3 nA (ff_hot); at most 200 nA at ff_hot | extracted core and ladder, deep bench |
+| Asleep, array and canary banks (bias on, settled level) | 0.013 nA (ss_cold) to 22.7 nA (ff_hot) | extracted core and ladder, leak bench |
 
 Each state is measured with the clock stopped from its own operating point: every transistor
 terminal on VDD and on VDDP is printed and summed by block, and the blocks must add up to the
@@ -154,56 +155,59 @@ peripheries' junctions carry their leakage back to it.
 
 | state, whole macro (nA) | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|
-| Awake, clock stopped | 49.56 | 2.929 | 2022 | 244.9 | 459.4 |
-| Sleep, clock stopped | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
-| Deep sleep, clock stopped | 7.087 | 0.562 | 190 | 42.74 | 32.46 |
+| Awake, clock stopped | 60.62 | 4.94 | 2128 | 263.1 | 477.2 |
+| Sleep, clock stopped | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
+| Deep sleep, clock stopped | 5.057 | 0.3 | 182.3 | 43.35 | 24.27 |
 
 **Awake, clock stopped, by block (nA)**
 
 | block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| array with footer and clamp | 6.58 | 0.239 | 138 | 9.70 | 39.9 |
+| array with footer | 6.58 | 0.239 | 138 | 9.70 | 39.9 |
+| ladder, stack and canary banks | 9.29 | 1.83 | 89.8 | 17.6 | 15.6 |
 | row decoder | 2.30 | 0.174 | 57.3 | 14.9 | 8.63 |
 | 16 column peripheries | 14.6 | 0.291 | 950 | 28.9 | 293 |
 | 16 sense amplifiers | 6.53 | 0.255 | 272 | 44.5 | 54.7 |
 | control, gated part | 13.7 | 0.889 | 456 | 110 | 48.7 |
-| header, its own gate and junction currents | 1.74 | 0.321 | 9.45 | 2.54 | 0.790 |
+| header, its own gate and junction currents | 1.74 | 0.321 | 9.45 | 2.54 | 0.789 |
 | SLEEP and DSLP registers | 0.725 | 0.0440 | 25.6 | 6.20 | 2.71 |
 | always-on clock buffer and tie | 0.201 | 0.0180 | 4.47 | 0.984 | 0.442 |
 | sequencer's cells | 2.40 | 0.151 | 84.9 | 21.1 | 8.00 |
-| sequencer's and READY's drivers | 0.827 | 0.0550 | 24.1 | 5.84 | 2.01 |
+| sequencer's and READY's drivers | 2.60 | 0.239 | 40.7 | 6.38 | 4.28 |
 | of which through the header into VDDP | 37.1 | 1.61 | 1735 | 198 | 405 |
 
 **Sleep, clock stopped, by block (nA)**
 
 | block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| array with footer and clamp | 2.65 | 0.105 | 38.3 | 4.89 | 13.3 |
-| row decoder | 2.29 | 0.174 | 57.4 | 14.9 | 8.63 |
-| 16 column peripheries | 1.77 | 0.152 | 39.0 | 2.24 | 12.7 |
-| 16 sense amplifiers | 6.55 | 0.254 | 272 | 44.5 | 54.7 |
-| control, gated part | 13.6 | 0.880 | 456 | 111 | 47.2 |
+| array with footer | 0.0960 | -0.0750 | 17.2 | 4.04 | 3.13 |
+| ladder, stack and canary banks | 0.270 | 0.00800 | 9.84 | 2.12 | 0.635 |
+| row decoder | 2.29 | 0.174 | 57.4 | 15.1 | 8.63 |
+| 16 column peripheries | 1.76 | 0.174 | 39.1 | 2.33 | 12.6 |
+| 16 sense amplifiers | 6.55 | 0.254 | 276 | 44.8 | 54.7 |
+| control, gated part | 13.6 | 0.880 | 456 | 112 | 47.2 |
 | header, its own gate and junction currents | 1.74 | 0.321 | 9.45 | 2.54 | 0.790 |
-| SLEEP and DSLP registers | 0.816 | 0.0490 | 29.3 | 7.15 | 2.92 |
-| always-on clock buffer and tie | 0.202 | 0.0180 | 4.48 | 0.986 | 0.442 |
-| sequencer's cells | 2.19 | 0.130 | 79.1 | 19.5 | 7.83 |
-| sequencer's and READY's drivers | 0.667 | 0.0410 | 21.8 | 5.48 | 1.82 |
-| of which through the header into VDDP | 24.2 | 1.46 | 824 | 173 | 123 |
+| SLEEP and DSLP registers | 0.816 | 0.0490 | 29.3 | 7.19 | 2.92 |
+| always-on clock buffer and tie | 0.202 | 0.0180 | 4.48 | 1.01 | 0.442 |
+| sequencer's cells | 2.19 | 0.130 | 79.1 | 19.6 | 7.83 |
+| sequencer's and READY's drivers | 0.667 | 0.0410 | 21.8 | 5.51 | 1.82 |
+| of which through the header into VDDP | 24.2 | 1.48 | 829 | 174 | 123 |
 
 **Deep sleep, clock stopped, by block (nA)**
 
 | block | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| array with footer and clamp | 2.85 | 0.106 | 51.3 | 5.95 | 16.1 |
-| row decoder | 0.00500 | 0 | 0.326 | 0.365 | 0.127 |
-| 16 column peripheries | -0.0480 | 0 | -4.42 | -0.237 | -0.510 |
-| 16 sense amplifiers | 0.0110 | 0.00100 | 0.710 | 1.45 | 0.332 |
-| control, gated part | 0.505 | 0.0190 | 20.9 | 6.90 | 2.72 |
+| array with footer | 0.433 | 0.00300 | 31.3 | 4.83 | 6.54 |
+| ladder, stack and canary banks | 0.299 | 0.00800 | 10.7 | 2.30 | 0.819 |
+| row decoder | 0.00500 | 0 | 0.327 | 0.368 | 0.127 |
+| 16 column peripheries | -0.0510 | 0 | -4.51 | -0.251 | -0.535 |
+| 16 sense amplifiers | 0.0110 | 0.00100 | 0.709 | 1.44 | 0.332 |
+| control, gated part | 0.508 | 0.0190 | 21.0 | 6.92 | 2.74 |
 | header, its own gate and junction currents | -0.0530 | -0.00900 | -0.314 | -0.100 | -0.0310 |
-| SLEEP and DSLP registers | 0.907 | 0.0450 | 36.1 | 8.86 | 3.73 |
-| always-on clock buffer and tie | 0.203 | 0.0180 | 4.48 | 0.987 | 0.442 |
-| sequencer's cells | 1.94 | 0.133 | 63.8 | 15.4 | 6.97 |
-| sequencer's and READY's drivers | 0.764 | 0.0680 | 17.1 | 3.19 | 2.54 |
+| SLEEP and DSLP registers | 0.907 | 0.0450 | 36.2 | 8.53 | 3.73 |
+| always-on clock buffer and tie | 0.203 | 0.0180 | 4.50 | 1.01 | 0.442 |
+| sequencer's cells | 1.94 | 0.133 | 63.9 | 14.8 | 6.97 |
+| sequencer's and READY's drivers | 0.764 | 0.0680 | 17.2 | 3.24 | 2.54 |
 | of which through the header into VDDP | 0.460 | 0.0200 | 16.4 | 7.58 | 1.82 |
 
 ### Deep entry and wake: energy and break-even
@@ -217,48 +221,55 @@ the time, since a plain sleep entry and wake also clock the macro.
 
 | figure | tt (1.2 V, 27 C) | ff_hot (1.32 V, 70 C) |
 |---|---|---|
-| Energy of a deep entry (pJ) | 2.96 | 3.83 |
-| Energy of a deep wake (pJ) | 4.16 | 5.40 |
-| Sleep minus deep sleep, clock stopped (nA) | 25.4 | 817.3 |
-| Break-even time against sleep (us) | 233.3 | 8.6 |
+| Energy of a deep entry (pJ) | 3.07 | 3.97 |
+| Energy of a deep wake (pJ) | 5.50 | 6.85 |
+| Sleep minus deep sleep, clock stopped (nA) | 25.4 | 819.7 |
+| Break-even time against sleep (us) | 281.5 | 10.0 |
+
+The wake from the ladder's level costs more than from today's clamp alone (4.16 pJ at tt before the
+ladder): the footer discharges VSL from 710 mV rather than 191 mV, and the precharge lifts it further
+before FOOT rises.
 
 Below the break-even time, a plain sleep draws less; above it, deep sleep does. At the other
-corners the deep bench's table below gives the same figures (2.9 ms at ss_cold, where the periphery
+corners the deep bench's table below gives the same figures (3.8 ms at ss_cold, where the periphery
 leaks least).
 
 ## Timing
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Read access, clock to Q (ns) | extracted | 2.011 | 3.035 | 1.522 | 2.573 | 2.568 |
+| Read access, clock to Q (ns) | extracted | 2.011 | 3.036 | 1.522 | 2.573 | 2.568 |
 | Wake, SLEEP low to first accepted read (cycles) | extracted | 2 | 2 | 2 | 2 | 2 |
-| VSL at the first read's edge (mV) | extracted | 0.087 | 0.07 | 0.169 | 0.088 | 0.094 |
-| Smallest bitline split at SAE (mV) | extracted | 390.3 | 379.9 | 385.6 | 317.5 | 380.6 |
-| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.74 | 19.5 | 18.99 | 18.99 |
+| VSL at the first read's edge (mV) | extracted | 0.266 | 0.217 | 0.444 | 0.286 | 0.231 |
+| Smallest bitline split at SAE (mV) | extracted | 389.1 | 379.4 | 385 | 316.9 | 379.8 |
+| Hold-limit read's wordline off to FOOT falling (ns) | extracted | 19.26 | 18.73 | 19.5 | 18.99 | 18.99 |
 | Pattern errors (bits) | extracted | 0 | 0 | 0 | 0 | 0 |
 | Wake from deep sleep, DSLP and SLEEP low to first accepted read (cycles) | extracted | 3 | 3 | 3 | 3 | 3 |
-| VSL at the first read's edge after deep sleep (mV) | extracted | 0.001 | 0 | 0.057 | 0.003 | 0.022 |
+| VSL at the first read's edge after deep sleep (mV) | extracted | 0.199 | 0.162 | 0.356 | 0.219 | 0.174 |
 | VDDP at that edge (% of VDD) | extracted | 100 | 100 | 99.99 | 100 | 100 |
 
 ## Standby
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Whole macro asleep, clock stopped (nA) | extracted | 32.49 | 2.305 | 1007 | 213.7 | 150.4 |
-| Array, bias on (nA) | extracted | 2.628 | 0.2812 | 37.97 | 4.872 | 13.28 |
-| Array, bias off (nA) | extracted | 19.52 | 0.8839 | 1050 | 36.44 | 320.9 |
-| Ratio, bias off over bias on | extracted | 7.428 | 3.143 | 27.66 | 7.479 | 24.16 |
-| VSL asleep (mV) | extracted | 193 | 189.5 | 336.4 | 232 | 241.9 |
+| Whole macro asleep, clock stopped (nA) | extracted | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
+| Array, bias on (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Array, bias off (nA) | extracted | 30.19 | 2.859 | 1150 | 54.21 | 337.3 |
+| Ratio, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| VSL asleep, the ladder's settled level (mV) | extracted | 746 | 673.2 | 641.9 | 555.4 | 622.6 |
+| Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
+| VSL at L0, every bypass closed (mV) | extracted | 195.9 | 190.8 | 354.5 | 254.8 | 242.7 |
 | Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
-| Array, bias on (nA) | model | 2.67 | 0.2716 | 38.36 | 4.927 | 13.39 |
-| Ratio, bias off over bias on | model | 7.522 | 3.845 | 27.27 | 7.459 | 23.89 |
-| VSL asleep (mV) | model | 194.5 | 188.8 | 337.3 | 232.6 | 242 |
-| Model against the extracted core, bias on (%) | model | 1.61 | 3.405 | 1.053 | 1.118 | 0.839 |
+| Array, bias on (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
+| Ratio, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
+| VSL asleep (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
+| Model against the extracted core, bias on (%) | model | 5.306 | 9.752 | 1.008 | 0.941 | 2.892 |
 
-The ratio is lowest when cold (3.1 at ss_cold), where gate tunnelling, which the bias cuts least,
-is most of a cell's current; the specification binds it at ff, 1.32 V, 70 C. The model's bias-off
-current at ss_cold is 18% high for the same reason (gate tunnelling is not one exponential in VSL),
-so its ratio there reads 3.8.
+The array sleeps at the ladder's settled level (The canary ladder): the ratio is 10.8 at sf_hot,
+where the PMOS loads' leakage, which the bias does not cut, is most of a cell's current, and 50 to
+216 elsewhere. The model settles at the core's level at every corner and agrees within 10% on the
+array's current. VSL at L0, every bypass closed, is today's clamp level, which the design window was
+set for.
 
 ## The canary ladder
 
@@ -272,7 +283,19 @@ guards L1. While the macro is awake (FOOT high) every canary cell is rewritten a
 each sleep starts at L2 and settles at the highest level that no bank rejects. A random state at
 power-up can only close bypasses, never open one.
 
-LADDER_TABLE
+| figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
+|---|---|---|---|---|---|---|
+| L0, today's clamp (mV) | schematic | 196 | 191 | 354.6 | 254.9 | 242.8 |
+| L1 (mV) | schematic | 403.7 | 403.8 | 642 | 555.5 | 412.6 |
+| L2 (mV) | schematic | 745.9 | 673.1 | 1198 | 964.6 | 622.5 |
+| Bank b's failure level (mV) | schematic | 895 | 795 | 975 | 720 | 720 |
+| Bank a's failure level (mV) | schematic | 930 | 820 | 1010 | 750 | 750 |
+| An array cell's hold SNM at the higher failure level (mV) | schematic | 91.27 | 130.8 | 98.01 | 92.26 | 122.5 |
+| Least distance from a failure level to a level (mV) | schematic | 149.1 | 121.9 | 188.4 | 164.5 | 97.5 |
+| Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
+| Array and banks, bias on, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Ratio at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Model's settled level (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 
 Where a bank guards a level, its failure level lies 94 mV or more above it; bank b, the weaker,
 fails 25 to 35 mV below bank a. At ss_cold, tt and fs_hot the ladder rests at L2; at ff_hot and
@@ -300,25 +323,26 @@ settled level to under 30 mV by the first access's edge (Timing).
 
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
-| VDDP in deep sleep (mV) | extracted | 18.86 | 54.86 | 18.79 | 59.48 | 14.7 |
-| Bitlines in deep sleep, lowest (mV) | extracted | 114.2 | 106.8 | 136.9 | 98.01 | 145.8 |
-| Bitlines in deep sleep, highest (mV) | extracted | 116.2 | 115 | 138.2 | 104 | 146.6 |
-| VSL in deep sleep (mV) | extracted | 190.8 | 189.4 | 313.9 | 221.8 | 231.6 |
-| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 61.62 | 56.03 | 66.66 | 55.66 | 53.54 |
-| Highest wordline while clamped (% of VDD) | extracted | 1.025 | 1.252 | 0.961 | 1.031 | 0.917 |
-| Highest Q while clamped (% of VDD) | extracted | 1.856 | 1.484 | 2.083 | 2.634 | 1.416 |
-| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.32 | 91.17 | 92.69 | 91.88 | 91.06 |
-| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.61 |
+| VDDP in deep sleep (mV) | extracted | 18.96 | 54.93 | 18.87 | 59.31 | 14.83 |
+| Bitlines in deep sleep, lowest (mV) | extracted | 116 | 109.3 | 137.7 | 99.01 | 147.3 |
+| Bitlines in deep sleep, highest (mV) | extracted | 118.1 | 117.6 | 138.9 | 104.8 | 148.1 |
+| VSL in deep sleep (mV) | extracted | 709.7 | 669 | 565.5 | 515.9 | 524.7 |
+| VSL's rise at the wake's precharge, before FOOT rises (mV) | extracted | 107.8 | 171.3 | 61.73 | 68.02 | 56.43 |
+| Highest wordline while clamped (% of VDD) | extracted | 1.027 | 1.266 | 0.937 | 1.007 | 0.912 |
+| Highest Q while clamped (% of VDD) | extracted | 1.854 | 1.483 | 2.08 | 2.628 | 1.414 |
+| Lowest VDDP at a clamp release or an accepted edge (% of VDD) | extracted | 92.31 | 91.17 | 92.69 | 91.88 | 91.06 |
+| VDDP's drop under an access, high-phase mean (mV) | extracted | 11.91 | 12.01 | 12.51 | 12.27 | 13.62 |
 | Wrong bits in the deep bench's reads | extracted | 0 | 0 | 0 | 0 | 0 |
-| Energy of a deep entry, 2 cycles (pJ) | extracted | 2.959 | 2.307 | 3.831 | 2.387 | 2.38 |
-| Energy of a deep wake to the first accepted edge (pJ) | extracted | 4.155 | 3.165 | 5.399 | 3.416 | 3.397 |
-| Break-even time of deep sleep against sleep (us) | extracted | 233.3 | 2907 | 8.555 | 31.43 | 45.36 |
+| Energy of a deep entry, 2 cycles (pJ) | extracted | 3.068 | 2.394 | 3.966 | 2.476 | 2.464 |
+| Energy of a deep wake to the first accepted edge (pJ) | extracted | 5.498 | 4.246 | 6.847 | 4.439 | 4.18 |
+| Break-even time of deep sleep against sleep (us) | extracted | 281.5 | 3751 | 9.994 | 36.94 | 52.57 |
 
 With the header off, VDDP and the bitlines float to where leakage holds them. The bitlines stay
 above VDDP because the periphery's PMOS wells are on VDD; the stored 1s leak into them through the
 access devices, which is why the array draws more in deep sleep than in sleep at the hot corners.
-VSL rises by 54 to 67 mV at a deep wake, when the precharge recharges the bitlines before the
-footer turns on; no bit is lost, and the footer has VSL below 0.2 mV by the first access's edge.
+VSL sleeps at the ladder's level in deep sleep too (516 to 710 mV) and rises by 56 to 171 mV at a
+deep wake, when the precharge recharges the bitlines before the footer turns on; no bit is lost, and
+the footer has VSL below 0.4 mV by the first access's edge.
 The wordline and output clamps hold every wordline under 1.3% of VDD and Q under 2.7% of VDD.
 VDDP is at 91% of VDD or more wherever the periphery is put to use, and drops by at most 14 mV
 under an access (the limit, at ss_cold, is 30 mV).
@@ -327,13 +351,17 @@ under an access (the limit, at ss_cold, is 30 mV).
 
 | figure | from | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Hold SNM at the clamp level, mean / sigma / mean - 4 sigma (mV) | schematic | 396.3 / 7.13 / 367.8 | 392.1 / 5.15 / 371.5 | 345.1 / 7.75 / 314.1 | 342.6 / 5.93 / 318.9 | 310.5 / 7.13 / 282.0 |
-| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.2 | 272.6 | 261.9 | 265.9 | 228.6 |
+| Hold SNM at the settled level, mean / sigma / mean - 4 sigma (mV) | schematic | 173.4 / 5.60 / 151.1 | 155.5 / 3.95 / 139.7 | 260.8 / 6.23 / 235.9 | 183.9 / 9.86 / 144.5 | 167.3 / 5.68 / 144.6 |
+| Hold SNM at the banks' higher failure level (guard), mean / sigma / mean - 4 sigma (mV) | schematic | 98.0 / 7.30 / 68.8 | 126.4 / 4.53 / 108.2 | 110.4 / 10.12 / 69.9 | 97.5 / 9.66 / 58.9 | 129.7 / 6.63 / 103.2 |
+| Read SNM with the footer's drop, mean - 3 sigma (mV) | schematic | 290.3 | 272.7 | 261.9 | 265.9 | 228.6 |
 | Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV) | schematic | 453.5 / 12.39 / 416.4 | 374.5 / 12.36 / 337.4 | 441.1 / 15.08 / 395.9 | 373.7 / 12.89 / 335.1 | 451.7 / 12.36 / 414.6 |
 | Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV) | schematic | 495.7 / 13.43 / 455.3 | 386.7 / 12.51 / 349.2 | 603.7 / 15.14 / 558.3 | 396.7 / 13.38 / 356.5 | 513.9 / 12.73 / 475.7 |
 
-The hold margin is taken at the sleeping array's VSL, the read margin at the VSL of a whole row
-reading with the footer on. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
+The hold margin is taken at the sleeping array's VSL, the ladder's settled level in each draw, the
+read margin at the VSL of a whole row reading with the footer on. The guard is an array cell's hold
+margin at the higher of the canary banks' failure levels, each of the same draw: the margin left on
+the one die whose VSL climbs to where its banks give way. Its mean - 4 sigma is 58.9 mV at sf_hot
+against the project's 60 mV (the plan aims at 90); it is on the pending list. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
 (read, mean - 3 sigma). The write margins are one cell's with mismatch (the wm bench, 50 samples a
 corner): the bitline level at which a stored 1 flips with the wordline at VDD, which must stay
 above the 100 mV that the write drivers pull a bitline below, and how far below VDD the wordline

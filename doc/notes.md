@@ -1258,6 +1258,16 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
   of its 250 draws, asks instead whether each level lies under its bank's failure level with VSL
   forced there and both banks flipped, then solves the settled level with the banks as it leaves
   them: two core decks a draw.
+- The snm bench first asked whether a level lies under its bank's failure level from the current
+  through a 1 mohm switch that forced VSL there. That current, under a nanoampere, drops a voltage
+  far under the solver's voltage tolerance across the switch: the answers were noise, 5 of the 50
+  draws at ss_cold settled at L1, the hold SNM's sigma there came out 52 mV and its locked goal
+  -29.7 mV (clean-clone CI run of b0113fe). Read as the forcing source's own current, the answers
+  still went astray where the operating point needed gmin stepping, which loses a .nodeset's
+  pattern. The bench now solves L2 with the array's 1-nodes and the banks' high nodes pinned (the
+  operating point of a one-step tran), compares it with this draw's failure level of bank b, and
+  solves L1, where needed, from an operating point seeded by .nodeset with both banks as L1 leaves
+  them, which converges without stepping.
 - An .ic on a canary's low node pins it at VSS, under VSL, and pulls VSL down with it; only the high
   nodes are pinned (benches/macro_run.py).
 - The ladder transient stalled at ff_hot as VSL passed 1.03 V (timestep too small on an array node)
@@ -1286,6 +1296,33 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
 - The FAIL lines of the drawn ladder couple 4.4 fF; a FAIL_A swing lifts FAIL_B by 0.34 V.
 
 ## CI budget, measured
+
+With the canary ladder, from `bash .ci/run` in a clean clone of e38a27e with an empty HOME, the
+system PATH and a copy of the lock beside it (2026-12-26): exit 0, core.toml and ladder.toml SIGNOFF
+PASS, rhivel.toml SIGNOFF OPEN, CI_WALL minutes of wall time and CI_CPU CPU-minutes (`time`'s user
+time), against the plan's 30 minutes and 180 CPU-minutes: missed, and listed in signoff/pending.
+Spans as below (a run's span from its folder's file times; with more runs than cores a span holds
+waiting too):
+
+| line | runs | span, minutes |
+|---|---|---|
+| core.toml: DRC, LVS, extraction, leak at 3 corners with the trim search, 2 layout faults | 1 | 6.6 |
+| ladder.toml: DRC, LVS, extraction, bank bench at 3 corners, 2 layout faults | 1 | 0.9 |
+| macro, now a command with the trim search first | 5 corners | 65.1 |
+| deep, with the trim search; deep sleep at a stop of its own run | 5 corners | 66.6 |
+| power, extracted core and ladder | tt | 37.3 |
+| snm: the banks' sweeps, L2 pinned, L1 where needed, the guard's butterflies | 250 samples | 128.9 |
+| leak: trim searches for both patterns, bias on and off in decks of their own, floating cores | 5 corners | 11.1 |
+| model, canary, bank, ladder_tr, deepwake, wm, flow, seq, rules | | 14.9 |
+| faults | FAULT_RUNS | FAULT_SPAN |
+
+The trim searches and the ladder's decks are most of the growth: the snm bench's two core decks a
+draw (each about 3 s of parsing 1,700 devices with mismatch and an operating point), the leak
+bench's six trim operating points a corner, run again by the clamp_gate and ic_pattern faults at five
+corners each, and the power bench, whose run with the ladder took 37 minutes against 16. The next
+cuts: the faults aimed at one-corner rows on short benches (the canary bench is 20 s a corner), the
+snm bench's L2 and reading in one deck, and the power bench's steps.
+
 
 Measured on this session's 8-core machine from `bash .ci/run` in a clean clone of 3d4f31d with an
 empty HOME, the system PATH and a copy of the lock beside it: exit 0, core.toml and rhivel.toml
