@@ -142,8 +142,8 @@ doc/ladder_layout.png are written by layout/plot.py from build/layout/core.gds a
 From `bash .ci/run` (which runs `make test`) in a clean clone of commit e38a27e with an empty HOME,
 the system PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) and a copy of the
 lock beside it, 2026-12-26: core.toml and ladder.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN (what
-failed is on signoff/pending: the guard's goal at sf_hot and the clamp_gate fault), exit 0, CI_WALL
-minutes and CI_CPU CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
+failed is on signoff/pending: the guard's goal at sf_hot and the clamp_gate fault), exit 0, 57.5
+minutes and 333.6 CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
 is built and met at its corners at the ladder's settled level, and so is every deep-sleep row.
 signoff/pending holds, besides those two, the ladder's misses (the banks' current asleep, bank b's
 bypass time at sf_hot in a design run, the FAIL lines' coupling, the banks' order over mismatch,

@@ -1299,7 +1299,7 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
 
 With the canary ladder, from `bash .ci/run` in a clean clone of e38a27e with an empty HOME, the
 system PATH and a copy of the lock beside it (2026-12-26): exit 0, core.toml and ladder.toml SIGNOFF
-PASS, rhivel.toml SIGNOFF OPEN, CI_WALL minutes of wall time and CI_CPU CPU-minutes (`time`'s user
+PASS, rhivel.toml SIGNOFF OPEN, 57.5 minutes of wall time and 333.6 CPU-minutes (`time`'s user
 time), against the plan's 30 minutes and 180 CPU-minutes: missed, and listed in signoff/pending.
 Spans as below (a run's span from its folder's file times; with more runs than cores a span holds
 waiting too):
@@ -1314,7 +1314,7 @@ waiting too):
 | snm: the banks' sweeps, L2 pinned, L1 where needed, the guard's butterflies | 250 samples | 128.9 |
 | leak: trim searches for both patterns, bias on and off in decks of their own, floating cores | 5 corners | 11.1 |
 | model, canary, bank, ladder_tr, deepwake, wm, flow, seq, rules | | 14.9 |
-| faults | FAULT_RUNS | FAULT_SPAN |
+| faults, 16 (spans summed) | 60 | 54.4 |
 
 The trim searches and the ladder's decks are most of the growth: the snm bench's two core decks a
 draw (each about 3 s of parsing 1,700 devices with mismatch and an operating point), the leak
