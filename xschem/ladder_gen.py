@@ -6,6 +6,8 @@ Edit the sizes here and run `python3 xschem/ladder_gen.py`.
 import os
 import sys
 
+import schgen
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 K = 4                 # canary cells a bank
 
@@ -42,17 +44,7 @@ def fmt(v):
 
 
 def dev(kind, name, x, y, d, g, s, size):
-    w, l = size
-    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    body = "VSS" if kind == "n" else "VDD"
-    out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={fmt(l)}\nw={fmt(w)}\n"
-               f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
-    # nmos: D top, S bottom; pmos: S top, D bottom
-    top, bot = (d, s) if kind == "n" else (s, d)
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y - 30} 0 1 {{name=l_{name}_t lab={top}}}")
-    out.append(f"C {{lab_pin.sym}} {x - 20} {y} 0 0 {{name=l_{name}_g lab={g}}}")
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y + 30} 0 1 {{name=l_{name}_b lab={bot}}}")
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y} 0 1 {{name=l_{name}_k lab={body}}}")
+    schgen.device(out, kind, name, x, y, d, g, s, *size)
 
 
 def chain(kind, name, x, y, top, bottom, gate, size, count, diode=False):
@@ -64,7 +56,7 @@ def chain(kind, name, x, y, top, bottom, gate, size, count, diode=False):
 
 
 def text(s, x, y, size=0.22):
-    out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+    schgen.text(out, s, x, y, size)
 
 
 def header(ports):

@@ -7,6 +7,8 @@ import ast
 import os
 import sys
 
+import schgen
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # Sizes in um: a width (L = 0.13 um) or (width, length). NMOS stay at L = 0.13 um: in this kit
@@ -35,23 +37,13 @@ def fmt(w):
 
 
 def dev(kind, name, x, y, d, g, s, w):
-    """A device at (x, y), rotation 0, with a lab_pin on each of its four pins.
-    w is a width in um, or (width, length) in um."""
+    """A device at (x, y), w a width in um (L = 0.13 um) or (width, length) in um."""
     w, l = (w, 0.13) if not isinstance(w, tuple) else w
-    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    body = "VSS" if kind == "n" else "VDD"
-    out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={fmt(l)}\nw={fmt(w)}\n"
-               f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
-    # nmos: D top, S bottom; pmos: S top, D bottom
-    top, bot = (d, s) if kind == "n" else (s, d)
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y - 30} 0 1 {{name=l_{name}_t lab={top}}}")
-    out.append(f"C {{lab_pin.sym}} {x - 20} {y} 0 0 {{name=l_{name}_g lab={g}}}")
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y + 30} 0 1 {{name=l_{name}_b lab={bot}}}")
-    out.append(f"C {{lab_pin.sym}} {x + 20} {y} 0 1 {{name=l_{name}_k lab={body}}}")
+    schgen.device(out, kind, name, x, y, d, g, s, w, l)
 
 
 def text(s, x, y, size=0.22):
-    out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+    schgen.text(out, s, x, y, size)
 
 
 DX, DY = 130, 110   # device pitch in a gate; PMOS row at y, NMOS row(s) below

@@ -435,7 +435,7 @@ of the specification not built yet.
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and symbols (rowdec.sch is written by rowdec_gen.py; stack.sch, canary_a.sch and canary_b.sch by ladder_gen.py) |
+| xschem/ | leaf schematics and symbols (rowdec.sch is written by rowdec_gen.py; stack.sch, canary_a.sch and canary_b.sch by ladder_gen.py; both write devices through schgen.py) |
 | spice/ | the levels above the leaves |
 | layout/ | core.tcl and ladder.tcl (Magic), rules.py (the two kit rules), plot.py |
 | benches/ | decks, post scripts and command benches; inc/ holds generated stimuli and start states (`make generated`) |
