@@ -85,12 +85,12 @@ flow: venv
 .PHONY: layout
 layout: build/layout/core.gds build/layout/ladder.gds
 
-build/layout/core.gds: layout/core.tcl layout/bitcell.tcl
+build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/bitcell.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/core.log 2>&1
 	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/core.log)"; exit 1; }
 
-build/layout/ladder.gds: layout/ladder.tcl layout/bitcell.tcl
+build/layout/ladder.gds: layout/ladder.tcl layout/draw.tcl layout/bitcell.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ladder.tcl > build/layout/ladder.log 2>&1
 	@test -s $@ || { echo "make layout: Magic wrote no $@ (build/layout/ladder.log)"; exit 1; }

@@ -33,36 +33,7 @@ set via 0.20        ;# Via1 or Via2 as Magic draws it (0.19 cut)
 if {$Wpd < 0.30} { error "pull-down W under 0.30 um needs a dogbone this cell does not draw" }
 if {$Lpl < 0.34} { error "load L under 0.34 um leaves no room for its poly contact" }
 
-# Snap to the 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-# Paint one rectangle in the cell being edited
-proc r {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-# Paint a square contact or via centred at x y
-proc c {layer x y size} {
-    set h [expr {$size / 2.0}]
-    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Label a port on a metal shape
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    port make
-}
-
-# Place a cell with its origin at x y, mirrored about its own x axis when flip is set
-proc place {cell x y flip} {
-    if {$flip} {
-        getcell $cell v child 0 0 parent [g $x]um [g $y]um
-    } else {
-        getcell $cell child 0 0 parent [g $x]um [g $y]um
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---- bitcell ----------------------------------------------------------------------------------
 set bitcell_cell bitcell

@@ -35,41 +35,12 @@ set m1_sp 0.18      ;# M1.b
 set m1_end 0.05     ;# M1.c1
 set via 0.20        ;# Via1 or Via2 as Magic draws it (0.19 cut)
 
-# Snap to the 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-# Paint one rectangle in the cell being edited
-proc r {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-# Paint a square contact or via centred at x y
-proc c {layer x y size} {
-    set h [expr {$size / 2.0}]
-    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Label a port on a metal shape
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Label an inner net on a metal shape
 proc net_label {name layer x1 y1 x2 y2} {
     box values [g [expr {min($x1, $x2)}]]um [g $y1]um [g [expr {max($x1, $x2)}]]um [g $y2]um
     label $name c $layer
-}
-
-# Place a cell with its origin at x y, mirrored about its own x axis when flip is set
-proc place {cell x y flip} {
-    if {$flip} {
-        getcell $cell v child 0 0 parent [g $x]um [g $y]um
-    } else {
-        getcell $cell child 0 0 parent [g $x]um [g $y]um
-    }
 }
 
 # A contact with its 0.30 um Metal1 pad; with a Via1 too when via is set

@@ -437,7 +437,7 @@ of the specification not built yet.
 |---|---|
 | xschem/ | leaf schematics and symbols (rowdec.sch is written by rowdec_gen.py; stack.sch, canary_a.sch and canary_b.sch by ladder_gen.py; both write devices through schgen.py) |
 | spice/ | the levels above the leaves |
-| layout/ | core.tcl and ladder.tcl (Magic), rules.py (the two kit rules), plot.py |
+| layout/ | core.tcl and ladder.tcl (Magic) with bitcell.tcl and draw.tcl, the bitcell and the drawing procs both share; rules.py (the two kit rules), plot.py |
 | benches/ | decks, post scripts and command benches; inc/ holds generated stimuli and start states (`make generated`) |
 | rhivel/ | Python: measurements, the leakage and retention model, raw reader, ngspice runner, sequences, start-state writer, the ladder's trim search (ladder.py) |
 | rtl/ | the wake sequencer (SystemVerilog) and gates.py, which maps it onto the kit's cells and proves the two equal |
