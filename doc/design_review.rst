@@ -476,8 +476,8 @@ rows marked L were found while the ladder was built and measured.
        failure level: VSL overshoots to 1.04 V and bank a's FAIL lifts to 0.26 V before VSL
        falls back to L1.
      - medium
-     - None needed at ff_hot: the array holds to 1.2 V there and bank a recovers. Where the
-       array's limit is close above L2 (sf_hot) the overshoot is not simulated; it is listed.
+     - None needed at ff_hot: the array holds to 1.2 V there and bank a recovers. At sf_hot
+       the ladder fails (L8).
      - Rows ``ladder_tr_bits`` and ``ladder_level_agrees`` at ff_hot; signoff/pending.
    * - L7
      - The extracted FAIL lines couple 4.4 fF: a FAIL_A swing lifts FAIL_B by 0.34 V, which only
@@ -486,3 +486,9 @@ rows marked L were found while the ladder was built and measured.
      - None yet: FAIL_B rises before FAIL_A in every sleep, so the swing meets a FAIL already high;
        a shield between the two lines is the fix when the block is next drawn.
      - Fault ``bank_rewrite`` shows it; signoff/pending.
+   * - L8
+     - At sf_hot, entered from awake, bank b flips too near VDD for its detector to raise FAIL_B;
+       VSL rests at L2 and the array loses its data.
+     - high
+     - None yet.
+     - ``ladder_tr`` at sf_hot; signoff/pending.

@@ -45,15 +45,15 @@ BLOCKS = (("array", "array with footer"), ("ladder", "ladder, stack and canary b
           ("seqdrv", "sequencer's and READY's drivers"))
 STANDBY = [
     ("deep", "i_sleep_na", "Whole macro asleep, clock stopped (nA)", "extracted"),
-    ("leak", "i_on_na", "Array, bias on (nA)", "extracted"),
+    ("leak", "i_on_na", "Array, bias on, current out of VSL (nA)", "extracted"),
     ("leak", "i_off_na", "Array, bias off (nA)", "extracted"),
-    ("leak", "ratio", "Ratio, bias off over bias on", "extracted"),
+    ("leak", "ratio", "Ratio of the current out of VSL, bias off over bias on", "extracted"),
     ("leak", "vsl_mv", "VSL asleep, the ladder's settled level (mV)", "extracted"),
     ("leak", "ladder_level", "Settled level (0, 1 or 2)", "extracted"),
     ("leak", "vsl_l0_mv", "VSL at L0, every bypass closed (mV)", "extracted"),
     ("leak", "bits_lost", "Bits lost asleep, both patterns", "extracted"),
-    ("model", "i_on_na", "Array, bias on (nA)", "model"),
-    ("model", "ratio", "Ratio, bias off over bias on", "model"),
+    ("model", "i_on_na", "Array, bias on, current out of VSL (nA)", "model"),
+    ("model", "ratio", "Ratio of the current out of VSL, bias off over bias on", "model"),
     ("model", "vsl_mv", "VSL asleep (mV)", "model"),
     ("model", "err_pct", "Model against the extracted core, bias on (%)", "model"),
 ]
@@ -68,8 +68,8 @@ LADDER = [
     ("canary", "guard_nominal_mv", "An array cell's hold SNM at the higher failure level (mV)", "schematic"),
     ("canary", "spacing_mv", "Least distance from a failure level to a level (mV)", "schematic"),
     ("canary", "ladder_level", "Settled level (0, 1 or 2)", "extracted"),
-    ("leak", "i_on_na", "Array and banks, bias on, at the settled level (nA)", "extracted"),
-    ("leak", "ratio", "Ratio at the settled level", "extracted"),
+    ("leak", "i_on_na", "Array and banks, bias on, current out of VSL, at the settled level (nA)", "extracted"),
+    ("leak", "ratio", "Ratio of the current out of VSL at the settled level", "extracted"),
     ("model", "vsl_mv", "Model's settled level (mV)", "model"),
 ]
 

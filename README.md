@@ -1,17 +1,18 @@
 # Rhivel
 
-Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.08 to
-1.32 V, 0 to 70 C) for the always-on data memory of a battery-powered SoC. In sleep its array's
-virtual ground VSL rises to the level that a stack of diode-connected NMOS clamps holds, cutting
-the array's standby current with every bit retained; a shared NMOS footer pulls VSL down before the
-first access after wake. Two banks of canary cells, made weaker than every array cell by their
-leakage, set how much of the stack is used: each sleep starts at the top level, and a bank whose
-cell flips closes a bypass, so VSL falls to the next level down and rests at the highest one that
-this die, at its supply and temperature, still holds. In deep sleep a PMOS header also switches off the periphery's rail VDDP, and
-clamps hold every wordline and Q low, so only the array and a small always-on control draw
-current. It is transistor-level IP: xschem leaf cells, SPICE levels above them, a core (array and
-footer) and a ladder (clamp stack and canary banks) drawn in Magic under the kit's ordinary logic
-rules, plain ngspice benches, and a sign-off by `signoff`.
+Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V,
+0 to 70 C) for the always-on data memory of a battery-powered SoC. In sleep its array's virtual
+ground VSL rises to the level that a stack of diode-connected NMOS clamps holds, cutting the array's
+standby current with every bit retained; a shared NMOS footer pulls VSL down before the first access
+after wake. Two banks of canary cells, made weaker than every array cell by their leakage, set how
+much of the stack is used: each sleep starts at the top level, and a bank whose cell flips closes a
+bypass, so VSL falls to the next level down and rests at the highest one that this die, at its
+supply and temperature, still holds; at sf_hot the banks act too late and the array loses its data.
+In deep sleep a PMOS header also switches off the periphery's rail VDDP, and clamps hold every
+wordline and Q low, so only the array and a small always-on control draw current. It is
+transistor-level IP: xschem leaf cells, SPICE levels above them, a core (array and footer) and a
+ladder (clamp stack and canary banks) drawn in Magic under the kit's ordinary logic rules, plain
+ngspice benches, and a sign-off by `signoff`.
 
 ## Block diagram
 
@@ -144,11 +145,12 @@ the system PATH (/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin) a
 lock beside it, 2026-12-26: core.toml and ladder.toml SIGNOFF PASS, rhivel.toml SIGNOFF OPEN (what
 failed is on signoff/pending: the guard's goal at sf_hot and the clamp_gate fault), exit 0, 57.5
 minutes and 333.6 CPU-minutes on 8 cores (doc/notes.md, CI budget). Every row of the specification
-is built and met at its corners at the ladder's settled level, and so is every deep-sleep row.
-signoff/pending holds, besides those two, the ladder's misses (the banks' current asleep, bank b's
-bypass time at sf_hot in a design run, the FAIL lines' coupling, the banks' order over mismatch,
-the 20 nA goal), the CI budget, the row decoder bench's listed miss and the 100 nA goal for deep
-sleep.
+is built and met at its corners at the ladder's settled level, and so is every deep-sleep row. At
+sf_hot, sleep entered from awake loses the array's data (the datasheet, The canary ladder).
+signoff/pending holds, besides those two, the ladder's misses (the banks' current asleep, the sleep
+entry at sf_hot, which loses the array's data, the FAIL lines' coupling, the banks' order over
+mismatch, the 20 nA goal), the CI budget, the row decoder bench's listed miss and the 100 nA goal
+for deep sleep.
 
 Each row says where its figure comes from. "Extracted" rows run the drawn core's and ladder's
 extractions (capacitance only) with the periphery (row decoder, column periphery, sense amplifiers,
@@ -264,15 +266,15 @@ Standby current (the ratio row binds at ff_hot only):
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
 | Whole macro asleep, clock stopped (nA) | extracted | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
-| Array, bias on (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Array, bias on, current out of VSL (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
 | Array, bias off (nA) | extracted | 30.19 | 2.859 | 1150 | 54.21 | 337.3 |
-| Ratio, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Ratio of the current out of VSL, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
 | VSL asleep, the ladder's settled level (mV) | extracted | 746 | 673.2 | 641.9 | 555.4 | 622.6 |
 | Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
 | VSL at L0, every bypass closed (mV) | extracted | 195.9 | 190.8 | 354.5 | 254.8 | 242.7 |
 | Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
-| Array, bias on (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
-| Ratio, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
+| Array, bias on, current out of VSL (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
+| Ratio of the current out of VSL, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
 | VSL asleep (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 | Model against the extracted core, bias on (%) | model | 5.306 | 9.752 | 1.008 | 0.941 | 2.892 |
 
@@ -288,8 +290,8 @@ The canary ladder:
 | An array cell's hold SNM at the higher failure level (mV) | schematic | 91.27 | 130.8 | 98.01 | 92.26 | 122.5 |
 | Least distance from a failure level to a level (mV) | schematic | 149.1 | 121.9 | 188.4 | 164.5 | 97.5 |
 | Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
-| Array and banks, bias on, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
-| Ratio at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Array and banks, bias on, current out of VSL, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Ratio of the current out of VSL at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
 | Model's settled level (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 
 Deep sleep:
@@ -328,25 +330,25 @@ Margins, schematic cell with mismatch, 50 samples a corner:
 | Write, bitline level that flips a stored 1, mean / sigma / mean - 3 sigma (mV) | schematic | 453.5 / 12.39 / 416.4 | 374.5 / 12.36 / 337.4 | 441.1 / 15.08 / 395.9 | 373.7 / 12.89 / 335.1 | 451.7 / 12.36 / 414.6 |
 | Write, wordline below VDD that still flips it, mean / sigma / mean - 3 sigma (mV) | schematic | 495.7 / 13.43 / 455.3 | 386.7 / 12.51 / 349.2 | 603.7 / 15.14 / 558.3 | 396.7 / 13.38 / 356.5 | 513.9 / 12.73 / 475.7 |
 
-The ladder settles at L2 at tt, ss_cold and fs_hot (746, 673 and 623 mV) and at L1 at ff_hot and
-sf_hot (642 and 555 mV), where bank b fails; the array's standby ratio at the settled level is 10.8
-(sf_hot) to 216 (ss_cold), at least the plan's goal of 10 at every corner, against 3.1 to 27.7 with
-today's clamp alone. At ff_hot the ratio is 50.6 and the array with the banks draws 22.7 nA (the
-plan's goal, 20 nA, is a stretch row). The ratio's bias-off current grows with the long access
-devices (doc/notes.md, The sizing round); against a cell of the kit macros' proportions with no bias,
-the biased cell at the settled level draws 9 times less at sf_hot and 17 to 38 times less at the
-other corners (doc/datasheet.md, The canary ladder). The model settles at the core's level at every
-corner and agrees within 9.8% on the array's current. In sleep the whole macro draws far more than
-its array at the hot corners (1,002 nA against 22.7 nA at ff_hot): the periphery is not
+The ladder settles at L2 at tt, ss_cold and fs_hot (746, 673 and 623 mV) and at L1 at ff_hot (642
+mV), where bank b fails. At sf_hot it fails (below). The array's standby ratio at the settled level
+is 10.8 (sf_hot) to 216 (ss_cold), at least the plan's goal of 10 at every corner, against 3.1 to
+27.7 with today's clamp alone. At ff_hot the ratio is 50.6 and 22.7 nA leaves VSL (the plan's goal,
+20 nA, is a stretch row). The ratio's bias-off current grows with the long access devices
+(doc/notes.md, The sizing round); against a cell of the kit macros' proportions with no bias, the
+biased cell at the settled level draws 9 times less at sf_hot and 17 to 38 times less at the other
+corners (doc/datasheet.md, The canary ladder). The model settles at the core's level at every corner
+and agrees within 9.8% on the array's current. In sleep the whole macro draws far more than its
+array at the hot corners (1,002 nA against the 22.7 nA out of VSL at ff_hot): the periphery is not
 source-biased. Deep sleep switches it off: 182.3 nA at ff_hot, 18% of sleep's.
 
 The ladder transient on the extracted core and ladder, sleep entry from awake: at ff_hot VSL rises
 past bank b's failure level to 1.05 V, bank b flips at 111 us and closes its bypass 1.4 us later,
 and VSL settles at 641.9 mV against the trim search's 641.9 mV; at tt it settles at L2, 745.4 mV
 against 746.0 mV; no bit lost. The canary banks alone (bank bench, every corner, and on the drawn
-block in signoff/ladder.toml): a flipped cell raises FAIL asleep, FOOT rewrites every cell and clears
-FAIL, the banks hold at 0.3 V. A design run at sf_hot, outside the rows' corners, shows bank b's
-bypass closing 37 us after its flip there and VSL settling at L0; it stands in signoff/pending.
+block in signoff/ladder.toml): a flipped cell raises FAIL asleep, FOOT rewrites every cell and
+clears FAIL, the banks hold at 0.3 V. At sf_hot, entered from awake, neither bypass closes, VSL
+rests at L2 and the array loses its data; it stands in signoff/pending.
 
 Supply current at tt, 1.2 V, 27 C, with the extracted core and ladder: 121.9 uA on alternating
 reads and writes at 50 MHz (limit 160 uA; 120.0 uA before the ladder).

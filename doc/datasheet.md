@@ -1,14 +1,14 @@
 # Rhivel datasheet
 
 Rhivel is a 16-word x 16-bit synchronous SRAM macro on IHP SG13G2 for the always-on memory of a
-battery-powered SoC. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C, at 50 MHz. While
-it sleeps, the array's virtual ground VSL rises to the level that a stack of diode-connected
-clamps holds, which cuts the array's standby current and keeps every bit. Two banks of canary cells,
-weaker than every array cell, choose how much of the stack each die uses at its own supply and
-temperature. A shared footer pulls VSL back down
-before the first access after wake. In deep sleep a header also switches off the periphery's rail
-VDDP, while clamps hold every wordline and Q low. A small sequencer in synthesisable
-SystemVerilog orders the footer, the header, the clamps, the precharge and READY.
+battery-powered SoC. It runs from one supply of 1.08 to 1.32 V over 0 to 70 C, at 50 MHz. While it
+sleeps, the array's virtual ground VSL rises to the level that a stack of diode-connected clamps
+holds, which cuts the array's standby current and keeps every bit (at sf_hot it does not, The canary
+ladder). Two banks of canary cells, weaker than every array cell, choose how much of the stack each
+die uses at its own supply and temperature. A shared footer pulls VSL back down before the first
+access after wake. In deep sleep a header also switches off the periphery's rail VDDP, while clamps
+hold every wordline and Q low. A small sequencer in synthesisable SystemVerilog orders the footer,
+the header, the clamps, the precharge and READY.
 
 Every figure below names where it comes from: **extracted** (the drawn core's extraction,
 capacitance only, with the periphery as schematics), **schematic** (transistor schematics) or
@@ -142,7 +142,7 @@ the first falling edge and READY rises at the second.
 | Awake, clock stopped, whole macro | 4.94 nA (ss_cold) to 2,128 nA (ff_hot) | extracted core and ladder, deep bench |
 | Sleep, clock stopped, whole macro | 1.94 nA (ss_cold) to 1,002 nA (ff_hot) | extracted core and ladder, deep bench |
 | Deep sleep, clock stopped, whole macro | 0.30 nA (ss_cold) to 182.3 nA (ff_hot); at most 200 nA at ff_hot | extracted core and ladder, deep bench |
-| Asleep, array and canary banks (bias on, settled level) | 0.013 nA (ss_cold) to 22.7 nA (ff_hot) | extracted core and ladder, leak bench |
+| Asleep, current out of VSL through the footer and the clamp stack (bias on, settled level); the canary banks and the junctions draw more straight to VSS | 0.013 nA (ss_cold) to 22.7 nA (ff_hot) | extracted core and ladder, leak bench |
 
 Each state is measured with the clock stopped from its own operating point: every transistor
 terminal on VDD and on VDDP is printed and summed by block, and the blocks must add up to the
@@ -253,15 +253,15 @@ leaks least).
 | figure | from | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) | sf_hot (1.08 V, 70 C) | fs_hot (1.08 V, 70 C) |
 |---|---|---|---|---|---|---|
 | Whole macro asleep, clock stopped (nA) | extracted | 30.42 | 1.939 | 1002 | 216.7 | 141.3 |
-| Array, bias on (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Array, bias on, current out of VSL (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
 | Array, bias off (nA) | extracted | 30.19 | 2.859 | 1150 | 54.21 | 337.3 |
-| Ratio, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Ratio of the current out of VSL, bias off over bias on | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
 | VSL asleep, the ladder's settled level (mV) | extracted | 746 | 673.2 | 641.9 | 555.4 | 622.6 |
 | Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
 | VSL at L0, every bypass closed (mV) | extracted | 195.9 | 190.8 | 354.5 | 254.8 | 242.7 |
 | Bits lost asleep, both patterns | extracted | 0 | 0 | 0 | 0 | 0 |
-| Array, bias on (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
-| Ratio, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
+| Array, bias on, current out of VSL (nA) | model | 0.499 | 0.0145 | 22.93 | 5.051 | 3.35 |
+| Ratio of the current out of VSL, bias off over bias on | model | 59.85 | 212.3 | 49.61 | 10.78 | 99.97 |
 | VSL asleep (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 | Model against the extracted core, bias on (%) | model | 5.306 | 9.752 | 1.008 | 0.941 | 2.892 |
 
@@ -293,14 +293,17 @@ power-up can only close bypasses, never open one.
 | An array cell's hold SNM at the higher failure level (mV) | schematic | 91.27 | 130.8 | 98.01 | 92.26 | 122.5 |
 | Least distance from a failure level to a level (mV) | schematic | 149.1 | 121.9 | 188.4 | 164.5 | 97.5 |
 | Settled level (0, 1 or 2) | extracted | 2 | 2 | 1 | 1 | 2 |
-| Array and banks, bias on, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
-| Ratio at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
+| Array and banks, bias on, current out of VSL, at the settled level (nA) | extracted | 0.4739 | 0.0133 | 22.7 | 5.003 | 3.256 |
+| Ratio of the current out of VSL at the settled level | extracted | 63.7 | 215.7 | 50.63 | 10.83 | 103.6 |
 | Model's settled level (mV) | model | 750.5 | 684.5 | 640.2 | 556.8 | 617.2 |
 
 Where a bank guards a level, its failure level lies 94 mV or more above it; bank b, the weaker,
-fails 25 to 35 mV below bank a. At ss_cold, tt and fs_hot the ladder rests at L2; at ff_hot and
-sf_hot bank b fails and it rests at L1. An array cell's hold SNM with mismatch at the banks'
-failure levels is the guard, in Margins.
+fails 25 to 35 mV below bank a. At ss_cold, tt and fs_hot the ladder rests at L2, and at ff_hot bank
+b fails and it rests at L1. At sf_hot the ladder fails: entered from awake, bank b's cells flip only
+when VSL is too close to VDD for their detector to raise FAIL_B, no bypass closes, VSL rests at L2
+and the array loses its data. The sf_hot sleep figures in these tables are those of the settled
+state that the benches start from. An array cell's hold SNM with mismatch at the banks' failure
+levels is the guard, in Margins.
 
 One cell's sleep current (pA) at L0 and at the settled level, and a cell of the kit macros'
 proportions (every device at L 0.13 um, NMOS 0.30 um and PMOS 0.15 um wide) with no bias, from the
@@ -315,7 +318,7 @@ design runs `signoff sim signoff/rhivel.toml ladder_design --corner C` and `kit_
 In a larger bank the banks and their detectors stay as they are, so the array's current scales with
 the last row: against the plain cell it is 9 times lower at sf_hot and 17 to 38 times lower at the
 other corners, where L0 alone was 0.9 to 7 times lower. Awake, each bank's cells sit at the full
-supply; the deep bench's awake breakdown gives the ladder's share. After a sleep at ff_hot or sf_hot,
+supply; the deep bench's awake breakdown gives the ladder's share. After a sleep at ff_hot,
 where bank b has flipped, the wake rewrites it within a few nanoseconds. VSL comes down from the
 settled level to under 30 mV by the first access's edge (Timing).
 
@@ -359,9 +362,10 @@ under an access (the limit, at ss_cold, is 30 mV).
 
 The hold margin is taken at the sleeping array's VSL, the ladder's settled level in each draw, the
 read margin at the VSL of a whole row reading with the footer on. The guard is an array cell's hold
-margin at the higher of the canary banks' failure levels, each of the same draw: the margin left on
-the one die whose VSL climbs to where its banks give way. Its mean - 4 sigma is 58.9 mV at sf_hot
-against the project's 60 mV (the plan aims at 90); it is on the pending list. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
+margin at the higher of the canary banks' DC failure levels, each of the same draw. In a sleep
+entry VSL climbs past these levels before a bank flips (to 1.05 V at ff_hot), where the margin is
+smaller. Its mean - 4 sigma is 58.9 mV at sf_hot against the project's 60 mV (the plan aims at 90);
+it is on the pending list. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
 (read, mean - 3 sigma). The write margins are one cell's with mismatch (the wm bench, 50 samples a
 corner): the bitline level at which a stored 1 flips with the wordline at VDD, which must stay
 above the 100 mV that the write drivers pull a bitline below, and how far below VDD the wordline

@@ -1291,8 +1291,9 @@ one 0.15/100 diode, drawn as two 0.15/50 on one gate.
   plan's 2 nA (one attempt; the weakness is made of leakage, and what shifts the failure level is
   that leakage).
 - Bank b flips some microseconds after VSL passes its failure level at ff_hot: VSL overshoots to
-  1.04 V and bank a's FAIL lifts to 0.26 V before VSL falls to L1. At sf_hot, where L2 lies above the
-  array's own limit, the overshoot is not simulated (the transient runs at ff_hot and tt).
+  1.04 V and bank a's FAIL lifts to 0.26 V before VSL falls to L1. At sf_hot, entered from awake,
+  bank b flips only when VSL is too close to VDD for its detector to raise FAIL_B, neither bypass
+  closes, VSL rests at L2 and the array loses its data (ladder_tr at sf_hot).
 - The FAIL lines of the drawn ladder couple 4.4 fF; a FAIL_A swing lifts FAIL_B by 0.34 V.
 
 ## CI budget, measured
