@@ -362,14 +362,14 @@ under an access (the limit, at ss_cold, is 30 mV).
 
 The hold margin is taken at the sleeping array's VSL, the ladder's settled level in each draw, the
 read margin at the VSL of a whole row reading with the footer on. The guard is an array cell's hold
-margin at the higher of the canary banks' DC failure levels, each of the same draw. In a sleep
-entry VSL climbs past these levels before a bank flips (to 1.05 V at ff_hot), where the margin is
-smaller. Its mean - 4 sigma is 58.9 mV at sf_hot against the project's 60 mV (the plan aims at 90);
-it is on the pending list. The specification's limits are 60 mV (hold, mean - 4 sigma) and 80 mV
-(read, mean - 3 sigma). The write margins are one cell's with mismatch (the wm bench, 50 samples a
-corner): the bitline level at which a stored 1 flips with the wordline at VDD, which must stay
-above the 100 mV that the write drivers pull a bitline below, and how far below VDD the wordline
-may sit and still flip it with the bitline at 0 V.
+margin at the higher of the canary banks' DC failure levels, each of the same draw. In a sleep entry
+VSL climbs past these levels before a bank flips (to 1.05 V at ff_hot in the ladder transient,
+ladder_tr), where the margin is smaller. Its mean - 4 sigma is 58.9 mV at sf_hot against the
+project's 60 mV (the plan aims at 90); it is on the pending list. The specification's limits are 60
+mV (hold, mean - 4 sigma) and 80 mV (read, mean - 3 sigma). The write margins are one cell's with
+mismatch (the wm bench, 50 samples a corner): the bitline level at which a stored 1 flips with the
+wordline at VDD, which must stay above the 100 mV that the write drivers pull a bitline below, and
+how far below VDD the wordline may sit and still flip it with the bitline at 0 V.
 
 ## Area
 
